@@ -1,0 +1,70 @@
+Bucbal channel: reset, calibration at code 127, two full-scale periods
+* AMP stays at 0 until calibration is over, so the calibration's code cannot come from AMP.
+* Charges, mean current, power and headroom are computed from waveforms.txt by bucbal.charge.
+.include circuit/bucbal_channel.spice
+.include circuit/bucbal_digital.spice
+.include circuit/bucbal_core.spice
+.include bench/fixture.spice
+
+.param t_amp=545u t_first=560u t_second=1560u
+vtrig trig_drive 0 pwl(0 0 {t_first} 0 {t_first+2n} {vddl} {t_first+8u} {vddl} {t_first+8u+2n} 0
++ {t_second} 0 {t_second+2n} {vddl} {t_second+8u} {vddl} {t_second+8u+2n} 0)
+vcal cal_drive 0 0
+vload load_drive 0 0
+vamp0 amp0_drive 0 pwl(0 0 {t_amp} 0 {t_amp+2n} {vddl})
+vamp1 amp1_drive 0 pwl(0 0 {t_amp} 0 {t_amp+2n} {vddl})
+vamp2 amp2_drive 0 pwl(0 0 {t_amp} 0 {t_amp+2n} {vddl})
+vamp3 amp3_drive 0 pwl(0 0 {t_amp} 0 {t_amp+2n} {vddl})
+vamp4 amp4_drive 0 pwl(0 0 {t_amp} 0 {t_amp+2n} {vddl})
+vamp5 amp5_drive 0 pwl(0 0 {t_amp} 0 {t_amp+2n} {vddl})
+vamp6 amp6_drive 0 pwl(0 0 {t_amp} 0 {t_amp+2n} {vddl})
+vtrim0 trim0_drive 0 0
+vtrim1 trim1_drive 0 0
+vtrim2 trim2_drive 0 0
+vtrim3 trim3_drive 0 0
+vtrim4 trim4_drive 0 0
+
+.control
+set num_threads=1
+save i(vsense) v(dl) v(eb) v(vdda) i(vvdda) v(vddl) i(vvddl) v(vref_source) i(vvref)
++ v(xchan.source_to_a_h) v(xchan.supply_to_b_h) v(xchan.short_open_h) v(xchan.reset_h)
++ v(xchan.integrate_h) v(xchan.int) v(xchan.src) v(xchan.hold) v(xchan.snk)
++ v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3) v(trim_out4) v(cal_done)
+tran 50n 2.6m 0 0.5u
+
+* trim register after calibration, signed
+meas tran b0 find v(trim_out0) at=550u
+meas tran b1 find v(trim_out1) at=550u
+meas tran b2 find v(trim_out2) at=550u
+meas tran b3 find v(trim_out3) at=550u
+meas tran b4 find v(trim_out4) at=550u
+meas tran done find v(cal_done) at=550u
+let bit = 0.8
+let magnitude = (b0 > bit) + 2*(b1 > bit) + 4*(b2 > bit) + 8*(b3 > bit)
+let trim_code = magnitude * (2*(b4 > bit) - 1)
+let cal_done_v = done
+print trim_code cal_done_v
+
+let i_el = i(vsense)
+let v_dl = v(dl) - v(eb)
+let m_p1 = v(xchan.source_to_a_h)
+let m_p2 = v(xchan.supply_to_b_h)
+let m_short = v(xchan.short_open_h)
+let m_reset = v(xchan.reset_h)
+let m_integrate = v(xchan.integrate_h)
+let v_int = v(xchan.int)
+let v_src = v(xchan.src)
+let v_hold = v(xchan.hold)
+let v_snk = v(xchan.snk)
+let vdda = v(vdda)
+let i_vdda = -i(vvdda)
+let vddl = v(vddl)
+let i_vddl = -i(vvddl)
+let vref = v(vref_source)
+let i_vref = -i(vvref)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata waveforms.txt i_el v_dl m_p1 m_p2 m_short m_reset m_integrate v_int v_src v_hold v_snk vdda i_vdda vddl i_vddl vref i_vref
+.endc
+.end

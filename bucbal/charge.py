@@ -1,0 +1,273 @@
+"""Electrode charge, mean current and power from a channel run's waveforms."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# Randles electrode of the benches
+C_DOUBLE_LAYER = 15e-9
+R_FARADAIC = 10e6
+
+# Bench waveform columns, named by the decks' `let` vectors
+TIME = "time"
+CURRENT = "i_el"  # through the 20 kohm series resistor, EA towards EB (phase 1 positive)
+DOUBLE_LAYER = "v_dl"  # across the 15 nF, EA side less EB side
+PHASE1 = "m_p1"  # SOURCE_TO_A control after its level shifter
+PHASE2 = "m_p2"  # SUPPLY_TO_B control after its level shifter
+SHORT_OPEN = "m_short"  # SHORT_OPEN control after its level shifter, low = short closed
+
+
+class WaveformError(ValueError):
+    """A waveform file that is missing, garbled or too short for the figure asked of it."""
+
+
+@dataclass
+class Pulse:
+    start: float  # phase 1 switch closes
+    phase2: float  # phase 2 switch closes
+    end: float  # short closes again
+
+
+def read_waveforms(path):
+    """ngspice wrdata with wr_singlescale and wr_vecnames: a header of names, then one row a time point."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: {len(lines)} lines, too few for a waveform")
+    names = lines[0].split()
+    if not names or names[0] != TIME:
+        raise WaveformError(f"{path}: the header must start with '{TIME}', found {lines[0][:60]!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields for {len(names)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: a field is not a number: {line[:60]!r}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise WaveformError(f"{path}: time does not rise on every row")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def need(wave, *names):
+    missing = [name for name in names if name not in wave]
+    if missing:
+        raise WaveformError(f"the waveform has no {', '.join(missing)}")
+
+
+def crossings(time, value, rising):
+    """Times where a control crosses half its full swing, interpolated between points."""
+    level = 0.5 * (np.max(value) + np.min(value))
+    if np.max(value) - np.min(value) < 0.5:
+        return np.array([])
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def integrate(time, value, start, stop):
+    """Trapezoidal integral from start to stop, with the end intervals cut at the exact times."""
+    if start < time[0] or stop > time[-1]:
+        raise WaveformError(f"the waveform covers {time[0]:.6g} s to {time[-1]:.6g} s, not {start:.6g} s to {stop:.6g} s")
+    if stop < start:
+        raise WaveformError(f"window from {start:.6g} s ends before it starts, at {stop:.6g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+
+
+def pulses(wave):
+    """Each pulse runs from its phase-1 make to the next closing of the short."""
+    need(wave, TIME, PHASE1, PHASE2, SHORT_OPEN)
+    time = wave[TIME]
+    starts = crossings(time, wave[PHASE1], rising=True)
+    seconds = crossings(time, wave[PHASE2], rising=True)
+    closes = crossings(time, wave[SHORT_OPEN], rising=False)
+    found = []
+    for start in starts:
+        phase2 = seconds[seconds > start]
+        end = closes[closes > start]
+        if not len(phase2) or not len(end) or phase2[0] > end[0]:
+            raise WaveformError(f"the pulse that starts at {start * 1e6:.3f} us has no phase 2 and short after it: truncated")
+        found.append(Pulse(float(start), float(phase2[0]), float(end[0])))
+    return found
+
+
+def pulse_charges(wave, pulse):
+    """Net charge, first-phase charge and the double-layer cross-check of one pulse, in coulombs."""
+    need(wave, CURRENT, DOUBLE_LAYER)
+    time, current, layer = wave[TIME], wave[CURRENT], wave[DOUBLE_LAYER]
+    net = integrate(time, current, pulse.start, pulse.end)
+    first = integrate(time, current, pulse.start, pulse.phase2)
+    layer_start, layer_end = np.interp([pulse.start, pulse.end], time, layer)
+    faradaic = integrate(time, layer / R_FARADAIC, pulse.start, pulse.end)
+    check = C_DOUBLE_LAYER * (layer_end - layer_start) + faradaic
+    return net, first, net - check
+
+
+def mean_current(wave, start, period):
+    need(wave, CURRENT)
+    return integrate(wave[TIME], wave[CURRENT], start, start + period) / period
+
+
+def power(wave, start, period, stimulation):
+    """Mean power drawn from the supplies and VREF over a period, less the stimulation current from VDDA.
+
+    The supplies' currents are taken as delivered (positive out of the source), and the stimulation
+    current is the electrode current inside each pulse window, which VDDA alone delivers.
+    """
+    need(wave, "vdda", "i_vdda", "vddl", "i_vddl", "vref", "i_vref", CURRENT)
+    time = wave[TIME]
+    drawn = wave["vdda"] * wave["i_vdda"] + wave["vddl"] * wave["i_vddl"] + wave["vref"] * wave["i_vref"]
+    total = integrate(time, drawn, start, start + period)
+    stimulus = 0.0
+    for pulse in stimulation:
+        stimulus += integrate(time, wave["vdda"] * np.abs(wave[CURRENT]), pulse.start, pulse.end)
+    return (total - stimulus) / period
+
+
+def least_headroom(wave, windows):
+    """Smallest VDDA less SRC over the given windows, in volts."""
+    need(wave, "vdda", "v_src")
+    time = wave[TIME]
+    least = None
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise WaveformError(f"no point between {start:.6g} s and {stop:.6g} s")
+        value = float(np.min(wave["vdda"][inside] - wave["v_src"][inside]))
+        least = value if least is None else min(least, value)
+    if least is None:
+        raise WaveformError("no window to take the headroom over")
+    return least
+
+
+def edge_step(time, value, edge, held_before, span=1e-6, guard=0.1e-6):
+    """Step of a node across a switch edge, with the ramp on its moving side fitted and extrapolated."""
+    before = (time > edge - span - guard) & (time < edge - guard)
+    after = (time > edge + guard) & (time < edge + span + guard)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+        raise WaveformError(f"too few points around the edge at {edge * 1e6:.3f} us")
+    if held_before:
+        level = float(np.mean(value[before]))
+        slope, offset = np.polyfit(time[after] - edge, value[after], 1)
+        return float(offset) - level
+    slope, offset = np.polyfit(time[before] - edge, value[before], 1)
+    return float(np.mean(value[after])) - float(offset)
+
+
+def window_steps(wave):
+    """Steps of C_int at each opening of its reset switch and each opening of its integrate switch."""
+    need(wave, "m_reset", "m_integrate", "v_int")
+    time = wave[TIME]
+    steps = []
+    for edge in crossings(time, wave["m_reset"], rising=False):
+        steps.append(edge_step(time, wave["v_int"], edge, held_before=True))
+    for edge in crossings(time, wave["m_integrate"], rising=False):
+        steps.append(edge_step(time, wave["v_int"], edge, held_before=False))
+    return steps
+
+
+def worst(values):
+    """The value of largest magnitude, keeping its sign."""
+    if not len(values):
+        raise WaveformError("nothing to pick a worst from")
+    return max(values, key=abs)
+
+
+def channel_figures(wave):
+    """Figures of the channel bench: two full-scale periods after calibration."""
+    found = pulses(wave)
+    if len(found) != 2:
+        raise WaveformError(f"the channel bench needs two pulses, found {len(found)}")
+    figures = []
+    for pulse in found:
+        net, first, error = pulse_charges(wave, pulse)
+        figures += [("q_unbalanced_pc", net * 1e12), ("q_phase1_nc", first * 1e9), ("q_check_error_pc", error * 1e12)]
+    period = found[1].start - found[0].start
+    figures.append(("period_us", period * 1e6))
+    figures.append(("i_mean_na", mean_current(wave, found[1].start, period) * 1e9))
+    figures.append(("power_uw", power(wave, found[1].start, period, [found[1]]) * 1e6))
+    phase1 = [(pulse.start + 1e-6, pulse.phase2 - 5e-6) for pulse in found]
+    figures.append(("headroom_v", least_headroom(wave, phase1)))
+    steps = window_steps(wave)
+    if len(steps) != 10:
+        raise WaveformError(f"calibration should give 10 window edges (5 steps), found {len(steps)}")
+    figures.append(("window_edge_mv", worst(steps) * 1e3))
+    return figures
+
+
+def pulse_figures(wave, names):
+    """Net and first-phase charge of each pulse, named in order; the count must match."""
+    found = pulses(wave)
+    if len(found) != len(names):
+        raise WaveformError(f"expected {len(names)} pulses ({', '.join(names)}), found {len(found)}")
+    figures = [("pulse_count", len(found))]
+    for name, pulse in zip(names, found):
+        net, first, error = pulse_charges(wave, pulse)
+        figures += [(f"q_{name}_pc", net * 1e12), (f"q_phase1_{name}_pc", first * 1e12), ("q_check_error_pc", error * 1e12)]
+    return figures
+
+
+def residual_figures(wave):
+    """Untrimmed charge and its place in the trim range, from pulses at trim 0, -15 and +15 in that order."""
+    figures = pulse_figures(wave, ["trim0", "trim_minus15", "trim_plus15"])
+    charge = dict(figures)
+    untrimmed, removing, adding = charge["q_trim0_pc"], charge["q_trim_minus15_pc"], charge["q_trim_plus15_pc"]
+    half = abs(removing - adding) / 2
+    if half <= 0:
+        raise WaveformError("the trim moves the charge by nothing: no range to place the residual in")
+    centre = (removing + adding) / 2
+    figures += [
+        ("q_untrimmed_pc", untrimmed),
+        ("trim_range_pc", removing - adding),
+        ("untrimmed_pct_of_range", abs(centre) / half * 100),
+    ]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["channel", "pulses", "residual"])
+    parser.add_argument("file", nargs="?", help="waveform file; default: waveforms.txt in $SIGNOFF_DIR")
+    parser.add_argument("--names", default="", help="pulses: comma-separated names of the pulses in order")
+    args = parser.parse_args(argv)
+    path = args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "waveforms.txt"
+    try:
+        wave = read_waveforms(path)
+        if args.kind == "channel":
+            figures = channel_figures(wave)
+        elif args.kind == "residual":
+            figures = residual_figures(wave)
+        else:
+            names = [name for name in args.names.split(",") if name]
+            if not names:
+                raise WaveformError("pulses needs --names")
+            figures = pulse_figures(wave, names)
+    except WaveformError as error:
+        print(f"charge: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

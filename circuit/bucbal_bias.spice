@@ -1,0 +1,25 @@
+* bucbal bias: cascoded NMOS mirror from IBIAS
+.subckt bucbal_bias VDDA VSS IBIAS IOTA ISINK ISOURCE ITRIM ICOMP
+
+* reference, 1 uA
+XRC1 IBIAS IBIAS NREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit, gm/ID 17 at 0.5 uA
+XRC2 IBIAS IBIAS NREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
+XR1 NREF NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit, gm/ID 9.4 at 0.5 uA, L=4 for matching
+XR2 NREF NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+
+* 0.5 uA outputs
+XOS XS NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOSC ISOURCE IBIAS XS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
+XOT XT NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOTC ITRIM IBIAS XT VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
+XOO XO NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOOC IOTA IBIAS XO VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
+XOK XK NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOKC ISINK IBIAS XK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
+
+* 1 uA output
+XOC1 XC NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOC2 XC NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOCC1 ICOMP IBIAS XC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
+XOCC2 ICOMP IBIAS XC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
+.ends bucbal_bias

@@ -1,0 +1,197 @@
+"""Charge measurement on waveforms of known charge, written by the tests themselves."""
+
+import numpy as np
+import pytest
+
+from bucbal import charge
+
+FULL_SCALE = 63.5e-6
+PHASE = 32e-6
+CYCLE = 4e-6
+EDGE = 5e-9
+
+
+def square(time, start, stop, high=5.0):
+    """A control with 5 ns edges, high from start to stop."""
+    rise = np.clip((time - start) / EDGE, 0, 1)
+    fall = np.clip((time - stop) / EDGE, 0, 1)
+    return high * (rise - fall)
+
+
+def electrode(time, current):
+    """Double-layer voltage of the Randles electrode, integrated on the same points by the trapezoid rule."""
+    layer = np.zeros_like(time)
+    for k in range(len(time) - 1):
+        step = time[k + 1] - time[k]
+        drive = 0.5 * (current[k] + current[k + 1]) - 0.5 * layer[k] / charge.R_FARADAIC
+        layer[k + 1] = (layer[k] + step * drive / charge.C_DOUBLE_LAYER) / (1 + 0.5 * step / (charge.R_FARADAIC * charge.C_DOUBLE_LAYER))
+    return layer
+
+
+def pulse_train(starts, first, second, stop):
+    """Biphasic pulses: phase 1 of `first` amps, a one-cycle gap, phase 2 of `second` amps drawn back."""
+    time = np.unique(np.round(np.concatenate([np.linspace(0, stop, 20001)] + [
+        start + np.array([0, EDGE, PHASE, PHASE + EDGE, PHASE + CYCLE, PHASE + CYCLE + EDGE,
+                          2 * PHASE + CYCLE, 2 * PHASE + CYCLE + EDGE]) for start in starts]), 15))
+    current = np.zeros_like(time)
+    wave = {"m_p1": np.zeros_like(time), "m_p2": np.zeros_like(time), "m_short": np.zeros_like(time)}
+    for start, one, two in zip(starts, first, second):
+        phase2 = start + PHASE + CYCLE
+        current += square(time, start, start + PHASE, one) - square(time, phase2, phase2 + PHASE, two)
+        wave["m_p1"] += square(time, start, start + PHASE)
+        wave["m_p2"] += square(time, phase2, phase2 + PHASE)
+        wave["m_short"] += square(time, start - CYCLE / 2, phase2 + PHASE + CYCLE)
+    wave.update(time=time, i_el=current, v_dl=electrode(time, current))
+    return wave
+
+
+def write(path, wave):
+    names = ["time"] + [name for name in wave if name != "time"]
+    rows = np.column_stack([wave[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.12e")
+    return path
+
+
+def balanced_second(net):
+    """Phase-2 current that leaves `net` coulombs on the electrode after a full-scale phase 1."""
+    return FULL_SCALE - net / PHASE
+
+
+def test_known_net_and_first_phase_charge():
+    wave = pulse_train([50e-6], [FULL_SCALE], [balanced_second(12e-12)], 200e-6)
+    (pulse,) = charge.pulses(wave)
+    net, first, error = charge.pulse_charges(wave, pulse)
+    assert net == pytest.approx(12e-12, abs=0.05e-12)
+    assert first == pytest.approx(FULL_SCALE * PHASE, abs=0.2e-12)
+    assert abs(error) < 0.05e-12
+
+
+def test_negative_residual_keeps_its_sign():
+    wave = pulse_train([50e-6], [FULL_SCALE], [balanced_second(-7e-12)], 200e-6)
+    net, first, _ = charge.pulse_charges(wave, charge.pulses(wave)[0])
+    assert net == pytest.approx(-7e-12, abs=0.05e-12)
+    assert first > 0
+
+
+def test_marks_give_phase_edges():
+    wave = pulse_train([50e-6], [FULL_SCALE], [FULL_SCALE], 200e-6)
+    (pulse,) = charge.pulses(wave)
+    assert pulse.start == pytest.approx(50e-6, abs=5e-9)
+    assert pulse.phase2 == pytest.approx(50e-6 + PHASE + CYCLE, abs=5e-9)
+    assert pulse.end == pytest.approx(50e-6 + 2 * PHASE + 2 * CYCLE, abs=5e-9)
+
+
+def test_truncated_waveform_is_rejected():
+    wave = pulse_train([50e-6], [FULL_SCALE], [FULL_SCALE], 200e-6)
+    cut = wave["time"] < 50e-6 + PHASE + CYCLE + PHASE / 2
+    short = {name: value[cut] for name, value in wave.items()}
+    with pytest.raises(charge.WaveformError, match="truncated"):
+        charge.pulses(short)
+
+
+def test_window_past_the_data_is_rejected():
+    wave = pulse_train([50e-6], [FULL_SCALE], [FULL_SCALE], 200e-6)
+    with pytest.raises(charge.WaveformError):
+        charge.mean_current(wave, 100e-6, 1e-3)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(charge.WaveformError, match="no such"):
+        charge.read_waveforms(tmp_path / "absent.txt")
+    good = write(tmp_path / "good.txt", pulse_train([50e-6], [FULL_SCALE], [FULL_SCALE], 200e-6))
+    lines = good.read_text().splitlines()
+    cases = {
+        "header": ["volts i_el"] + lines[1:],
+        "field": lines[:5] + [lines[5].replace("e", "x", 1)] + lines[6:],
+        "count": lines[:5] + [lines[5] + " 1.0"] + lines[6:],
+        "order": lines[:5] + [lines[6], lines[5]] + lines[7:],
+        "empty": [],
+    }
+    for name, text in cases.items():
+        path = tmp_path / f"{name}.txt"
+        path.write_text("\n".join(text) + "\n")
+        with pytest.raises(charge.WaveformError):
+            charge.read_waveforms(path)
+        assert charge.main(["pulses", str(path), "--names", "one"]) == 1
+
+
+def test_missing_column_fails():
+    wave = pulse_train([50e-6], [FULL_SCALE], [FULL_SCALE], 200e-6)
+    del wave["v_dl"]
+    with pytest.raises(charge.WaveformError, match="v_dl"):
+        charge.pulse_charges(wave, charge.pulses(wave)[0])
+
+
+def test_named_pulses_need_the_right_count(tmp_path, capsys):
+    wave = pulse_train([50e-6, 250e-6], [FULL_SCALE, 0.5e-6], [balanced_second(3e-12), 0.5e-6], 450e-6)
+    path = write(tmp_path / "two.txt", wave)
+    assert charge.main(["pulses", str(path), "--names", "a,b,c"]) == 1
+    assert charge.main(["pulses", str(path), "--names", "full,lsb"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["q_full_pc"]) == pytest.approx(3.0, abs=0.05)
+    assert float(printed["q_phase1_lsb_pc"]) == pytest.approx(0.5e-6 * PHASE * 1e12, abs=0.05)
+
+
+def test_mean_current_of_a_known_period():
+    period = 400e-6
+    wave = pulse_train([50e-6, 50e-6 + period], [FULL_SCALE] * 2, [balanced_second(4e-12)] * 2, 50e-6 + 2 * period + 10e-6)
+    mean = charge.mean_current(wave, 50e-6 + period, period)
+    # the 4 pC left by the pulse is all that crosses the electrode in the period
+    assert mean == pytest.approx(4e-12 / period, rel=0.02)
+
+
+def test_power_less_stimulation():
+    wave = pulse_train([50e-6], [FULL_SCALE], [FULL_SCALE], 200e-6)
+    ones = np.ones_like(wave["time"])
+    # 10 uA of overhead from 5 V, 1 uA at 1.8 V, and the stimulation current on top from VDDA
+    wave.update(vdda=5 * ones, i_vdda=10e-6 + np.abs(wave["i_el"]), vddl=1.8 * ones, i_vddl=1e-6 * ones,
+                vref=1.6 * ones, i_vref=0 * ones)
+    (pulse,) = charge.pulses(wave)
+    assert charge.power(wave, 20e-6, 150e-6, [pulse]) == pytest.approx(51.8e-6, rel=1e-3)
+
+
+def test_least_headroom_in_both_orders():
+    time = np.linspace(0, 10e-6, 1001)
+    low_first = np.where(time < 5e-6, 3.0, 3.6)
+    wave = {"time": time, "vdda": 4.5 * np.ones_like(time), "v_src": low_first}
+    windows = [(1e-6, 4e-6), (6e-6, 9e-6)]
+    assert charge.least_headroom(wave, windows) == pytest.approx(0.9)
+    wave["v_src"] = low_first[::-1]
+    assert charge.least_headroom(wave, windows) == pytest.approx(0.9)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert charge.worst([3e-3, -8e-3, 5e-3]) == -8e-3
+    assert charge.worst([5e-3, -8e-3, 3e-3][::-1]) == -8e-3
+    assert charge.worst([-2e-3, 6e-3]) == 6e-3
+    assert charge.worst([6e-3, -2e-3]) == 6e-3
+
+
+def test_window_edges_measure_the_steps():
+    time = np.linspace(0, 40e-6, 40001)
+    reset = square(time, -1, 10e-6)
+    integrate = square(time, -1, 30e-6)
+    # held at 1.6 V, a 4 mV step as the reset opens, a 20 mV/us ramp, then -7 mV as integrate opens
+    ramp = 1.6 + 0.004 + 20e3 * (time - 10e-6)
+    value = np.where(time < 10e-6, 1.6, ramp)
+    value = np.where(time < 30e-6, value, 1.6 + 0.004 + 20e3 * 20e-6 - 0.007)
+    wave = {"time": time, "m_reset": reset, "m_integrate": integrate, "v_int": value}
+    steps = charge.window_steps(wave)
+    assert steps[0] == pytest.approx(0.004, abs=2e-4)
+    assert steps[1] == pytest.approx(-0.007, abs=2e-4)
+
+
+def test_residual_place_in_trim_range(tmp_path, capsys):
+    # untrimmed +6 pC; the full removing trim gives +30 pC and the full adding trim -20 pC
+    nets = [6e-12, 30e-12, -20e-12]
+    starts = [50e-6, 200e-6, 350e-6]
+    wave = pulse_train(starts, [FULL_SCALE] * 3, [balanced_second(net) for net in nets], 500e-6)
+    path = write(tmp_path / "residual.txt", wave)
+    assert charge.main(["residual", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["q_untrimmed_pc"]) == pytest.approx(6.0, abs=0.05)
+    # centre +5 pC, half range 25 pC
+    assert float(printed["untrimmed_pct_of_range"]) == pytest.approx(20.0, abs=0.3)
+    assert float(printed["trim_range_pc"]) == pytest.approx(50.0, abs=0.1)
