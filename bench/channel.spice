@@ -40,8 +40,8 @@ meas tran b3 find v(trim_out3) at=550u
 meas tran b4 find v(trim_out4) at=550u
 meas tran done find v(cal_done) at=550u
 let bit = 0.8
-let magnitude = (b0 > bit) + 2*(b1 > bit) + 4*(b2 > bit) + 8*(b3 > bit)
-let trim_code = magnitude * (2*(b4 > bit) - 1)
+let magnitude = (b0 gt bit) + 2*(b1 gt bit) + 4*(b2 gt bit) + 8*(b3 gt bit)
+let trim_code = magnitude * (2*(b4 gt bit) - 1)
 let cal_done_v = done
 print trim_code cal_done_v
 

@@ -1,6 +1,8 @@
 Bucbal supply loss: VDDA power-up with VDDL absent, then VDDL lost during phase 1
 * VDDA ramps up at 10 us with VDDL at 0; VDDL comes up at 60 us and reset ends at 80 us. After the
-* calibration a full-scale pulse is triggered, and VDDL falls to 0 in 1 us while phase 1 runs.
+* calibration a full-scale pulse is triggered, and VDDL falls to 0 in 1 us while phase 1 runs. The short
+* then discharges the double layer through 22 kohm (tau about 0.34 ms), so the current left afterwards is
+* read 2.8 to 3 ms after the loss, once that discharge is down to a fraction of a nanoampere.
 .include circuit/bucbal_channel.spice
 .include circuit/bucbal_digital.spice
 .include circuit/bucbal_core.spice
@@ -27,7 +29,7 @@ vtrim4 trim4_drive 0 0
 .control
 set num_threads=1
 save i(vsense) v(vddl) v(xchan.short_open_h) v(xchan.source_to_a_h)
-tran 50n 800u 0 0.5u
+tran 50n 3.7m 0 2u
 
 * power-up with VDDL absent
 meas tran short_powerup find v(xchan.short_open_h) at=50u
@@ -41,8 +43,8 @@ meas tran phase1 find v(xchan.source_to_a_h) when v(vddl)=1.5 fall=1
 meas tran t_short when v(xchan.short_open_h)=2.0 fall=1
 let short_closed_us = (t_short - t_loss) * 1e6
 let phase1_at_loss_v = phase1
-let from = t_loss + 20u
-let to = t_loss + 100u
+let from = t_loss + 2.8m
+let to = t_loss + 3m
 meas tran i_after avg i(vsense) from=$&from to=$&to
 let i_after_na = i_after * 1e9
 print short_open_powerup_v i_powerup_na phase1_at_loss_v short_closed_us i_after_na

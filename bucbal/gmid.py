@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 TABLES = Path(__file__).resolve().parent / "tables"
-LENGTHS = [0.5, 1.0, 2.0, 4.0, 8.0]
+LENGTHS = [0.5, 1.0, 2.0, 4.0, 5.0, 6.0, 8.0, 9.0, 16.0, 20.0]
 WIDTH = 10.0
 VDS = 1.0
 CORNERS = {

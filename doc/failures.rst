@@ -3,3 +3,78 @@ Design failures
 
 Each failure met while designing, with its cause and its fix. Runs are named by bench and corner.
 
+Hold OTA gain
+   The first folded cascode gave 59 dB. Its top mirror sat in triode (0.2 V across it against a VDSAT of
+   0.31 V) and the bottom sinks at their knee. Longer cascode-bias diodes and L = 2 um cascodes give
+   81 dB at typical with the output at 1.2 V (open-loop OTA run, tt).
+
+OTA tail current
+   The tail gave 1.16 uA instead of 1.5 uA because mirror devices of different widths fell into
+   different model bins of the kit. Every mirror is now built from one unit size, with the ratio set
+   by the unit count.
+
+Sink transconductance
+   With 10 kohm of degeneration gm_eff stopped at 69.8 uS at full scale: the body effect (gmb/gm about
+   0.28) caps it at 1/(R(1 + eta)). The degeneration is now 9.1 kohm, for 74 uS at typical.
+
+Phase margin at code 1
+   A zero resistor of 80 kohm left 50 degrees at code 1. With 117 kohm the worst margin of the loop
+   bench over the three corners is 55.8 degrees (ff, code 1, path 0).
+
+Trapezoidal integration
+   ngspice's trapezoidal rule gave microamp errors in zero-volt ammeter branches of the loop and
+   settling benches (the code-1 source read -3.8 uA), and a slow false ramp of about 1 nA/us in the
+   settled source current. The block benches use gear integration.
+
+Droop reading
+   The difference of two .meas results was rounded to the same -0.023 mV at every corner, and the
+   default gmin of 1 pS on each junction of HOLD appeared as -23 uV of droop. The droop bench measures
+   the HOLD shift directly in microvolts with gmin at 1e-15.
+
+Sample pedestal
+   A half-size dummy left -0.32 mV on HOLD when the sample switch opened, because most of the channel
+   charge lands on the HOLD side. The dummy is 0.8 of the switch width.
+
+Source DAC matching
+   A single small reference unit (W = 1.6 um, L = 2 um) set every unit and gave a full-scale sigma of
+   5.3 uA (8 percent) in eight mismatch samples at typical. Units and reference are now W = 3.84 um,
+   L = 8 um, for a sigma of 1.38 uA.
+
+Source DAC reference scaling
+   A reference of larger area than a unit, as a 2 by 2 composite or as one 2W by 2L device, moved the
+   full scale by +5 to +8 percent, because the kit's threshold depends on W and L. The reference is
+   now identical to a unit.
+
+Source DAC headroom
+   A cascode-bias diode of W = 0.76 um, L = 4 um left 0.2 V on the unit mains against a VDSAT of
+   0.16 V. W = 0.42 um, L = 5 um leaves 0.34 V.
+
+Bridge switch resistance
+   Switches of 1 to 2 um width gave 2.2 to 3.7 kohm at typical. About twice the width brings the worst
+   switch to 1.68 kohm at slow.
+
+Make-before-break delay
+   With 0.2 pF on the SOURCE_TO_SINK gate the switch opened 18 ns after the phase-1 make at typical,
+   too close to 20 ns at slow. 0.1 pF gives 7.7 to 12.7 ns over the corners.
+
+Trim bias start-up
+   The first trim bias needed its NMOS cascode bias to set its PMOS one and the reverse, so it had a
+   zero-current state. This was found by reading the netlist before any run. The PMOS cascode bias now
+   mirrors its current from the NMOS cascode bias.
+
+Trim step spread
+   Minimum-size trim units gave a step of up to 1.998 pC in eight mismatch samples at typical. Larger
+   units bring it to 1.88 pC. The remaining spread comes from ITRIM in the bias block (sigma 36 nA).
+
+d_cosim output width
+   A 36-bit output vector read its bit 35 as 0, because ngspice's Verilator shim tests each bit with an
+   int shift. The logic now has 32 outputs, and TRIM_OUT[3:0] are taken from the MAG nets, which always
+   show the trim register.
+
+Comparator offset
+   The first comparator had an offset sigma of about 5 mV (worst of six samples -10.6 mV), from a
+   12 um^2 input pair and 1.7 um^2 load diodes. Larger pair and load devices bring it to about 2.6 mV.
+
+VDDL monitor current
+   A single W = 0.42 um, L = 20 um PMOS with its gate at VDDL carried about 1.5 uA. A diode-connected
+   PMOS and ten such devices in series give 13 to 79 nA over the corners.

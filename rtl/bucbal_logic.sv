@@ -2,7 +2,8 @@
 // The asynchronous requests (TRIG, CAL, TRIM_LOAD) pass two-flop synchronisers, and TRIG and CAL
 // are reduced to one-cycle pulses on their rising edges. A trigger with AMP at zero asks for
 // nothing and is dropped here. Reset is asserted asynchronously and released on a clock edge, and
-// the sequencer then runs the start-up calibration.
+// the sequencer then runs the start-up calibration, unless TRIM_LOAD is held through the release of
+// reset to load a stored code in its place.
 module bucbal_logic (
     input  logic       clk,
     input  logic       rst_n,
@@ -54,11 +55,13 @@ module bucbal_logic (
 
   logic trig_sync, cal_sync, trim_load_sync;
 
+  // The synchronisers leave reset with RST_N itself, so a TRIM_LOAD held through the release of
+  // reset is already seen in the sequencer's first cycle, ahead of the start-up calibration.
   bucbal_sync #(
       .WIDTH(3)
   ) requests (
       .clk    (clk),
-      .reset_n(reset_n),
+      .reset_n(rst_n),
       .in     ({trig, cal, trim_load}),
       .out    ({trig_sync, cal_sync, trim_load_sync})
   );

@@ -80,14 +80,17 @@ module bucbal_sequencer (
           amplitude_next = amplitude_in;
           missed_next    = 1'b0;
           pending_next   = pending | calibrate;
+        end else if (trim_load) begin
+          // A stored code written while the start-up calibration is still pending replaces it;
+          // a CAL request in the same cycle is kept.
+          trim_next    = trim_in;
+          pending_next = calibrate;
         end else if (pending | calibrate) begin
           mode_next    = CALIBRATE;
           step_next    = '0;
           trim_next    = '0;
           pending_next = 1'b0;
           done_next    = 1'b0;
-        end else if (trim_load) begin
-          trim_next = trim_in;
         end
       end
 

@@ -1,0 +1,161 @@
+# Bucbal
+
+Bucbal is one charge-balanced biphasic stimulation channel for a 16-channel cochlear-implant stimulator on
+SKY130. It drives up to 63.5 uA (7 bits, 0.5 uA LSB) through an electrode pair with no blocking capacitor.
+A cascoded PMOS source DAC sets the first phase. The NMOS sink that carried the first phase samples it with a
+folded-cascode holding OTA, holds its gate on a 5 pF MIM capacitor and alone draws the second phase, so the
+two phases match without relying on device matching. A start-up calibration measures what charge injection
+and droop still leave, with the electrode disconnected, and trims it with a sign-and-magnitude DAC of 50 nA
+steps in the second phase.
+
+```
+ IREF IBIAS VREF                       VDDA
+   |    |    |                           |
+ [bias]-+----+--------------.     [source DAC 7b]--SRC--+--source_to_a-------EA---.
+   |                        |                           |                          |
+ [VDDL monitor]             |                     source_to_sink               electrode
+   |                        |                           |                    20k + (15n || 10M)
+   |   [hold OTA]<--sense---+-----------SNK-------------+--b_to_sink-------EB   1 pF pads
+   |      |    ^ VREF       |            |              +--a_to_sink-------EA     |
+   |   sample switch        |     [sink + cascode]      +--replica load        supply_to_b--VDDA
+   |      |                 |            |              +--[trim DAC +-15]     short: EA, EB to VREF
+   |   HOLD--Rz--C_hold-----'         R_deg             +--[integrator C_int]--[comparator]--.
+   |                                   VSS                                                    |
+ [level shifters] <=========== [logic: synchroniser, sequencer, SAR, trim register] <=========+
+                                          CLK RST_N TRIG AMP CAL TRIM_LOAD TRIM
+```
+
+## Results
+
+All figures are from the schematic (no layout is drawn yet). They come from `signoff sim` runs of each
+bench, one corner at a time, on this revision's circuits: tt is tt_5v00_27c, ss is ss_4v50_0c and ff is
+ff_5v50_70c. The tt channel figures are from a run with the configuration as committed (gear, reltol
+1e-3). The ss and ff channel runs and the tt sequence run used reltol 1e-4, and every run but the tt
+channel and the residual used the logic before its last change, which touches only a TRIM_LOAD held
+through the release of reset and which those benches do not use. At tt the two tolerances gave the same channel figures within 0.04 pC.
+
+| row (bench) | limit | tt | ss | ff |
+|---|---|---|---|---|
+| unbalanced charge per full-scale pulse after calibration (channel) | within 10 pC | -3.59 pC | -3.01 pC | -5.78 pC |
+| mean electrode current, second period (channel) | within 5 nA | 0.50 nA | 0.48 nA | 0.47 nA |
+| first-phase charge, full scale (channel) | 2.032 nC within 2 % (tt), 5 % | 2.046 nC | 2.043 nC | 2.049 nC |
+| power less stimulation current (channel) | at most 80 uW at tt | 17.7 uW | 15.7 uW | 20.0 uW |
+| untrimmed charge, trim at 0 (residual) | reported | -3.27 pC | not run on this bench revision | not run on this bench revision |
+| untrimmed residual in the trim range (residual; ss with 20 samples) | at most 80 % | 14.6 % | 11.7 to 13.3 % in 7 samples of the previous bench revision | |
+| largest trim step (trim) | at most 2 pC | 1.58 pC | 1.57 pC | 1.61 pC |
+| sink plus trim less source, 16 us into phase 1 (settling, codes 1 and 127) | within 64 nA | -4.97 nA | -4.97 nA | -4.96 nA |
+| hold droop at 70 C (droop) | within 0.5 mV | 0.016 mV | 0.014 mV | 0.017 mV |
+| hold-loop phase margin, least of codes 1 and 127 and both paths (loop) | at least 45 degrees | 63.8 | 59.2 | 55.8 |
+| VDDL lost in phase 1: short closed after / current 2.8 ms on (supply) | 5 us / 10 nA | 0.32 us / -0.62 nA | 0.62 us / -0.69 nA | 0.23 us / -0.62 nA |
+| VDDA rising with VDDL at 0: electrode current (supply) | within 10 nA | 0.15 nA | 0.24 nA | 1.75 nA |
+| least source headroom in phase 1 (channel) | printed | 1.85 V | 1.32 V | 2.36 V |
+| C_int step at the calibration window edges (channel) | within 10 mV | 4.9 mV | 4.2 mV | 5.7 mV |
+| charge measurement against the double layer (channel) | within 0.1 pC | 0.036 pC | 0.012 pC | 0.014 pC |
+| pulses at codes 0, 1, 2, 127 (sequence): count, charge at 1, 2, 127 | 3, each within 10 pC | 3; -3.80, -3.95, -3.53 pC | 3; -3.02, -3.14, -2.92 pC | 3; -4.71, -5.25, -5.79 pC |
+
+The calibration ended at trim code +0 at all three corners (channel bench): what it sees of the residual
+is under one step, and the -3 to -6 pC that remains is mostly pad and node charge at the phase edges,
+which the calibration cannot see. The residual figures at ss come from the previous revision of the
+residual bench, which waited for the start-up calibration before loading its codes; that run was stopped
+after 7 of its 20 mismatch samples. The present bench loads code 0 through the release of reset instead,
+and the configuration runs all 20 samples.
+
+The model, the logic's own bench, reset test and flow, the layout of the core and the planted faults are
+not built yet. `signoff/pending` lists each of them with its reason.
+
+## Set-up on a fresh machine
+
+`signoff` is a required tool: it is the project's tested sign-off command, and only a run whose last line
+is `SIGNOFF PASS` is signed off. The other tools are ngspice 45 (with d_cosim and `ngspice vlnggen`),
+Verilator and the SKY130 kit under `$PDK_ROOT`. Python packages are in `requirements.txt`.
+
+    python3 -m pip install -r requirements.txt
+    make channel    # the whole channel at typical; writes doc/channel_typical.png
+    make check      # the tests: charge-measurement tests, then signoff run on signoff/bucbal.toml
+
+`.ci/run` installs what the project uses and calls `make check`. With rows still open, `signoff run` ends in
+`SIGNOFF OPEN`, and every open row stands in `signoff/pending` with its reason.
+
+## Operation
+
+A pulse starts on the first clock edge after the synchronised trigger, with the amplitude code latched
+then. For 16 us the source feeds the sink directly (acquire), a replica load gives SNK the capacitance that
+the electrode will give it, and the hold OTA servoes the sink's gate until SNK sits at VREF. Phase 1 then
+hands the current over to the electrode (make before break) for 32 us, with the loop still closed. The
+sample switch opens half a clock before phase 1 ends. After a one-cycle gap in which the sink runs into a
+dump path, phase 2 reverses the bridge and the held sink draws the current back for 32 us, with the trim
+current added or removed. The short then ties both contacts to VREF until the next pulse.
+
+| clock cycles (4 us) | state |
+|---|---|
+| 0 to 3 | acquire: source into the sink through SOURCE_TO_SINK, replica load on, short closed |
+| 3.5 | short opens |
+| 4 to 11 | phase 1: SOURCE_TO_A and B_TO_SINK, sample closed |
+| 11.5 | sample opens |
+| 12 | gap: source off, sink into its dump, trim on |
+| 13 to 20 | phase 2: SUPPLY_TO_B and A_TO_SINK, trim on |
+| 21 | gap: bridge open, sink and trim off |
+| 22 on | short closed, OTA off |
+
+Calibration runs after reset and on a CAL pulse, always at code 127. The electrode stays shorted and
+disconnected. Each of five steps samples the source into the sink for 8 cycles, holds, runs source and held
+sink together with the trial trim for 8 cycles while the integrator's reset switch holds SNK and C_int at
+VREF, then opens the reset switch and integrates the net current on 20 pF for 8 cycles. The comparator then
+reads whether C_int rose above VREF. The first step decides the sign with the trim off and four steps find
+the magnitude. For a positive sign a trial is kept when C_int still rose; for a negative sign it is kept
+when C_int still fell. The trim is applied unscaled at every code. TRIM_LOAD writes the trim register
+directly and TRIM_OUT reads it back. A TRIM_LOAD held through the release of reset loads a stored code in
+place of the start-up calibration, and CAL_DONE then stays low until a calibration has run.
+
+A VDDL monitor on VDDA forces the bridge open, the short closed and the source, OTA and sample off whenever
+VDDL is below about 1 V.
+
+## Ports
+
+| port | kind | description |
+|---|---|---|
+| VDDA, VDDL, VSS | supply | 4.5 to 5.5 V analog, 1.62 to 1.98 V logic, ground |
+| EA, EB | analog | electrode contacts |
+| IREF | bias in | 0.5 uA drawn out of the channel, sets the source LSB |
+| IBIAS | bias in | 1 uA pushed into the channel, sets every other bias |
+| VREF | bias in | 1.6 V, sink regulation, short and integrator reference |
+| CLK, RST_N | logic in | 250 kHz clock, asynchronous reset |
+| TRIG | logic in | pulse request, asynchronous; ignored with AMP at 0 |
+| AMP[6:0] | logic in | amplitude code |
+| CAL, TRIM_LOAD, TRIM[4:0] | logic in | calibration request, trim register write (TRIM[4] set adds sink current) |
+| BUSY, CAL_DONE, MISSED, TRIM_OUT[4:0] | logic out | status and trim readback |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuit/ | one block a file: leaf blocks, the core, the logic interface (bucbal_digital) and the channel |
+| rtl/ | the logic in SystemVerilog and the d_cosim wrapper |
+| bench/ | one ngspice deck a bench, and the channel fixture that the channel-level benches share |
+| bucbal/ | gm/ID tables and their generator, the charge measurement, plots |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | tests of the charge measurement |
+| doc/ | design review, design failures, plots |
+
+Every device is sized from the gm/ID tables in `bucbal/tables/`, which `bucbal/gmid.py` generates with
+ngspice (`make tables`) at the three corners; the reason for each size is written beside the device.
+
+## Run times
+
+Measured on this machine (8 cores), one ngspice thread per run, with `signoff sim`:
+
+| bench | corner | settings | time |
+|---|---|---|---|
+| channel (2.6 ms: reset, calibration, two periods) | tt | gear, reltol 1e-3 | 11.7 min |
+| channel | tt | gear, reltol 1e-4 | 17.3 min |
+| channel | ss | gear, reltol 1e-4 | 18.8 min |
+| channel | ff | gear, reltol 1e-4 | 19.6 min |
+| residual, one sample (430 us) | tt | gear, reltol 1e-3 | 3.2 min |
+| sequence (1.1 ms) | tt | gear, reltol 1e-4 | 13.2 min |
+| supply (3.7 ms) | tt | gear, reltol 1e-3 | 13.5 min |
+| trim, settling, droop and loop together, three corners | all | as in their decks | 1.9 min |
+
+Most of a channel-level run goes into restarting the time step at the corners of the clock and logic
+edges (about 25 time points per edge), and the device evaluation of about 1,100 transistors. A profile of
+100 us of the channel bench at tt gave 3,180 time points and 9,195 iterations, with 68 % of the time in
+loading the matrix.
