@@ -1,15 +1,17 @@
 Bucbal residual: full-scale pulses with the trim register loaded at 0, -15 and +15
 * TRIM_LOAD is held through the release of reset, so the stored code 0 replaces the start-up
-* calibration; the two end codes are then written before their pulses. The untrimmed charge is the
-* pulse at 0, and bucbal.charge places it in the range that the two end codes span.
+* calibration. The first pulse starts from a discharged hold capacitor and is reported apart; the
+* untrimmed charge is the second pulse, at 0, and bucbal.charge places it in the range that the two
+* end codes, written before the last two pulses, span.
 .include circuit/bucbal_channel.spice
 .include circuit/bucbal_digital.spice
 .include circuit/bucbal_core.spice
 .include bench/fixture.spice
 
 * codes: 00000 = +0, 01111 = -15 (remove), 11111 = +15 (add)
-.param t_pulse0=40u t_load1=150u t_pulse1=170u t_load2=290u t_pulse2=310u
-vtrig trig_drive 0 pwl(0 0 {t_pulse0} 0 {t_pulse0+2n} {vddl} {t_pulse0+8u} {vddl} {t_pulse0+8u+2n} 0
+.param t_first=40u t_pulse0=170u t_load1=280u t_pulse1=300u t_load2=410u t_pulse2=430u
+vtrig trig_drive 0 pwl(0 0 {t_first} 0 {t_first+2n} {vddl} {t_first+8u} {vddl} {t_first+8u+2n} 0
++ {t_pulse0} 0 {t_pulse0+2n} {vddl} {t_pulse0+8u} {vddl} {t_pulse0+8u+2n} 0
 + {t_pulse1} 0 {t_pulse1+2n} {vddl} {t_pulse1+8u} {vddl} {t_pulse1+8u+2n} 0
 + {t_pulse2} 0 {t_pulse2+2n} {vddl} {t_pulse2+8u} {vddl} {t_pulse2+8u+2n} 0)
 vload load_drive 0 pwl(0 {vddl} 30u {vddl} {30u+2n} 0
@@ -32,7 +34,7 @@ vamp6 amp6_drive 0 {vddl}
 .control
 set num_threads=1
 save i(vsense) v(dl) v(eb) v(xchan.source_to_a_h) v(xchan.supply_to_b_h) v(xchan.short_open_h) v(cal_done)
-tran 50n 430u 0 0.5u
+tran 50n 560u 0 0.5u
 
 * the stored code must have replaced the start-up calibration
 meas tran calibrated max v(cal_done)

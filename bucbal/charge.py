@@ -227,8 +227,11 @@ def pulse_figures(wave, names):
 
 
 def residual_figures(wave):
-    """Untrimmed charge and its place in the trim range, from pulses at trim 0, -15 and +15 in that order."""
-    figures = pulse_figures(wave, ["trim0", "trim_minus15", "trim_plus15"])
+    """Untrimmed charge and its place in the trim range.
+
+    The pulses are, in order: a first pulse from a discharged hold capacitor, then trim 0, -15 and +15.
+    """
+    figures = pulse_figures(wave, ["first", "trim0", "trim_minus15", "trim_plus15"])
     charge = dict(figures)
     untrimmed, removing, adding = charge["q_trim0_pc"], charge["q_trim_minus15_pc"], charge["q_trim_plus15_pc"]
     half = abs(removing - adding) / 2

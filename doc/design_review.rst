@@ -30,7 +30,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - 16 us of acquire through SOURCE_TO_SINK with the electrode shorted, then a make-before-break
        handover to the electrode with the loop closed.
      - settling bench from HOLD at 0 V (q_phase1_pc); sequence bench, full scale after code 1
-     - Fixed. From HOLD at 0 V the sink is within 5 nA of the source 16 us into phase 1 and phase 1 carries 2.046 nC at tt (settling); full scale after code 1 leaves -3.53 pC at tt, -2.92 at ss, -5.79 at ff (sequence).
+     - Fixed. From HOLD at 0 V the sink is within 5 nA of the source 16 us into phase 1 and phase 1 carries 2.046 nC at tt (settling); full scale after code 1 leaves -3.53 pC at tt, -2.92 at ss, -5.79 at ff (sequence); the first pulse after reset, from a discharged hold, leaves -3.27 pC at tt (residual) and up to +5.8 pC in one of 20 mismatch samples at ss.
    * - R3
      - The integration window opened on the edge that released SNK from VDDA, dumping SNK's charge and
        any overlap current into C_int, always upward.
@@ -84,7 +84,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - minor
      - Faults aim at short benches; channel and residual run times are recorded.
      - README run times
-     - Open. The channel bench takes 11.7 minutes on one core at tt (reltol 1e-3) and took 18.8 and 19.6 minutes at ss and ff in runs at reltol 1e-4; one residual sample, which now loads its code in place of the start-up calibration, takes 3.2 minutes at tt against 3 minutes (README, run times).
+     - Open. Alone, the channel bench takes 11.7 minutes on one core at tt and a residual sample about 4 minutes; in the configuration run (8 runs at once, 33.5 minutes on 8 cores) the channel bench took 16.0 to 17.1 minutes and a residual sample 4.1 to 4.7, against 15 and 3 minutes (README, run times).
    * - R11
      - Phase-1 headroom is 0.4 V, not 0.5 V.
      - minor

@@ -78,3 +78,17 @@ Comparator offset
 VDDL monitor current
    A single W = 0.42 um, L = 20 um PMOS with its gate at VDDL carried about 1.5 uA. A diode-connected
    PMOS and ten such devices in series give 13 to 79 nA over the corners.
+
+Residual read on the first pulse
+   The residual bench first read the untrimmed charge on the first pulse after reset, which starts from
+   a discharged hold capacitor. In the configuration's residual run at ss, sample 1 gave +5.8 pC on that
+   pulse, with a phase-1 charge 9 pC above that of the two later pulses, while the nominal run differed
+   by 0.7 pC. During that first acquire SNK runs up before the sink conducts, and the source DAC's output
+   then drifts down through phase 1 (0.75 uA at ss in the settling bench), so the held current is below
+   the phase-1 average. The bench now reports that first pulse apart (q_first_pc, held to 10 pC as the
+   design review asks for a pulse from a discharged hold) and reads the untrimmed charge on the second.
+
+Window of the charge integration
+   Integrating to the logic's phase-2 end mark would leave out the end of phase 2 and the equalisation of
+   the pads in the last gap. The window runs from the phase-1 make to the closing of the short, both taken
+   from the switch controls after their level shifters.

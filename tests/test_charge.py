@@ -184,13 +184,14 @@ def test_window_edges_measure_the_steps():
 
 
 def test_residual_place_in_trim_range(tmp_path, capsys):
-    # untrimmed +6 pC; the full removing trim gives +30 pC and the full adding trim -20 pC
-    nets = [6e-12, 30e-12, -20e-12]
-    starts = [50e-6, 200e-6, 350e-6]
-    wave = pulse_train(starts, [FULL_SCALE] * 3, [balanced_second(net) for net in nets], 500e-6)
+    # a first pulse of +9 pC; untrimmed +6 pC; the full removing trim gives +30 pC and the adding one -20 pC
+    nets = [9e-12, 6e-12, 30e-12, -20e-12]
+    starts = [50e-6, 200e-6, 350e-6, 500e-6]
+    wave = pulse_train(starts, [FULL_SCALE] * 4, [balanced_second(net) for net in nets], 650e-6)
     path = write(tmp_path / "residual.txt", wave)
     assert charge.main(["residual", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["q_first_pc"]) == pytest.approx(9.0, abs=0.05)
     assert float(printed["q_untrimmed_pc"]) == pytest.approx(6.0, abs=0.05)
     # centre +5 pC, half range 25 pC
     assert float(printed["untrimmed_pct_of_range"]) == pytest.approx(20.0, abs=0.3)

@@ -27,41 +27,43 @@ steps in the second phase.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet). They come from `signoff sim` runs of each
-bench, one corner at a time, on this revision's circuits: tt is tt_5v00_27c, ss is ss_4v50_0c and ff is
-ff_5v50_70c. The tt channel figures are from a run with the configuration as committed (gear, reltol
-1e-3). The ss and ff channel runs and the tt sequence run used reltol 1e-4, and every run but the tt
-channel and the residual used the logic before its last change, which touches only a TRIM_LOAD held
-through the release of reset and which those benches do not use. At tt the two tolerances gave the same channel figures within 0.04 pC.
+All figures are from the schematic; no layout is drawn yet. Unless a row says otherwise they come from
+one configuration run, `bash .ci/run` on a clean clone of the revision before the last change to the
+residual bench (33.5 minutes on 8 cores, 207 CPU-minutes), which ended `SIGNOFF OPEN` with every binding
+row built so far met and the rows of the parts not built yet open. tt is tt_5v00_27c, ss is ss_4v50_0c
+and ff is ff_5v50_70c.
 
 | row (bench) | limit | tt | ss | ff |
 |---|---|---|---|---|
-| unbalanced charge per full-scale pulse after calibration (channel) | within 10 pC | -3.59 pC | -3.01 pC | -5.78 pC |
-| mean electrode current, second period (channel) | within 5 nA | 0.50 nA | 0.48 nA | 0.47 nA |
+| unbalanced charge per full-scale pulse after calibration, two pulses (channel) | within 10 pC | -3.59, -3.56 pC | -3.05, -3.02 pC | -5.89, -5.86 pC |
+| mean electrode current, second period (channel) | within 5 nA | 0.50 nA | 0.50 nA | 0.50 nA |
 | first-phase charge, full scale (channel) | 2.032 nC within 2 % (tt), 5 % | 2.046 nC | 2.043 nC | 2.049 nC |
 | power less stimulation current (channel) | at most 80 uW at tt | 17.7 uW | 15.7 uW | 20.0 uW |
-| untrimmed charge, trim at 0 (residual) | reported | -3.27 pC | not run on this bench revision | not run on this bench revision |
-| untrimmed residual in the trim range (residual; ss with 20 samples) | at most 80 % | 14.6 % | 11.7 to 13.3 % in 7 samples of the previous bench revision | |
+| untrimmed residual in the trim range (residual) | at most 80 % at ss, 20 samples | 14.6 % | 12.4 % nominal, 10.0 to 13.7 % in 20 samples | 24.4 % |
+| untrimmed charge, trim at 0 (residual, present revision) | reported | -3.51 pC | | |
+| first full-scale pulse from a discharged hold capacitor (residual, present revision) | within 10 pC | -3.27 pC | | |
 | largest trim step (trim) | at most 2 pC | 1.58 pC | 1.57 pC | 1.61 pC |
-| sink plus trim less source, 16 us into phase 1 (settling, codes 1 and 127) | within 64 nA | -4.97 nA | -4.97 nA | -4.96 nA |
+| sink plus trim less source, 16 us into phase 1, codes 1 and 127 (settling) | within 64 nA | -4.97 nA | -4.97 nA | -4.96 nA |
 | hold droop at 70 C (droop) | within 0.5 mV | 0.016 mV | 0.014 mV | 0.017 mV |
 | hold-loop phase margin, least of codes 1 and 127 and both paths (loop) | at least 45 degrees | 63.8 | 59.2 | 55.8 |
-| VDDL lost in phase 1: short closed after / current 2.8 ms on (supply) | 5 us / 10 nA | 0.32 us / -0.62 nA | 0.62 us / -0.69 nA | 0.23 us / -0.62 nA |
-| VDDA rising with VDDL at 0: electrode current (supply) | within 10 nA | 0.15 nA | 0.24 nA | 1.75 nA |
+| loop operating point, sink against source (loop) | within 1 % | under 0.003 % | under 0.003 % | under 0.003 % |
 | least source headroom in phase 1 (channel) | printed | 1.85 V | 1.32 V | 2.36 V |
-| C_int step at the calibration window edges (channel) | within 10 mV | 4.9 mV | 4.2 mV | 5.7 mV |
-| charge measurement against the double layer (channel) | within 0.1 pC | 0.036 pC | 0.012 pC | 0.014 pC |
-| pulses at codes 0, 1, 2, 127 (sequence): count, charge at 1, 2, 127 | 3, each within 10 pC | 3; -3.80, -3.95, -3.53 pC | 3; -3.02, -3.14, -2.92 pC | 3; -4.71, -5.25, -5.79 pC |
+| C_int step at the calibration window edges (channel) | within 10 mV | 4.9 mV | 4.3 mV | 5.7 mV |
+| charge measurement against the double layer (channel) | within 0.1 pC | 0.036 pC | 0.027 pC | 0.043 pC |
+| pulses at codes 0, 1, 2, 127 (sequence): count; charge at 1, 2, 127 | 3; each within 10 pC | 3; -3.80, -3.95, -3.53 pC | 3; -3.02, -3.14, -2.92 pC | 3; -4.71, -5.25, -5.79 pC |
+| VDDL lost in phase 1: short closed after; current 2.8 ms on (supply) | 5 us; within 10 nA | 0.32 us; -0.62 nA | 0.62 us; -0.69 nA | 0.23 us; -0.62 nA |
+| VDDA rising with VDDL at 0: electrode current (supply) | within 10 nA | 0.15 nA | 0.24 nA | 1.75 nA |
 
-The calibration ended at trim code +0 at all three corners (channel bench): what it sees of the residual
-is under one step, and the -3 to -6 pC that remains is mostly pad and node charge at the phase edges,
-which the calibration cannot see. The residual figures at ss come from the previous revision of the
-residual bench, which waited for the start-up calibration before loading its codes; that run was stopped
-after 7 of its 20 mismatch samples. The present bench loads code 0 through the release of reset instead,
-and the configuration runs all 20 samples.
+The two rows marked present revision come from one `signoff sim` run of the residual bench at tt; the
+configuration run of the revision before read the untrimmed charge on the first pulse after reset
+(-3.27, -2.33 and -5.69 pC at tt, ss and ff), as the design failures log explains under
+'Residual read on the first pulse'. The place of the residual
+in the trim range uses only the pulses at -15 and +15 and did not change.
 
-The model, the logic's own bench, reset test and flow, the layout of the core and the planted faults are
-not built yet. `signoff/pending` lists each of them with its reason.
+The calibration ended at trim code +0 at all three corners (channel): what it sees of the residual is under
+one step, and the -3 to -6 pC that remains is mostly pad and node charge at the phase edges, which the
+calibration cannot see. The model, the logic's own bench, reset test and flow, the layout of the core and
+the planted faults are not built yet; `signoff/pending` lists each of them with its reason.
 
 ## Set-up on a fresh machine
 
@@ -142,20 +144,19 @@ ngspice (`make tables`) at the three corners; the reason for each size is writte
 
 ## Run times
 
-Measured on this machine (8 cores), one ngspice thread per run, with `signoff sim`:
+Run alone with `signoff sim`, one ngspice thread a run, on this machine (8 cores):
 
-| bench | corner | settings | time |
-|---|---|---|---|
-| channel (2.6 ms: reset, calibration, two periods) | tt | gear, reltol 1e-3 | 11.7 min |
-| channel | tt | gear, reltol 1e-4 | 17.3 min |
-| channel | ss | gear, reltol 1e-4 | 18.8 min |
-| channel | ff | gear, reltol 1e-4 | 19.6 min |
-| residual, one sample (430 us) | tt | gear, reltol 1e-3 | 3.2 min |
-| sequence (1.1 ms) | tt | gear, reltol 1e-4 | 13.2 min |
-| supply (3.7 ms) | tt | gear, reltol 1e-3 | 13.5 min |
-| trim, settling, droop and loop together, three corners | all | as in their decks | 1.9 min |
+| bench | corner | time |
+|---|---|---|
+| channel (2.6 ms: reset, calibration, two periods) | tt | 11.7 min |
+| residual, one sample (560 us, present revision) | tt | 6.1 min, with eight other runs on the machine |
+| trim, settling, droop and loop together, three corners | all | 1.9 min |
+
+In the configuration run above, with eight runs at once, the channel bench took 17.1, 16.4 and 16.0
+minutes at tt, ss and ff, a residual sample (430 us, previous revision) 4.1 to 4.7 minutes, the sequence
+bench 7.9 to 8.9 minutes and the supply bench 13.3 to 13.9 minutes.
 
 Most of a channel-level run goes into restarting the time step at the corners of the clock and logic
-edges (about 25 time points per edge), and the device evaluation of about 1,100 transistors. A profile of
-100 us of the channel bench at tt gave 3,180 time points and 9,195 iterations, with 68 % of the time in
-loading the matrix.
+edges (about 25 time points an edge) and into evaluating about 1,100 transistors. A profile of 100 us of
+the channel bench at tt gave 3,180 time points and 9,195 iterations, with 68 % of the time in loading the
+matrix.
