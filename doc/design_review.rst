@@ -29,7 +29,8 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - serious
      - 16 us of acquire through SOURCE_TO_SINK with the electrode shorted, then a make-before-break
        handover to the electrode with the loop closed.
-     - settling bench from HOLD at 0 V (q_phase1_pc); sequence bench, full scale after code 1
+     - settling bench from HOLD at 0 V (q_phase1_pc); sequence bench, full scale after code 1; residual
+       bench, first pulse after reset (row first_pulse_from_discharged_hold)
      - Fixed. From HOLD at 0 V the sink is within 5 nA of the source 16 us into phase 1 and phase 1 carries 2.046 nC at tt (settling); full scale after code 1 leaves -3.53 pC at tt, -2.92 at ss, -5.79 at ff (sequence); the first pulse after reset, from a discharged hold, leaves -3.27 pC at tt (residual) and up to +5.8 pC in one of 20 mismatch samples at ss.
    * - R3
      - The integration window opened on the edge that released SNK from VDDA, dumping SNK's charge and
