@@ -92,3 +92,13 @@ Window of the charge integration
    Integrating to the logic's phase-2 end mark would leave out the end of phase 2 and the equalisation of
    the pads in the last gap. The window runs from the phase-1 make to the closing of the short, both taken
    from the switch controls after their level shifters.
+
+Comparison in a .control let
+   The first channel run ended in "ambiguous output redirect" after 14 minutes of simulation, before it
+   wrote its waveforms, because a `>` inside a `let` is read as a redirect. The deck compares with `gt`.
+
+Current after a VDDL loss
+   The supply bench first read the electrode current 20 to 100 us after VDDL was lost and got -3 uA at
+   typical. That is the closed short discharging the double layer (about 85 mV through 22 kohm, tau
+   0.34 ms), not a driven current. The bench now reads it 2.8 to 3 ms after the loss, where the
+   discharge is under a nanoampere, and gets -0.62 to -0.69 nA over the corners.

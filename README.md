@@ -27,11 +27,10 @@ steps in the second phase.
 
 ## Results
 
-All figures are from the schematic; no layout is drawn yet. Unless a row says otherwise they come from
-one configuration run, `bash .ci/run` on a clean clone of the revision before the last change to the
-residual bench (33.5 minutes on 8 cores, 207 CPU-minutes), which ended `SIGNOFF OPEN` with every binding
-row built so far met and the rows of the parts not built yet open. tt is tt_5v00_27c, ss is ss_4v50_0c
-and ff is ff_5v50_70c.
+All figures are from the schematic; no layout is drawn yet. They come from one configuration run,
+`bash .ci/run` on a clean clone with an empty HOME (35.3 minutes on 8 cores, 222 CPU-minutes), which ended
+`SIGNOFF OPEN` with every binding row built so far met and the rows of the parts not built yet open. tt is
+tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c.
 
 | row (bench) | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -39,9 +38,9 @@ and ff is ff_5v50_70c.
 | mean electrode current, second period (channel) | within 5 nA | 0.50 nA | 0.50 nA | 0.50 nA |
 | first-phase charge, full scale (channel) | 2.032 nC within 2 % (tt), 5 % | 2.046 nC | 2.043 nC | 2.049 nC |
 | power less stimulation current (channel) | at most 80 uW at tt | 17.7 uW | 15.7 uW | 20.0 uW |
-| untrimmed residual in the trim range (residual) | at most 80 % at ss, 20 samples | 14.6 % | 12.4 % nominal, 10.0 to 13.7 % in 20 samples | 24.4 % |
-| untrimmed charge, trim at 0 (residual, present revision) | reported | -3.51 pC | | |
-| first full-scale pulse from a discharged hold capacitor (residual, present revision) | within 10 pC | -3.27 pC | | |
+| untrimmed residual in the trim range (residual) | at most 80 % at ss, 20 samples | 14.7 % | 10.1 to 13.7 % in 20 samples | 24.6 % |
+| untrimmed charge, trim at 0 (residual) | reported | -3.51 pC | -3.01 pC | -5.79 pC |
+| first full-scale pulse from a discharged hold capacitor (residual) | within 10 pC | -3.27 pC | -2.33 pC | -5.69 pC |
 | largest trim step (trim) | at most 2 pC | 1.58 pC | 1.57 pC | 1.61 pC |
 | sink plus trim less source, 16 us into phase 1, codes 1 and 127 (settling) | within 64 nA | -4.97 nA | -4.97 nA | -4.96 nA |
 | hold droop at 70 C (droop) | within 0.5 mV | 0.016 mV | 0.014 mV | 0.017 mV |
@@ -54,11 +53,9 @@ and ff is ff_5v50_70c.
 | VDDL lost in phase 1: short closed after; current 2.8 ms on (supply) | 5 us; within 10 nA | 0.32 us; -0.62 nA | 0.62 us; -0.69 nA | 0.23 us; -0.62 nA |
 | VDDA rising with VDDL at 0: electrode current (supply) | within 10 nA | 0.15 nA | 0.24 nA | 1.75 nA |
 
-The two rows marked present revision come from one `signoff sim` run of the residual bench at tt; the
-configuration run of the revision before read the untrimmed charge on the first pulse after reset
-(-3.27, -2.33 and -5.69 pC at tt, ss and ff), as the design failures log explains under
-'Residual read on the first pulse'. The place of the residual
-in the trim range uses only the pulses at -15 and +15 and did not change.
+The first pulse after reset is reported apart because it starts from a discharged hold capacitor; one
+of 20 mismatch samples at ss gave +5.8 pC on it in an earlier run, as the design failures log explains
+under 'Residual read on the first pulse'.
 
 The calibration ended at trim code +0 at all three corners (channel): what it sees of the residual is under
 one step, and the -3 to -6 pC that remains is mostly pad and node charge at the phase edges, which the
@@ -152,9 +149,9 @@ Run alone with `signoff sim`, one ngspice thread a run, on this machine (8 cores
 | residual, one sample (560 us, present revision) | tt | 6.1 min, with eight other runs on the machine |
 | trim, settling, droop and loop together, three corners | all | 1.9 min |
 
-In the configuration run above, with eight runs at once, the channel bench took 17.1, 16.4 and 16.0
-minutes at tt, ss and ff, a residual sample (430 us, previous revision) 4.1 to 4.7 minutes, the sequence
-bench 7.9 to 8.9 minutes and the supply bench 13.3 to 13.9 minutes.
+In an earlier configuration run (33.5 minutes), with eight runs at once, the channel bench took 17.1, 16.4
+and 16.0 minutes at tt, ss and ff, a residual sample of the previous 430 us revision 4.1 to 4.7 minutes,
+the sequence bench 7.9 to 8.9 minutes and the supply bench 13.3 to 13.9 minutes.
 
 Most of a channel-level run goes into restarting the time step at the corners of the clock and logic
 edges (about 25 time points an edge) and into evaluating about 1,100 transistors. A profile of 100 us of
