@@ -102,3 +102,8 @@ Current after a VDDL loss
    typical. That is the closed short discharging the double layer (about 85 mV through 22 kohm, tau
    0.34 ms), not a driven current. The bench now reads it 2.8 to 3 ms after the loss, where the
    discharge is under a nanoampere, and gets -0.62 to -0.69 nA over the corners.
+
+Supply bench time-out
+   In one configuration run on a more heavily loaded machine (290 CPU-minutes against 222 before) the
+   supply bench, 13 to 14 minutes in earlier runs, had not finished within its 20-minute time-out at
+   any corner. The channel-level benches now have 45 minutes each.
