@@ -1,14 +1,14 @@
 PYTHON ?= python3
 CONFIG := signoff/bucbal.toml
 TYPICAL := tt_5v00_27c
-LOGIC_LIB := build/logic/bucbal_logic_cosim.so
-RTL := $(wildcard rtl/*.sv)
+LOGIC_LIBS := build/logic/bucbal_logic_cosim.so build/logic/bucbal_status_cosim.so
+LOGIC_CORE := rtl/bucbal_logic.sv rtl/bucbal_sequencer.sv rtl/bucbal_sync.sv
 
 .PHONY: all logic tables test signoff check channel clean
 
 all: logic
 
-logic: $(LOGIC_LIB)
+logic: $(LOGIC_LIBS)
 
 # gm/ID tables (committed; remade only on request)
 tables:
@@ -28,12 +28,13 @@ channel: logic
 	signoff sim $(CONFIG) channel --corner $(TYPICAL)
 	$(PYTHON) -m bucbal.plots channel build/signoff/bucbal.sim.channel/spec/channel/$(TYPICAL)/waveforms.txt doc/channel_typical.png
 
-# vlnggen names its output after the first .v argument; with .sv alone it writes a hidden ".so"
-$(LOGIC_LIB): $(RTL)
-	rm -rf build/logic && mkdir -p build/logic
-	cd build/logic && ngspice vlnggen -- --top-module bucbal_logic_cosim ../../rtl/bucbal_logic_cosim.sv \
-		../../rtl/bucbal_logic.sv ../../rtl/bucbal_sequencer.sv ../../rtl/bucbal_sync.sv
-	mv build/logic/.so $@
+# vlnggen names its output after the first .v argument; with .sv alone it writes a hidden ".so",
+# so each wrapper is built in a folder of its own
+build/logic/%.so: rtl/%.sv $(LOGIC_CORE)
+	rm -rf build/logic/$* && mkdir -p build/logic/$*
+	cd build/logic/$* && ngspice vlnggen -- --top-module $* ../../../rtl/$*.sv \
+		$(addprefix ../../../,$(LOGIC_CORE))
+	mv build/logic/$*/.so $@
 
 clean:
 	rm -rf build

@@ -1,7 +1,12 @@
 * Channel fixture: supplies, bench bias, electrode and clock around the whole channel
 .param vdda_start={vdd} t_vdda=1u vddl_start={vddl} t_vddl_on=1u t_vddl_off=1 vddl_end={vddl} t_reset=10u
 vvdda vdda 0 pwl(0 {vdda_start} {t_vdda} {vdda_start} {t_vdda+10u} {vdd})
-vvddl vddl 0 pwl(0 {vddl_start} {t_vddl_on} {vddl_start} {t_vddl_on+5u} {vddl} {t_vddl_off} {vddl} {t_vddl_off+1u} {vddl_end})
+vvddl vddl_source 0 pwl(0 {vddl_start} {t_vddl_on} {vddl_start} {t_vddl_on+5u} {vddl} {t_vddl_off} {vddl} {t_vddl_off+1u} {vddl_end})
+
+* two optional 1 us sags of VDDL, to vddl_sag, starting at t_sag1 and t_sag2
+.param t_sag1=10 t_sag2=20 vddl_sag=1.3 sag={vddl-vddl_sag}
+vsag vddl vddl_source pwl(0 0 {t_sag1} 0 {t_sag1+100n} {-sag} {t_sag1+1.1u} {-sag} {t_sag1+1.2u} 0
++ {t_sag2} 0 {t_sag2+100n} {-sag} {t_sag2+1.1u} {-sag} {t_sag2+1.2u} 0)
 
 * bias from the bench, each through its source impedance
 iibias vdda ibias 1u
@@ -43,13 +48,14 @@ rtrim3 trim3_drive trim3 50
 rtrim4 trim4_drive trim4 50
 
 xchan vdda vddl 0 ea eb iref ibias vref clk rst_n trig amp0 amp1 amp2 amp3 amp4 amp5 amp6
-+ cal trim_load trim0 trim1 trim2 trim3 trim4 busy cal_done missed trim_out0 trim_out1 trim_out2 trim_out3 trim_out4
++ cal trim_load trim0 trim1 trim2 trim3 trim4 busy cal_done missed fault trim_out0 trim_out1 trim_out2 trim_out3 trim_out4
 + bucbal_channel
 
 * status outputs load the kit buffers as a pad driver would
 cbusy busy 0 5f
 ccal_done cal_done 0 5f
 cmissed missed 0 5f
+cfault fault 0 5f
 ctrim_out0 trim_out0 0 5f
 ctrim_out1 trim_out1 0 5f
 ctrim_out2 trim_out2 0 5f

@@ -5,6 +5,7 @@ Bucbal hold loop: AC loop gain at the operating point of acquire or phase 1
 * so that the operating point carries the phase-1 current through the electrode.
 
 .param code=127 path=0
+.csparam code={code}
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)}
 .param bit5={floor(code/32)-2*floor(code/64)} bit6={floor(code/64)-2*floor(code/128)}
@@ -84,13 +85,17 @@ vdrive drive 0 dc 0 ac 1
 set num_threads=1
 save all
 op
+* In this bench the sink and source currents are one branch, so the operating point is judged
+* by SNK against VREF and by the source against the code's nominal current.
 let i_sink_ua = i(vsink)*1e6
 let i_source_ua = i(vsource)*1e6
-let op_error_pct = 100*(i_sink_ua - i_source_ua)/i_source_ua
+let i_nominal_ua = $&code*0.5
+let source_error_pct = 100*(i_source_ua - i_nominal_ua)/i_nominal_ua
+let snk_vref_mv = 1000*(v(snk) - v(vref))
 let hold_v = v(hold)
 let snk_v = v(snk)
 let src_headroom_v = v(vdda) - v(src)
-print i_sink_ua i_source_ua op_error_pct hold_v snk_v src_headroom_v
+print i_sink_ua i_source_ua source_error_pct snk_vref_mv hold_v snk_v src_headroom_v
 ac dec 20 0.01 1g
 let loop_gain = -v(snk)/v(sense)
 let loop_db = db(loop_gain)

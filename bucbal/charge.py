@@ -12,6 +12,9 @@ import numpy as np
 C_DOUBLE_LAYER = 15e-9
 R_FARADAIC = 10e6
 
+# One trim step moves the phase-2 current by 50 nA for the 32 us of phase 2
+TRIM_STEP_CHARGE = 50e-9 * 32e-6
+
 # Bench waveform columns, named by the decks' `let` vectors
 TIME = "time"
 CURRENT = "i_el"  # through the 20 kohm series resistor, EA towards EB (phase 1 positive)
@@ -93,11 +96,13 @@ def integrate(time, value, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
 
 
-def pulses(wave):
-    """Each pulse runs from its phase-1 make to the next closing of the short."""
+def pulses(wave, until=None):
+    """Each pulse runs from its phase-1 make to the next closing of the short; only those that start before until."""
     need(wave, TIME, PHASE1, PHASE2, SHORT_OPEN)
     time = wave[TIME]
     starts = crossings(time, wave[PHASE1], rising=True)
+    if until is not None:
+        starts = starts[starts < until]
     seconds = crossings(time, wave[PHASE2], rising=True)
     closes = crossings(time, wave[SHORT_OPEN], rising=False)
     found = []
@@ -214,16 +219,45 @@ def channel_figures(wave):
     return figures
 
 
-def pulse_figures(wave, names):
-    """Net and first-phase charge of each pulse, named in order; the count must match."""
-    found = pulses(wave)
+def pulse_figures(wave, names, trims=None, until=None):
+    """Net and first-phase charge of each pulse, named in order; the count must match.
+
+    trims maps a pulse's name to the signed trim applied in its phase 2 (positive adds sink current).
+    For those pulses the charge less the trim's nominal share, -trim * 1.6 pC, is printed as well.
+    """
+    trims = trims or {}
+    unknown = sorted(set(trims) - set(names))
+    if unknown:
+        raise WaveformError(f"trims given for pulses that are not named: {', '.join(unknown)}")
+    found = pulses(wave, until)
     if len(found) != len(names):
         raise WaveformError(f"expected {len(names)} pulses ({', '.join(names)}), found {len(found)}")
     figures = [("pulse_count", len(found))]
     for name, pulse in zip(names, found):
         net, first, error = pulse_charges(wave, pulse)
         figures += [(f"q_{name}_pc", net * 1e12), (f"q_phase1_{name}_pc", first * 1e12), ("q_check_error_pc", error * 1e12)]
+        if name in trims:
+            nominal = -trims[name] * TRIM_STEP_CHARGE
+            figures.append((f"q_{name}_trim_error_pc", (net - nominal) * 1e12))
     return figures
+
+
+def parse_trims(text):
+    """'name:trim,name:trim' into a dictionary of signed integer trims."""
+    trims = {}
+    for item in text.split(","):
+        if not item:
+            continue
+        name, separator, value = item.partition(":")
+        if not separator or not name:
+            raise WaveformError(f"a trim must read name:code, not {item!r}")
+        try:
+            trims[name] = int(value)
+        except ValueError:
+            raise WaveformError(f"the trim of {name} is not a whole number: {value!r}") from None
+        if not -15 <= trims[name] <= 15:
+            raise WaveformError(f"the trim of {name} lies outside -15 to 15: {trims[name]}")
+    return trims
 
 
 def residual_figures(wave):
@@ -251,6 +285,8 @@ def main(argv=None):
     parser.add_argument("kind", choices=["channel", "pulses", "residual"])
     parser.add_argument("file", nargs="?", help="waveform file; default: waveforms.txt in $SIGNOFF_DIR")
     parser.add_argument("--names", default="", help="pulses: comma-separated names of the pulses in order")
+    parser.add_argument("--trims", default="", help="pulses: name:trim pairs for pulses with a stored trim")
+    parser.add_argument("--until", type=float, help="pulses: take only the pulses that start before this time, in seconds")
     args = parser.parse_args(argv)
     path = args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "waveforms.txt"
     try:
@@ -263,7 +299,7 @@ def main(argv=None):
             names = [name for name in args.names.split(",") if name]
             if not names:
                 raise WaveformError("pulses needs --names")
-            figures = pulse_figures(wave, names)
+            figures = pulse_figures(wave, names, parse_trims(args.trims), args.until)
     except WaveformError as error:
         print(f"charge: {error}", file=sys.stderr)
         return 1

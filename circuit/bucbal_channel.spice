@@ -1,11 +1,11 @@
 * Bucbal channel: every analog block, the level shifters and the logic
 .subckt bucbal_channel VDDA VDDL VSS EA EB IREF IBIAS VREF CLK RST_N TRIG AMP0 AMP1 AMP2 AMP3 AMP4 AMP5 AMP6
-+ CAL TRIM_LOAD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BUSY CAL_DONE MISSED TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4
++ CAL TRIM_LOAD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BUSY CAL_DONE MISSED FAULT TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4
 
 * logic
-xdigital VDDL VSS CLK RST_N TRIG AMP0 AMP1 AMP2 AMP3 AMP4 AMP5 AMP6 CAL TRIM_LOAD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 COMPARATOR
+xdigital VDDL VSS CLK RST_N TRIG AMP0 AMP1 AMP2 AMP3 AMP4 AMP5 AMP6 CAL TRIM_LOAD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 COMPARATOR FORCED_L
 + SOURCE_ON0_L SOURCE_ON1_L SOURCE_ON2_L SOURCE_ON3_L SOURCE_ON4_L SOURCE_ON5_L SOURCE_ON6_L SINK_ON_L OTA_ON_L SAMPLE_L SOURCE_TO_A_L B_TO_SINK_L SUPPLY_TO_B_L A_TO_SINK_L SHORT_OPEN_L SOURCE_TO_SINK_L DUMP_L REPLICA_L MAG0_L MAG1_L MAG2_L MAG3_L ADD_L REMOVE_L INTEGRATE_L RESET_L COMPARATOR_ON_L STROBE_L
-+ BUSY CAL_DONE MISSED TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 bucbal_digital
++ BUSY CAL_DONE MISSED FAULT TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 bucbal_digital
 
 * safety shifters, forced while VDDL is low
 xmonitor VDDA VSS VDDL FORCE bucbal_supply_monitor
@@ -40,6 +40,7 @@ xup_reset VDDL VDDA VSS RESET_L VSS RESET_H RESET_HB bucbal_level_up
 xup_comparator_on VDDL VDDA VSS COMPARATOR_ON_L VSS COMPARATOR_ON_H COMPARATOR_ON_HB bucbal_level_up
 xup_strobe VDDL VDDA VSS STROBE_L VSS STROBE_H STROBE_HB bucbal_level_up
 xdown VDDL VSS COMPARATOR_H COMPARATOR bucbal_level_down
+xdown_force VDDL VSS FORCE FORCED_L bucbal_level_down
 
 * analog
 xbias VDDA VSS IBIAS IOTA ISINK ISOURCE ITRIM ICOMP bucbal_bias

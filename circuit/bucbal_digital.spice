@@ -1,9 +1,9 @@
 * Bucbal logic in d_cosim, with the kit's buffers on its outputs
 .subckt bucbal_digital VDDL VSS CLK RST_N TRIG AMP0 AMP1 AMP2 AMP3 AMP4 AMP5 AMP6 CAL TRIM_LOAD
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 COMPARATOR SOURCE_ON0 SOURCE_ON1 SOURCE_ON2 SOURCE_ON3 SOURCE_ON4
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 COMPARATOR FORCED SOURCE_ON0 SOURCE_ON1 SOURCE_ON2 SOURCE_ON3 SOURCE_ON4
 + SOURCE_ON5 SOURCE_ON6 SINK_ON OTA_ON SAMPLE SOURCE_TO_A B_TO_SINK SUPPLY_TO_B A_TO_SINK SHORT_OPEN
 + SOURCE_TO_SINK DUMP REPLICA MAG0 MAG1 MAG2 MAG3 ADD REMOVE INTEGRATE RESET COMPARATOR_ON STROBE
-+ BUSY CAL_DONE MISSED TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4
++ BUSY CAL_DONE MISSED FAULT TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4
 
 * Input and wire load of each pin
 CCLK CLK VSS 5f
@@ -24,33 +24,41 @@ CTRIM2 TRIM2 VSS 5f
 CTRIM3 TRIM3 VSS 5f
 CTRIM4 TRIM4 VSS 5f
 CCOMPARATOR COMPARATOR VSS 5f
+CFORCED FORCED VSS 5f
 
 * Inputs
 Ainputs [ CLK RST_N TRIG AMP0 AMP1 AMP2 AMP3 AMP4 AMP5 AMP6 CAL TRIM_LOAD TRIM0 TRIM1 TRIM2 TRIM3
-+ TRIM4 COMPARATOR]
++ TRIM4 COMPARATOR FORCED]
 + [ clk_d rst_n_d trig_d amp0_d amp1_d amp2_d amp3_d amp4_d amp5_d amp6_d cal_d trim_load_d trim0_d
-+ trim1_d trim2_d trim3_d trim4_d comparator_d] bucbal_digital_in
++ trim1_d trim2_d trim3_d trim4_d comparator_d forced_d] bucbal_digital_in
 .model bucbal_digital_in adc_bridge in_low=0.7 in_high=0.9
 
 * Logic
+* One d_cosim instance carries at most 32 outputs, so the status pins come from a second instance
+* of the same logic on the same inputs.
 Alogic [ clk_d rst_n_d trig_d amp6_d amp5_d amp4_d amp3_d amp2_d amp1_d amp0_d cal_d trim_load_d
-+ trim4_d trim3_d trim2_d trim1_d trim0_d comparator_d]
++ trim4_d trim3_d trim2_d trim1_d trim0_d comparator_d forced_d]
 + [ source_on6_d source_on5_d source_on4_d source_on3_d source_on2_d source_on1_d source_on0_d
 + sink_on_d ota_on_d sample_d source_to_a_d b_to_sink_d supply_to_b_d a_to_sink_d short_open_d
 + source_to_sink_d dump_d replica_d mag3_d mag2_d mag1_d mag0_d add_d remove_d integrate_d reset_d
-+ comparator_on_d strobe_d busy_d cal_done_d missed_d trim_out4_d] bucbal_logic
++ comparator_on_d strobe_d] bucbal_logic
 .model bucbal_logic d_cosim simulation="$ROOT/build/logic/bucbal_logic_cosim.so"
+Astatus [ clk_d rst_n_d trig_d amp6_d amp5_d amp4_d amp3_d amp2_d amp1_d amp0_d cal_d trim_load_d
++ trim4_d trim3_d trim2_d trim1_d trim0_d comparator_d forced_d]
++ [ busy_d cal_done_d missed_d fault_d trim_out4_d trim_out3_d trim_out2_d trim_out1_d trim_out0_d]
++ bucbal_status
+.model bucbal_status d_cosim simulation="$ROOT/build/logic/bucbal_status_cosim.so"
 
 * Outputs
 Aoutputs [ source_on0_d source_on1_d source_on2_d source_on3_d source_on4_d source_on5_d
 + source_on6_d sink_on_d ota_on_d sample_d source_to_a_d b_to_sink_d supply_to_b_d a_to_sink_d
 + short_open_d source_to_sink_d dump_d replica_d mag0_d mag1_d mag2_d mag3_d add_d remove_d
-+ integrate_d reset_d comparator_on_d strobe_d busy_d cal_done_d missed_d mag0_d mag1_d mag2_d
-+ mag3_d trim_out4_d]
++ integrate_d reset_d comparator_on_d strobe_d busy_d cal_done_d missed_d fault_d trim_out0_d
++ trim_out1_d trim_out2_d trim_out3_d trim_out4_d]
 + [ source_on0_a source_on1_a source_on2_a source_on3_a source_on4_a source_on5_a source_on6_a
 + sink_on_a ota_on_a sample_a source_to_a_a b_to_sink_a supply_to_b_a a_to_sink_a short_open_a
 + source_to_sink_a dump_a replica_a mag0_a mag1_a mag2_a mag3_a add_a remove_a integrate_a reset_a
-+ comparator_on_a strobe_a busy_a cal_done_a missed_a trim_out0_a trim_out1_a trim_out2_a
++ comparator_on_a strobe_a busy_a cal_done_a missed_a fault_a trim_out0_a trim_out1_a trim_out2_a
 + trim_out3_a trim_out4_a] bucbal_digital_out
 .model bucbal_digital_out dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
 
@@ -85,6 +93,7 @@ XSTROBE strobe_a VSS VSS VDDL VDDL STROBE sky130_fd_sc_hd__buf_2
 XBUSY busy_a VSS VSS VDDL VDDL BUSY sky130_fd_sc_hd__buf_2
 XCAL_DONE cal_done_a VSS VSS VDDL VDDL CAL_DONE sky130_fd_sc_hd__buf_2
 XMISSED missed_a VSS VSS VDDL VDDL MISSED sky130_fd_sc_hd__buf_2
+XFAULT fault_a VSS VSS VDDL VDDL FAULT sky130_fd_sc_hd__buf_2
 XTRIM_OUT0 trim_out0_a VSS VSS VDDL VDDL TRIM_OUT0 sky130_fd_sc_hd__buf_2
 XTRIM_OUT1 trim_out1_a VSS VSS VDDL VDDL TRIM_OUT1 sky130_fd_sc_hd__buf_2
 XTRIM_OUT2 trim_out2_a VSS VSS VDDL VDDL TRIM_OUT2 sky130_fd_sc_hd__buf_2

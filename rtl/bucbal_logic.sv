@@ -3,7 +3,8 @@
 // are reduced to one-cycle pulses on their rising edges. A trigger with AMP at zero asks for
 // nothing and is dropped here. Reset is asserted asynchronously and released on a clock edge, and
 // the sequencer then runs the start-up calibration, unless TRIM_LOAD is held through the release of
-// reset to load a stored code in its place.
+// reset to load a stored code in its place. FORCED, the analog side's safe-state force shifted down
+// to VDDL, is caught asynchronously so that a force shorter than a clock period is still seen.
 module bucbal_logic (
     input  logic       clk,
     input  logic       rst_n,
@@ -13,6 +14,7 @@ module bucbal_logic (
     input  logic       trim_load,
     input  logic [4:0] trim,
     input  logic       comparator,
+    input  logic       forced,
 
     output logic [6:0] source_on,
     output logic       sink_on,
@@ -36,6 +38,7 @@ module bucbal_logic (
     output logic       busy,
     output logic       cal_done,
     output logic       missed,
+    output logic       fault,
     output logic [4:0] trim_out
 );
 
@@ -51,19 +54,30 @@ module bucbal_logic (
 
   assign reset_n = reset_chain[1];
 
+  // Force catcher
+
+  // Set while FORCED is high and cleared by the first clock edge after it falls, so the
+  // synchroniser below samples it at least once.
+  logic force_caught;
+
+  always_ff @(posedge clk or posedge forced) begin
+    if (forced) force_caught <= 1'b1;
+    else force_caught <= 1'b0;
+  end
+
   // Request synchronisers
 
-  logic trig_sync, cal_sync, trim_load_sync;
+  logic trig_sync, cal_sync, trim_load_sync, forced_sync;
 
   // The synchronisers leave reset with RST_N itself, so a TRIM_LOAD held through the release of
   // reset is already seen in the sequencer's first cycle, ahead of the start-up calibration.
   bucbal_sync #(
-      .WIDTH(3)
+      .WIDTH(4)
   ) requests (
       .clk    (clk),
       .reset_n(rst_n),
-      .in     ({trig, cal, trim_load}),
-      .out    ({trig_sync, cal_sync, trim_load_sync})
+      .in     ({trig, cal, trim_load, force_caught}),
+      .out    ({trig_sync, cal_sync, trim_load_sync, forced_sync})
   );
 
   // Rising edges
@@ -94,6 +108,7 @@ module bucbal_logic (
       .trim_in         (trim),
       .amplitude_in    (amp),
       .comparator      (comparator),
+      .forced          (forced_sync),
       .source_on       (source_on),
       .sink_on         (sink_on),
       .ota_on          (ota_on),
@@ -116,6 +131,7 @@ module bucbal_logic (
       .busy            (busy),
       .calibration_done(cal_done),
       .missed          (missed),
+      .fault           (fault),
       .trim_out        (trim_out)
   );
 

@@ -4,7 +4,9 @@
 // its clock edge. The half-cycle events (short release, sample open, comparator strobe) come from
 // negedge flops. The search works in the trim register itself: the sign step sets TRIM[4] from the
 // comparator, and each magnitude step sets its trial bit at the step's start and keeps it while the
-// comparator agrees with the sign.
+// comparator agrees with the sign. When the analog side forces its safe state, a pulse ends at once in
+// the short state, a calibration is dropped and starts again once the force has gone, and FAULT is set
+// until the next CAL or reset.
 module bucbal_sequencer (
     input  logic       clk,
     input  logic       reset_n,
@@ -14,6 +16,7 @@ module bucbal_sequencer (
     input  logic [4:0] trim_in,
     input  logic [6:0] amplitude_in,
     input  logic       comparator,
+    input  logic       forced,
 
     output logic [6:0] source_on,
     output logic       sink_on,
@@ -37,6 +40,7 @@ module bucbal_sequencer (
     output logic       busy,
     output logic       calibration_done,
     output logic       missed,
+    output logic       fault,
     output logic [4:0] trim_out
 );
 
@@ -52,13 +56,17 @@ module bucbal_sequencer (
   localparam logic [2:0] STEPS_LAST = 3'd4;
   localparam logic [6:0] CALIBRATION_CODE = 7'd127;
 
+  // At code 1 the sink carries 0.5 uA, so more than six remove steps of 50 nA would leave the
+  // phase-2 stack under 0.2 uA. From code 2 on every magnitude fits.
+  localparam logic [3:0] REMOVE_CAP_CODE1 = 4'd6;
+
   mode_t      mode, mode_next;
   logic [4:0] cycle, cycle_next;
   logic [2:0] step, step_next;
   logic [6:0] amplitude, amplitude_next;
   logic [4:0] trim, trim_next;
   logic       pending, pending_next;
-  logic       done_next, missed_next;
+  logic       done_next, missed_next, fault_next;
 
   // Next state
 
@@ -71,11 +79,15 @@ module bucbal_sequencer (
     pending_next   = pending;
     done_next      = calibration_done;
     missed_next    = missed;
+    fault_next     = (fault & ~calibrate) | forced;
 
     case (mode)
       IDLE: begin
         cycle_next = '0;
-        if (trigger) begin
+        if (forced) begin
+          if (trigger) missed_next = 1'b1;
+          pending_next = pending | calibrate;
+        end else if (trigger) begin
           mode_next      = PULSE;
           amplitude_next = amplitude_in;
           missed_next    = 1'b0;
@@ -96,7 +108,7 @@ module bucbal_sequencer (
 
       PULSE: begin
         if (trigger) missed_next = 1'b1;
-        if (cycle == PULSE_LAST) begin
+        if (forced || cycle == PULSE_LAST) begin
           mode_next  = IDLE;
           cycle_next = '0;
         end
@@ -121,6 +133,14 @@ module bucbal_sequencer (
             trim_next[3'd3-step] = 1'b1;
           end
         end
+
+        if (forced) begin
+          mode_next    = IDLE;
+          cycle_next   = '0;
+          trim_next    = '0;
+          pending_next = 1'b1;
+          done_next    = 1'b0;
+        end
       end
 
       default: mode_next = IDLE;
@@ -139,6 +159,7 @@ module bucbal_sequencer (
       pending          <= 1'b1;
       calibration_done <= 1'b0;
       missed           <= 1'b0;
+      fault            <= 1'b0;
     end else begin
       mode             <= mode_next;
       cycle            <= cycle_next;
@@ -148,6 +169,7 @@ module bucbal_sequencer (
       pending          <= pending_next;
       calibration_done <= done_next;
       missed           <= missed_next;
+      fault            <= fault_next;
     end
   end
 
@@ -158,6 +180,7 @@ module bucbal_sequencer (
   logic supply_to_b_next, a_to_sink_next, short_window_next, source_to_sink_next;
   logic dump_next, replica_next, trim_on_next, integrate_next, integrator_reset_next;
   logic comparator_on_next;
+  logic [3:0] magnitude_next;
   logic sample_window, short_window;
 
   always_comb begin
@@ -212,6 +235,10 @@ module bucbal_sequencer (
 
       default: ;
     endcase
+
+    magnitude_next = trim_next[3:0];
+    if (mode_next == PULSE && amplitude_next == 7'd1 && !trim_next[4] && magnitude_next > REMOVE_CAP_CODE1)
+      magnitude_next = REMOVE_CAP_CODE1;
   end
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -228,6 +255,7 @@ module bucbal_sequencer (
       source_to_sink   <= 1'b0;
       dump             <= 1'b0;
       replica          <= 1'b0;
+      magnitude        <= '0;
       add              <= 1'b0;
       remove           <= 1'b0;
       integrate        <= 1'b0;
@@ -246,6 +274,7 @@ module bucbal_sequencer (
       source_to_sink   <= source_to_sink_next;
       dump             <= dump_next;
       replica          <= replica_next;
+      magnitude        <= magnitude_next;
       add              <= trim_on_next & trim_next[4];
       remove           <= trim_on_next & ~trim_next[4];
       integrate        <= integrate_next;
@@ -275,8 +304,7 @@ module bucbal_sequencer (
   assign short_open = short_window & released;
   assign sample     = sample_window & ~holding;
 
-  assign busy      = mode != IDLE;
-  assign magnitude = trim[3:0];
-  assign trim_out  = trim;
+  assign busy     = mode != IDLE;
+  assign trim_out = trim;
 
 endmodule

@@ -196,3 +196,43 @@ def test_residual_place_in_trim_range(tmp_path, capsys):
     # centre +5 pC, half range 25 pC
     assert float(printed["untrimmed_pct_of_range"]) == pytest.approx(20.0, abs=0.3)
     assert float(printed["trim_range_pc"]) == pytest.approx(50.0, abs=0.1)
+
+
+def test_stored_trim_error_against_nominal(tmp_path, capsys):
+    # code 1 with an applied remove of 6 steps: phase 2 is 0.3 uA short, +9.6 pC, plus a -2 pC residual;
+    # code 1 with an add of 15: phase 2 is 0.75 uA long, -24 pC, plus the same residual
+    lsb = 0.5e-6
+    seconds = [lsb - 0.3e-6 + 2e-12 / PHASE, lsb + 0.75e-6 + 2e-12 / PHASE]
+    wave = pulse_train([50e-6, 200e-6], [lsb, lsb], seconds, 350e-6)
+    path = write(tmp_path / "trims.txt", wave)
+    assert charge.main(["pulses", str(path), "--names", "remove,add", "--trims", "remove:-6,add:15"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["q_remove_pc"]) == pytest.approx(7.6, abs=0.05)
+    assert float(printed["q_add_pc"]) == pytest.approx(-26.0, abs=0.05)
+    assert float(printed["q_remove_trim_error_pc"]) == pytest.approx(-2.0, abs=0.05)
+    assert float(printed["q_add_trim_error_pc"]) == pytest.approx(-2.0, abs=0.05)
+    # the same trims with their signs swapped miss by twice the nominal share
+    assert charge.main(["pulses", str(path), "--names", "remove,add", "--trims", "remove:6,add:-15"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["q_remove_trim_error_pc"]) == pytest.approx(17.2, abs=0.05)
+    assert float(printed["q_add_trim_error_pc"]) == pytest.approx(-50.0, abs=0.05)
+
+
+def test_garbled_trims_fail(tmp_path):
+    wave = pulse_train([50e-6], [FULL_SCALE], [FULL_SCALE], 200e-6)
+    path = write(tmp_path / "one.txt", wave)
+    for trims in ["one", "one:", "one:x", "one:16", "other:3", ":3"]:
+        assert charge.main(["pulses", str(path), "--names", "one", "--trims", trims]) == 1
+
+
+def test_until_leaves_out_a_cut_pulse(tmp_path, capsys):
+    # a last pulse whose phase 2 never comes, as when the safe state ends it in phase 1
+    wave = pulse_train([50e-6, 200e-6], [FULL_SCALE] * 2, [balanced_second(1e-12), FULL_SCALE], 350e-6)
+    cut = wave["time"] > 200e-6 + PHASE / 2
+    wave["m_p2"][cut] = 0.0
+    wave["i_el"][cut] = 0.0
+    path = write(tmp_path / "cut.txt", wave)
+    assert charge.main(["pulses", str(path), "--names", "full"]) == 1
+    assert charge.main(["pulses", str(path), "--names", "full", "--until", "150e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["q_full_pc"]) == pytest.approx(1.0, abs=0.05)
