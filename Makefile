@@ -1,10 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/bucbal.toml
 TYPICAL := tt_5v00_27c
-LOGIC_LIBS := build/logic/bucbal_logic_cosim.so build/logic/bucbal_status_cosim.so
+LOGIC_LIBS := build/logic/bucbal_logic_cosim.so
 LOGIC_CORE := rtl/bucbal_logic.sv rtl/bucbal_sequencer.sv rtl/bucbal_sync.sv
 
-.PHONY: all logic tables test signoff check channel clean
+.PHONY: all logic tables test signoff check channel mismatch corners clean
 
 all: logic
 
@@ -27,6 +27,14 @@ check: test signoff
 channel: logic
 	signoff sim $(CONFIG) channel --corner $(TYPICAL)
 	$(PYTHON) -m bucbal.plots channel build/signoff/bucbal.sim.channel/spec/channel/$(TYPICAL)/waveforms.txt doc/channel_typical.png
+
+# outside CI: the calibrated channel in five mismatch samples at fast
+mismatch: logic
+	signoff sim $(CONFIG) channel --corner ff_5v50_70c --samples 5
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges
+corners: logic
+	signoff run corners/bucbal_crossings.toml
 
 # vlnggen names its output after the first .v argument; with .sv alone it writes a hidden ".so",
 # so each wrapper is built in a folder of its own

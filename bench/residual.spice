@@ -1,51 +1,62 @@
-Bucbal residual: full-scale pulses with the trim register loaded at 0, -15 and +15
-* TRIM_LOAD is held through the release of reset, so the stored code 0 replaces the start-up
-* calibration. The first pulse starts from a discharged hold capacitor and is reported apart; the
-* untrimmed charge is the second pulse, at 0, and bucbal.charge places it in the range that the two
-* end codes, written before the last two pulses, span.
-.include circuit/bucbal_channel.spice
-.include circuit/bucbal_digital.spice
+Bucbal residual: four full-scale pulses at trim 0, 0, -15 and +15, block level
+* The sequencer's controls come from the bench through the channel's level shifters, with the
+* pulse timing of the logic (4 us cycles): acquire 0 to 3, short open at 3.5, phase 1 4 to 11,
+* sample open at 11.5, gap 12, phase 2 13 to 20, short closed at 22. The first pulse starts from a
+* discharged hold capacitor and is reported apart; the untrimmed charge is the second pulse, and
+* bucbal.charge places it in the range that the two end codes span.
+.include circuit/bucbal_bias.spice
+.include circuit/bucbal_sink.spice
+.include circuit/bucbal_hold_ota.spice
+.include circuit/bucbal_hold.spice
 .include circuit/bucbal_core.spice
-.include bench/fixture.spice
+.include circuit/bucbal_source_dac.spice
+.include circuit/bucbal_bridge.spice
+.include circuit/bucbal_trim_dac.spice
+.include circuit/bucbal_integrator.spice
+.include circuit/bucbal_level_up.spice
+.include bench/block_fixture.spice
 
-* codes: 00000 = +0, 01111 = -15 (remove), 11111 = +15 (add)
-.param t_first=40u t_pulse0=170u t_load1=280u t_pulse1=300u t_load2=410u t_pulse2=430u
-vtrig trig_drive 0 pwl(0 0 {t_first} 0 {t_first+2n} {vddl} {t_first+8u} {vddl} {t_first+8u+2n} 0
-+ {t_pulse0} 0 {t_pulse0+2n} {vddl} {t_pulse0+8u} {vddl} {t_pulse0+8u+2n} 0
-+ {t_pulse1} 0 {t_pulse1+2n} {vddl} {t_pulse1+8u} {vddl} {t_pulse1+8u+2n} 0
-+ {t_pulse2} 0 {t_pulse2+2n} {vddl} {t_pulse2+8u} {vddl} {t_pulse2+8u+2n} 0)
-vload load_drive 0 pwl(0 {vddl} 30u {vddl} {30u+2n} 0
-+ {t_load1} 0 {t_load1+2n} {vddl} {t_load1+8u} {vddl} {t_load1+8u+2n} 0
-+ {t_load2} 0 {t_load2+2n} {vddl} {t_load2+8u} {vddl} {t_load2+8u+2n} 0)
-vcal cal_drive 0 0
-vtrim0 trim0_drive 0 pwl(0 0 {t_load1-5u} 0 {t_load1-5u+2n} {vddl})
-vtrim1 trim1_drive 0 pwl(0 0 {t_load1-5u} 0 {t_load1-5u+2n} {vddl})
-vtrim2 trim2_drive 0 pwl(0 0 {t_load1-5u} 0 {t_load1-5u+2n} {vddl})
-vtrim3 trim3_drive 0 pwl(0 0 {t_load1-5u} 0 {t_load1-5u+2n} {vddl})
-vtrim4 trim4_drive 0 pwl(0 0 {t_load2-5u} 0 {t_load2-5u+2n} {vddl})
-vamp0 amp0_drive 0 {vddl}
-vamp1 amp1_drive 0 {vddl}
-vamp2 amp2_drive 0 {vddl}
-vamp3 amp3_drive 0 {vddl}
-vamp4 amp4_drive 0 {vddl}
-vamp5 amp5_drive 0 {vddl}
-vamp6 amp6_drive 0 {vddl}
+.param start=10u period=110u edge=2n
+.param third={start+2*period} fourth={start+3*period}
+
+* controls of every pulse
+vsource_on0 source_on0_drive 0 pulse(0 {vddl} {start} {edge} {edge} {48u-edge} {period})
+vsource_on1 source_on1_drive 0 pulse(0 {vddl} {start} {edge} {edge} {48u-edge} {period})
+vsource_on2 source_on2_drive 0 pulse(0 {vddl} {start} {edge} {edge} {48u-edge} {period})
+vsource_on3 source_on3_drive 0 pulse(0 {vddl} {start} {edge} {edge} {48u-edge} {period})
+vsource_on4 source_on4_drive 0 pulse(0 {vddl} {start} {edge} {edge} {48u-edge} {period})
+vsource_on5 source_on5_drive 0 pulse(0 {vddl} {start} {edge} {edge} {48u-edge} {period})
+vsource_on6 source_on6_drive 0 pulse(0 {vddl} {start} {edge} {edge} {48u-edge} {period})
+vsink_on sink_on_drive 0 pulse(0 {vddl} {start} {edge} {edge} {84u-edge} {period})
+vota_on ota_on_drive 0 pulse(0 {vddl} {start} {edge} {edge} {88u-edge} {period})
+vsample sample_drive 0 pulse(0 {vddl} {start} {edge} {edge} {46u-edge} {period})
+vsource_to_sink source_to_sink_drive 0 pulse(0 {vddl} {start} {edge} {edge} {16u-edge} {period})
+vshort_open short_open_drive 0 pulse(0 {vddl} {start+14u} {edge} {edge} {74u-edge} {period})
+vsource_to_a source_to_a_drive 0 pulse(0 {vddl} {start+16u} {edge} {edge} {32u-edge} {period})
+vb_to_sink b_to_sink_drive 0 pulse(0 {vddl} {start+16u} {edge} {edge} {32u-edge} {period})
+vdump dump_drive 0 pulse(0 {vddl} {start+48u} {edge} {edge} {4u-edge} {period})
+vphase2 phase2_drive 0 pulse(0 {vddl} {start+52u} {edge} {edge} {32u-edge} {period})
+
+* trim: magnitude 15 from the third pulse on, removing in the third and adding in the fourth
+vmag0 mag0_drive 0 pwl(0 0 {third-5u} 0 {third-5u+edge} {vddl})
+vmag1 mag1_drive 0 pwl(0 0 {third-5u} 0 {third-5u+edge} {vddl})
+vmag2 mag2_drive 0 pwl(0 0 {third-5u} 0 {third-5u+edge} {vddl})
+vmag3 mag3_drive 0 pwl(0 0 {third-5u} 0 {third-5u+edge} {vddl})
+vremove remove_drive 0 pwl(0 0 {third+48u} 0 {third+48u+edge} {vddl} {third+84u} {vddl} {third+84u+edge} 0)
+vadd add_drive 0 pwl(0 0 {fourth+48u} 0 {fourth+48u+edge} {vddl} {fourth+84u} {vddl} {fourth+84u+edge} 0)
+
+.ic v(hold)=0
+.csparam t_stop={start+4*period}
 
 .control
 set num_threads=1
-save i(vsense) v(dl) v(eb) v(xchan.source_to_a_h) v(xchan.supply_to_b_h) v(xchan.short_open_h) v(cal_done)
-tran 50n 560u 0 0.5u
-
-* the stored code must have replaced the start-up calibration
-meas tran calibrated max v(cal_done)
-let cal_done_max_v = calibrated
-print cal_done_max_v
-
+save i(vsense) v(dl) v(eb) v(source_to_a_h) v(supply_to_b_h) v(short_open_h)
+tran 50n $&t_stop 0 0.5u
 let i_el = i(vsense)
 let v_dl = v(dl) - v(eb)
-let m_p1 = v(xchan.source_to_a_h)
-let m_p2 = v(xchan.supply_to_b_h)
-let m_short = v(xchan.short_open_h)
+let m_p1 = v(source_to_a_h)
+let m_p2 = v(supply_to_b_h)
+let m_short = v(short_open_h)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

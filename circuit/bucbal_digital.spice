@@ -34,27 +34,22 @@ Ainputs [ CLK RST_N TRIG AMP0 AMP1 AMP2 AMP3 AMP4 AMP5 AMP6 CAL TRIM_LOAD TRIM0 
 .model bucbal_digital_in adc_bridge in_low=0.7 in_high=0.9
 
 * Logic
-* One d_cosim instance carries at most 32 outputs, so the status pins come from a second instance
-* of the same logic on the same inputs.
 Alogic [ clk_d rst_n_d trig_d amp6_d amp5_d amp4_d amp3_d amp2_d amp1_d amp0_d cal_d trim_load_d
 + trim4_d trim3_d trim2_d trim1_d trim0_d comparator_d forced_d]
 + [ source_on6_d source_on5_d source_on4_d source_on3_d source_on2_d source_on1_d source_on0_d
-+ sink_on_d ota_on_d sample_d source_to_a_d b_to_sink_d supply_to_b_d a_to_sink_d short_open_d
++ sink_on_d ota_on_d sample_d source_to_a_d b_to_sink_d phase2_d short_open_d
 + source_to_sink_d dump_d replica_d mag3_d mag2_d mag1_d mag0_d add_d remove_d integrate_d reset_d
-+ comparator_on_d strobe_d] bucbal_logic
++ comparator_on_d strobe_d busy_d cal_done_d missed_d fault_d trim_out4_d] bucbal_logic
 .model bucbal_logic d_cosim simulation="$ROOT/build/logic/bucbal_logic_cosim.so"
-Astatus [ clk_d rst_n_d trig_d amp6_d amp5_d amp4_d amp3_d amp2_d amp1_d amp0_d cal_d trim_load_d
-+ trim4_d trim3_d trim2_d trim1_d trim0_d comparator_d forced_d]
-+ [ busy_d cal_done_d missed_d fault_d trim_out4_d trim_out3_d trim_out2_d trim_out1_d trim_out0_d]
-+ bucbal_status
-.model bucbal_status d_cosim simulation="$ROOT/build/logic/bucbal_status_cosim.so"
 
 * Outputs
+* SUPPLY_TO_B and A_TO_SINK share one logic output and have a buffer each, and TRIM_OUT[3:0]
+* follows the MAG bits.
 Aoutputs [ source_on0_d source_on1_d source_on2_d source_on3_d source_on4_d source_on5_d
-+ source_on6_d sink_on_d ota_on_d sample_d source_to_a_d b_to_sink_d supply_to_b_d a_to_sink_d
++ source_on6_d sink_on_d ota_on_d sample_d source_to_a_d b_to_sink_d phase2_d phase2_d
 + short_open_d source_to_sink_d dump_d replica_d mag0_d mag1_d mag2_d mag3_d add_d remove_d
-+ integrate_d reset_d comparator_on_d strobe_d busy_d cal_done_d missed_d fault_d trim_out0_d
-+ trim_out1_d trim_out2_d trim_out3_d trim_out4_d]
++ integrate_d reset_d comparator_on_d strobe_d busy_d cal_done_d missed_d fault_d mag0_d
++ mag1_d mag2_d mag3_d trim_out4_d]
 + [ source_on0_a source_on1_a source_on2_a source_on3_a source_on4_a source_on5_a source_on6_a
 + sink_on_a ota_on_a sample_a source_to_a_a b_to_sink_a supply_to_b_a a_to_sink_a short_open_a
 + source_to_sink_a dump_a replica_a mag0_a mag1_a mag2_a mag3_a add_a remove_a integrate_a reset_a

@@ -1,16 +1,17 @@
-// Bucbal logic packed into one input and one output vector for d_cosim: the analog controls
+// Bucbal logic packed into one input and one output vector for d_cosim
 module bucbal_logic_cosim (
     input  logic [18:0] inputs,
-    output logic [27:0] outputs
+    output logic [31:0] outputs
 );
 
   logic [6:0] source_on;
   logic [3:0] mag;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [4:0] trim_out;
-  logic busy, cal_done, missed, fault;
+  logic a_to_sink;
   /* verilator lint_on UNUSEDSIGNAL */
-  logic sink_on, ota_on, sample, source_to_a, b_to_sink, supply_to_b, a_to_sink, short_open;
+  logic busy, cal_done, missed, fault;
+  logic sink_on, ota_on, sample, source_to_a, b_to_sink, supply_to_b, short_open;
   logic source_to_sink, dump, replica, add, remove, integrate, reset, comparator_on, strobe;
 
   bucbal_logic logic_core (
@@ -49,6 +50,10 @@ module bucbal_logic_cosim (
       .trim_out      (trim_out)
   );
 
+  // d_cosim reads at most 32 output bits, because its Verilator shim tests each bit with a 32-bit
+  // shift. A_TO_SINK has exactly the timing of SUPPLY_TO_B, so one bit carries both, and
+  // TRIM_OUT[3:0] is read from the MAG bits, which differ from the register only while a code-1
+  // pulse caps a remove trim.
   assign outputs = {
     source_on,
     sink_on,
@@ -57,7 +62,6 @@ module bucbal_logic_cosim (
     source_to_a,
     b_to_sink,
     supply_to_b,
-    a_to_sink,
     short_open,
     source_to_sink,
     dump,
@@ -68,7 +72,12 @@ module bucbal_logic_cosim (
     integrate,
     reset,
     comparator_on,
-    strobe
+    strobe,
+    busy,
+    cal_done,
+    missed,
+    fault,
+    trim_out[4]
   };
 
 endmodule
