@@ -4,7 +4,7 @@ TYPICAL := tt_5v00_27c
 LOGIC_LIB := build/logic/bucbal_logic_cosim.so
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all logic tables test signoff check channel clean
+.PHONY: all logic tables test signoff signoff_core check channel layout layout_png clean
 
 all: logic
 
@@ -17,11 +17,22 @@ tables:
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	signoff run $(CONFIG)
 
+signoff_core: layout
+	signoff run signoff/bucbal_core.toml
+
 # the README's test command
-check: test signoff
+check: test signoff_core signoff
+
+# drawn core; the GDS is built, never committed
+layout:
+	$(PYTHON) layout/bucbal_core.py --out build/gds/bucbal_core.gds
+
+# picture of the core through KLayout's own view
+layout_png:
+	$(PYTHON) layout/bucbal_core.py --out build/gds/bucbal_core.gds --png doc/core_layout.png
 
 # one channel run at typical, with a plot of the pulse and the calibration
 channel: logic

@@ -150,18 +150,23 @@ class Router:
             box(MET3, x - TRUNK / 2, min(ys) - 0.3, x + TRUNK / 2, max(ys) + 0.3)
 
 
-def draw_row(router, x, y, kind, devices, gate_nets, sd_nets, rail, spacing=None):
-    """A row of islands with its tap strip, gate channel below and source/drain channel above."""
+def draw_row(router, x, y, kind, devices, gate_nets, sd_nets, rail, shielded=()):
+    """A row of islands with its tap strip, gate channel below and source/drain channel above.
+
+    The devices listed in shielded get a grounded met1 line over each gate, between their drops.
+    """
     tap_y = y
     gate_ys, gate_top = router.channel(gate_nets, tap_y + 0.9)
     diff_y = gate_top + 0.9
-    terminals, cursor, tallest = [], x, 0.0
+    terminals, shields, cursor, tallest = [], [], x, 0.0
     for index, (w, l, columns, gates) in enumerate(devices):
         columns = [rail if net == "rail" else net for net in columns]
         gates = [rail if net == "rail" else net for net in gates]
         width, found = mos(cursor, diff_y, kind, w, l, columns, gates)
         terminals += [(role, cx, net, reach, w) for role, cx, net, reach in found]
-        cursor += width + (spacing[index] if spacing else ISLAND_GAP)
+        if index in shielded:
+            shields += [cx for role, cx, _, _ in found if role == "gate"]
+        cursor += width + ISLAND_GAP
         tallest = max(tallest, w)
     right = cursor - ISLAND_GAP
     sd_ys, sd_top = router.channel(sd_nets, diff_y + tallest + 0.7)
@@ -183,12 +188,20 @@ def draw_row(router, x, y, kind, devices, gate_nets, sd_nets, rail, spacing=None
             box(MET1, cx - WIRE / 2, ty - 0.16, cx + WIRE / 2, reach)
         via1(cx, ty)
         used.setdefault((net, ty), []).append(cx)
+    # The shield's via sits off centre, since the drops on either side leave no room for a full pad.
+    for cx in shields:
+        ty = sd_ys[rail][0]
+        box(MET1, cx - 0.07, diff_y, cx + 0.07, ty)
+        box(MET1, cx - 0.07, ty - 0.16, cx + 0.23, ty + 0.16)
+        via1(cx + 0.1, ty)
+        used.setdefault((rail, ty), []).append(cx + 0.1)
+
     for nets_ys in (gate_ys, sd_ys):
         for net, ys in nets_ys.items():
             for ty in ys:
                 # supply tracks run the whole row, so that they also shield their neighbours
                 xs = used.get((net, ty), []) + ([x, right] if net == rail else [])
-                if xs:
+                if xs or net in router.trunks:
                     router.track(net, ty, xs)
 
     # tap strip under the gate channel
@@ -274,7 +287,7 @@ def build():
             (1, 0.5, ["OUT", "HOLD"], ["SAMPLE"]),
             (0.8, 0.5, ["HOLD", "HOLD"], ["SAMPLE_B"]),
         ], ["VSS", "NCASC", "OTA_ON_B", "SINK_ON_B", "SAMPLE", "SAMPLE_B"],
-            ["CASC", "NCASC", "NBIAS", "FOLD1", "MIRROR", "FOLD2", "OUT", "VSS", "HOLD", "VSS"]),
+            ["HOLD", "VSS", "CASC", "NCASC", "NBIAS", "FOLD1", "MIRROR", "FOLD2", "OUT", "VSS"], {8}),
         ("p", "VDDA", [
             dummy(*p_unit),
             unit(*p_unit, "TOP1", "MIRROR"),
@@ -317,7 +330,7 @@ def build():
 
     # right trunks sit past the widest row
     widths = []
-    for kind, rail, devices, _, _ in rows:
+    for kind, rail, devices, *_ in rows:
         widths.append(sum(d[1] * len(d[3]) + (len(d[3]) + 1) * SD for d in devices) + ISLAND_GAP * (len(devices) - 1))
     rows_right = rows_x + max(widths)
     first_right = rows_right + 2.0
@@ -334,11 +347,11 @@ def build():
     y = lane_y + len(lane_nets) * TRACK_PITCH + 0.8
 
     nwell_bottom = None
-    for kind, rail, devices, gate_nets, sd_nets in rows:
+    for kind, rail, devices, *channels in rows:
         if kind == "p" and nwell_bottom is None:
             y += 0.8
             nwell_bottom = y - 0.33
-        y, right = draw_row(router, rows_x, y, kind, devices, gate_nets, sd_nets, rail)
+        y, right = draw_row(router, rows_x, y, kind, devices, *channels[:2], rail, *channels[2:])
     top = y
     box(NWELL, rows_x - 0.33 - 0.5, nwell_bottom, rows_right + 0.33, top - 0.3)
     box(HVI, rows_x - 1.2, lane_y + len(lane_nets) * TRACK_PITCH + 0.2, rows_right + 1.0, top + 0.4)
