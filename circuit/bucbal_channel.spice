@@ -51,7 +51,6 @@ xintegrator VDDA VSS VREF SNK INT INTEGRATE_H INTEGRATE_HB RESET_H RESET_HB bucb
 xcomparator VDDA VSS INT VREF ICOMP COMPARATOR_ON_H COMPARATOR_ON_HB STROBE_H STROBE_HB COMPARATOR_H bucbal_comparator
 
 * estimated wire loads
-cwire_hold HOLD VSS 20f
 cwire_snk SNK VSS 60f
 cwire_src SRC VSS 60f
 cwire_ea EA VSS 80f
