@@ -35,7 +35,7 @@ layout_png:
 	$(PYTHON) layout/bucbal_core.py --out build/gds/bucbal_core.gds --png doc/core_layout.png
 
 # one channel run at typical, with a plot of the pulse and the calibration
-channel: logic
+channel: logic layout
 	signoff sim $(CONFIG) channel --corner $(TYPICAL)
 	$(PYTHON) -m bucbal.plots channel build/signoff/bucbal.sim.channel/spec/channel/$(TYPICAL)/waveforms.txt doc/channel_typical.png
 

@@ -107,3 +107,16 @@ Supply bench time-out
    In one configuration run on a more heavily loaded machine (290 CPU-minutes against 222 before) the
    supply bench, 13 to 14 minutes in earlier runs, had not finished within its 20-minute time-out at
    any corner. The channel-level benches now have 45 minutes each.
+
+Droop of the first drawn core
+   The first extracted core held its droop row with 0.31 to 0.41 mV (droop bench, 70 C), against
+   0.016 mV on the schematic. The OTA output, which rails during hold, had 0.35 fF of wiring to HOLD:
+   the sample switch's output drop ran beside its HOLD drop up past the hold track, and the control
+   tracks ran under the hold trunk. The hold track is now the lowest of its channel, the control trunks
+   sit on the far side of the rows, and a grounded met1 line runs over the switch's gate between the two
+   drops. That leaves 0.03 fF and 0.049 to 0.063 mV.
+
+Shield over the wrong gate
+   The first grounded line was drawn over the dummy switch's gate, one device too far along the row, and
+   left the coupling unchanged. Deleting shapes from a copy of the GDS and extracting it again in Magic
+   showed that the coupling was all in the switch's output drop, and the line now sits over the switch.

@@ -43,7 +43,7 @@ TRACK = 0.30         # met2 tracks
 TRACK_PITCH = 0.5
 TRUNK = 0.40         # met3 trunks
 TRUNK_PITCH = 0.8
-GATE_CONTACT = 0.40  # poly contact centre below the diffusion
+GATE_CONTACT = 0.40  # poly contact to diffusion
 
 cell = gdstk.Cell("bucbal_core")
 
@@ -86,7 +86,7 @@ def via3(x, y):
 
 
 # transistor
-def mos(x, y, kind, w, l, columns, gates):
+def mos(x, y, w, l, columns, gates):
     """One diffusion island; columns are the source and drain nets left to right, gates the finger nets."""
     fingers = len(gates)
     width = fingers * l + (fingers + 1) * SD
@@ -130,7 +130,7 @@ class Router:
         self.trunk_ys = {}                    # (net, x): [y, ...]
 
     def channel(self, nets, bottom):
-        """Track y for each net name (first listed wins), and the channel's top."""
+        """Track heights of each net, lowest first, and the height of the top track."""
         ys = {}
         for index, net in enumerate(nets):
             ys.setdefault(net, []).append(bottom + index * TRACK_PITCH)
@@ -162,8 +162,8 @@ def draw_row(router, x, y, kind, devices, gate_nets, sd_nets, rail, shielded=())
     for index, (w, l, columns, gates) in enumerate(devices):
         columns = [rail if net == "rail" else net for net in columns]
         gates = [rail if net == "rail" else net for net in gates]
-        width, found = mos(cursor, diff_y, kind, w, l, columns, gates)
-        terminals += [(role, cx, net, reach, w) for role, cx, net, reach in found]
+        width, found = mos(cursor, diff_y, w, l, columns, gates)
+        terminals += found
         if index in shielded:
             shields += [cx for role, cx, _, _ in found if role == "gate"]
         cursor += width + ISLAND_GAP
@@ -171,7 +171,7 @@ def draw_row(router, x, y, kind, devices, gate_nets, sd_nets, rail, shielded=())
     right = cursor - ISLAND_GAP
     sd_ys, sd_top = router.channel(sd_nets, diff_y + tallest + 0.7)
 
-    # implants and thick oxide device marker
+    # implants
     implant = NSDM if kind == "n" else PSDM
     box(implant, x - 0.125, diff_y - 0.125, right + 0.125, diff_y + tallest + 0.125)
     if kind == "n":
@@ -179,7 +179,7 @@ def draw_row(router, x, y, kind, devices, gate_nets, sd_nets, rail, shielded=())
 
     # drops to the tracks
     used = {}
-    for role, cx, net, reach, w in terminals:
+    for role, cx, net, reach in terminals:
         if role == "sd":
             ty = sd_ys[net][0]
             box(MET1, cx - WIRE / 2, reach, cx + WIRE / 2, ty + 0.16)
@@ -220,7 +220,7 @@ def draw_row(router, x, y, kind, devices, gate_nets, sd_nets, rail, shielded=())
         square(MET2, trunk_x, strip_y, 0.40)
         via2(trunk_x, strip_y)
         router.trunk_ys.setdefault((rail, trunk_x), []).append(strip_y)
-    return sd_top + 0.6, right
+    return sd_top + 0.6
 
 
 # poly resistor (res_high_po), one straight segment
@@ -262,11 +262,9 @@ def build():
     # OTA unit mirrors, sink stack and switches
     n_unit = (1, 4)
     p_unit = (2, 4)
-    nmos_units = [dummy(*n_unit)]
-    for name in ["B3", "NB", "N1", "N2", "N2", "N1", "N1", "N2", "N2", "N1", "N1", "N2", "NB", "B3"]:
-        drain = {"B3": "PCASC", "NB": "NBIAS", "N1": "FOLD1", "N2": "FOLD2"}[name]
-        nmos_units.append(unit(*n_unit, drain, "NBIAS"))
-    nmos_units.append(dummy(*n_unit))
+    drains = {"XNB3": "PCASC", "XNB": "NBIAS", "XN1": "FOLD1", "XN2": "FOLD2"}
+    order = ["XNB3", "XNB", "XN1", "XN2", "XN2", "XN1", "XN1", "XN2", "XN2", "XN1", "XN1", "XN2", "XNB", "XNB3"]
+    nmos_units = [dummy(*n_unit)] + [unit(*n_unit, drains[name], "NBIAS") for name in order] + [dummy(*n_unit)]
 
     rows = [
         ("n", "VSS", [
@@ -330,7 +328,7 @@ def build():
 
     # right trunks sit past the widest row
     widths = []
-    for kind, rail, devices, *_ in rows:
+    for _, _, devices, *_ in rows:
         widths.append(sum(d[1] * len(d[3]) + (len(d[3]) + 1) * SD for d in devices) + ISLAND_GAP * (len(devices) - 1))
     rows_right = rows_x + max(widths)
     first_right = rows_right + 2.0
@@ -343,7 +341,9 @@ def build():
     # resistor lane below the rows: the hold node between ground tracks
     lane_y = 0.0
     lane_nets = ["ZERO", "VSS", "HOLD", "VSS", "DEG"]
-    lane_ys = {net: lane_y + index * TRACK_PITCH for index, net in reversed(list(enumerate(lane_nets)))}
+    lane_ys = {}
+    for index, net in enumerate(lane_nets):
+        lane_ys.setdefault(net, []).append(lane_y + index * TRACK_PITCH)
     y = lane_y + len(lane_nets) * TRACK_PITCH + 0.8
 
     nwell_bottom = None
@@ -351,19 +351,20 @@ def build():
         if kind == "p" and nwell_bottom is None:
             y += 0.8
             nwell_bottom = y - 0.33
-        y, right = draw_row(router, rows_x, y, kind, devices, *channels[:2], rail, *channels[2:])
+        y = draw_row(router, rows_x, y, kind, devices, *channels[:2], rail, *channels[2:])
     top = y
     box(NWELL, rows_x - 0.33 - 0.5, nwell_bottom, rows_right + 0.33, top - 0.3)
     box(HVI, rows_x - 1.2, lane_y + len(lane_nets) * TRACK_PITCH + 0.2, rows_right + 1.0, top + 0.4)
 
     # hold capacitor and the resistors under its grounded bottom plate
-    unit_size = 25.0
+    unit_size, unit_gap, margin = 25.0, 2.0, 1.0
     mim_x = trunks_right + 2.0
-    plate = (mim_x, lane_y - 1.0, mim_x + 2 * unit_size + 2 * 1.0 + 2.0, lane_y + 3.0 + 2 * unit_size + 2.0 + 1.0)
-    capm_x0, capm_y0 = plate[0] + 1.0, plate[1] + 4.0
+    capm_x0, capm_y0 = mim_x + margin, lane_y + 3.0
+    block = 2 * unit_size + unit_gap
+    plate = (mim_x, lane_y - 1.0, capm_x0 + block + margin, capm_y0 + block + margin)
     for column in range(2):
         for row in range(2):
-            mim(capm_x0 + column * (unit_size + 2.0), capm_y0 + row * (unit_size + 2.0), unit_size)
+            mim(capm_x0 + column * (unit_size + unit_gap), capm_y0 + row * (unit_size + unit_gap), unit_size)
     box(MET3, *plate)
     # join the top plates
     box(MET4, capm_x0 + unit_size - 0.5, capm_y0 + 1.0, capm_x0 + unit_size + 2.5, capm_y0 + 2 * unit_size + 1.0)
@@ -387,7 +388,7 @@ def build():
 
     # lane drops from the resistor heads
     def drop(x, head_y, net):
-        ty = lane_ys[net]
+        ty = lane_ys[net][0]
         box(MET1, x - WIRE / 2, ty - 0.16, x + WIRE / 2, head_y)
         via1(x, ty)
         return x
@@ -397,25 +398,22 @@ def build():
     deg_x_drop = drop(deg_heads[0][0], deg_heads[0][1], "DEG")
     ground_x = deg_x + 2.2
     box(MET1, deg_heads[1][0] - 0.33, deg_heads[1][1] - 0.5, ground_x + WIRE / 2, deg_heads[1][1] + 0.5)
-    box(MET1, ground_x - WIRE / 2, lane_ys["VSS"] - 0.16, ground_x + WIRE / 2, deg_heads[1][1])
-    via1(ground_x, lane_ys["VSS"])
+    box(MET1, ground_x - WIRE / 2, lane_ys["VSS"][0] - 0.16, ground_x + WIRE / 2, deg_heads[1][1])
 
     # lane tracks; the plate takes ground through two vias beyond the resistors
     plate_tie = ground_x + 1.0
     zero_island = plate[2] + 1.6
-    for net in lane_nets:
+    for net in lane_ys:
         xs = {"ZERO": [zero_x, zero_island], "VSS": [ground_x, plate_tie], "HOLD": [hold_x],
               "DEG": [deg_x_drop]}[net]
-        ys = [lane_ys[net]] if net != "VSS" else [lane_y + 1 * TRACK_PITCH, lane_y + 3 * TRACK_PITCH]
-        for ty in ys:
+        for ty in lane_ys[net]:
             router.track(net, ty, xs)
             if net == "VSS":
                 via1(ground_x, ty)
-                box(MET1, ground_x - WIRE / 2, ty - 0.16, ground_x + WIRE / 2, ty + 0.16)
                 via2(plate_tie, ty)
 
     # top plate down to the zero node: met4, via3, met3, via2 onto the lane
-    zy = lane_ys["ZERO"]
+    zy = lane_ys["ZERO"][0]
     via2(zero_island, zy)
     box(MET3, zero_island - 0.3, zy - 0.3, zero_island + 0.3, zy + 1.3)
     via3(zero_island, zy + 1.0)
@@ -425,15 +423,13 @@ def build():
     router.trunk_lines()
 
     # port labels
-    for net in ["VDDA", "VSS", "VREF", "HOLD", "IOTA", "ISINK", "OTA_ON", "OTA_ON_B", "SAMPLE", "SAMPLE_B",
-                "SINK_ON", "SINK_ON_B"]:
+    for net in ["VDDA", "VSS", "VREF", "SENSE", "HOLD", "IOTA", "ISINK", "OTA_ON", "OTA_ON_B", "SAMPLE",
+                "SAMPLE_B", "SINK_ON", "SINK_ON_B"]:
         x = router.trunks[net][-1]
         ys = router.trunk_ys[(net, x)]
         label(MET3, net, x, max(ys))
     snk = [span for span in router.track_spans if span[0] == "SNK"][0]
     label(MET2, "SNK", (snk[2] + snk[3]) / 2, snk[1])
-    sense_x = router.trunks["SENSE"][0]
-    label(MET3, "SENSE", sense_x, max(router.trunk_ys[("SENSE", sense_x)]))
     return cell
 
 

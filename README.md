@@ -27,7 +27,7 @@ steps in the second phase.
 
 ## Results
 
-All figures are from the schematic; no layout is drawn yet. They come from one configuration run,
+The figures in this table are from the schematic, in one configuration run made before the core was drawn,
 `bash .ci/run` on a clean clone with an empty HOME (35.3 minutes on 8 cores, 222 CPU-minutes), which ended
 `SIGNOFF OPEN` with every binding row built so far met and the rows of the parts not built yet open. tt is
 tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c.
@@ -59,8 +59,59 @@ under 'Residual read on the first pulse'.
 
 The calibration ended at trim code +0 at all three corners (channel): what it sees of the residual is under
 one step, and the -3 to -6 pC that remains is mostly pad and node charge at the phase edges, which the
-calibration cannot see. The model, the logic's own bench, reset test and flow, the layout of the core and
-the planted faults are not built yet; `signoff/pending` lists each of them with its reason.
+calibration cannot see. The model, the logic's own bench, reset test and flow and most of the planted
+faults are not built yet; `signoff/pending` lists each of them with its reason.
+
+## Core layout
+
+![bucbal_core](doc/core_layout.png)
+
+The precision part of the channel (hold OTA, sample switch and its dummy, zero resistor, hold capacitor
+and sink) is drawn as one leaf cell, `bucbal_core`, by `layout/bucbal_core.py`, a short gdstk script
+that places every device by hand from the kit's layer numbers. `make layout` writes
+`build/gds/bucbal_core.gds`, and `make layout_png` redraws the picture above through KLayout.
+
+The transistors sit in six rows, three NMOS rows on the substrate and three PMOS rows in one n-well,
+each with its own tap strip. Gates are wired down into a channel of met2 tracks below their row and
+sources and drains up into one above it. Nets that leave a row climb met3 trunks at the sides: the
+switch controls and the OTA's inner nets on the left, the supplies, the inputs and HOLD on the right.
+The matched groups are:
+
+| group | order, left to right |
+|---|---|
+| input pair (w = 4, l = 2 each half) | dummy, XP1, XP2, XP2, XP1, dummy |
+| NMOS units (1/4) | dummy, XNB3, XNB, XN1, XN2, XN2, XN1, XN1, XN2, XN2, XN1, XN1, XN2, XNB, XNB3, dummy |
+| PMOS units on PBIAS (2/4) | dummy, XPT, XPB1, XPD, XPT, XPB2, XPT, dummy |
+| top mirror, sink mirror, cascodes | dummy, pair, dummy (XP5 and XP6, XPD and XPM of the sink, XN3 and XN4) |
+| sample switch | XS and its dummy XD side by side |
+
+A single diode unit cannot share the centroid of the three tail units, so the PBIAS group keeps
+XPB1 and XPB2 about the centre and the tail within 0.7 of a unit pitch of XPD. Every dummy has its gate,
+source and drain on its rail, so LVS drops it.
+
+The 5 pF hold capacitor is one block of four 25 x 25 um MIM units beside the sink, their top plates
+joined in met4 and their common bottom plate grounded. The zero resistor (ten straight segments of
+36 um in series) and the degeneration resistor (one of 27 um) lie under that grounded plate. HOLD runs on
+the lowest track of its channels between ground tracks and on a trunk between two ground trunks, and no
+switch-control track passes under it. A grounded met1 line over the sample switch's gate keeps the OTA
+output, which rails during hold, off HOLD.
+
+Results of `signoff run signoff/bucbal_core.toml` (1.1 minutes, DRC on one thread):
+
+| item | result |
+|---|---|
+| area | 163.2 x 70.6 um, 11,521 um2 |
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS, netgen | 40 devices and 14 ports match |
+| extracted HOLD, to every other net | 42.8 fF |
+| extracted SNK | 5.2 fF |
+| hold droop at 70 C on the extracted core (droop), tt, ss, ff | 0.055, 0.049, 0.063 mV |
+| planted fault (dummy switch gate on SAMPLE) | caught by LVS |
+
+The droop is above the schematic's 0.016 mV because 0.03 fF of wiring remains between the OTA output and
+HOLD. The channel configuration now simulates this extracted core in every bench, so the benches
+carry no estimated wire load on HOLD any more. SNK keeps its 60 fF because it also runs through the
+bridge, the integrator and the trim DAC.
 
 ## Set-up on a fresh machine
 
@@ -69,8 +120,9 @@ is `SIGNOFF PASS` is signed off. The other tools are ngspice 45 (with d_cosim an
 Verilator and the SKY130 kit under `$PDK_ROOT`. Python packages are in `requirements.txt`.
 
     python3 -m pip install -r requirements.txt
+    make layout     # the core's GDS, which every configuration run needs
     make channel    # the whole channel at typical; writes doc/channel_typical.png
-    make check      # the tests: charge-measurement tests, then signoff run on signoff/bucbal.toml
+    make check      # the tests: charge-measurement tests, then signoff run on the core and the channel
 
 `.ci/run` installs what the project uses and calls `make check`. With rows still open, `signoff run` ends in
 `SIGNOFF OPEN`, and every open row stands in `signoff/pending` with its reason.
@@ -132,7 +184,8 @@ VDDL is below about 1 V.
 | rtl/ | the logic in SystemVerilog and the d_cosim wrapper |
 | bench/ | one ngspice deck a bench, and the channel fixture that the channel-level benches share |
 | bucbal/ | gm/ID tables and their generator, the charge measurement, plots |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the script that draws the core |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | tests of the charge measurement |
 | doc/ | design review, design failures, plots |
 
