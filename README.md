@@ -96,7 +96,7 @@ the lowest track of its channels between ground tracks and on a trunk between tw
 switch-control track passes under it. A grounded met1 line over the sample switch's gate keeps the OTA
 output, which rails during hold, off HOLD.
 
-Results of `signoff run signoff/bucbal_core.toml` (1.1 minutes, DRC on one thread):
+Results of `signoff run -j 2 signoff/bucbal_core.toml` (1.2 minutes, DRC on one thread):
 
 | item | result |
 |---|---|
@@ -107,6 +107,10 @@ Results of `signoff run signoff/bucbal_core.toml` (1.1 minutes, DRC on one threa
 | extracted SNK | 5.2 fF |
 | hold droop at 70 C on the extracted core (droop), tt, ss, ff | 0.055, 0.049, 0.063 mV |
 | planted fault (dummy switch gate on SAMPLE) | caught by LVS |
+
+The channel bench at tt with this extracted core gave -3.96 and -3.93 pC of unbalanced charge after
+calibration (trim code 0), 0.49 nA of mean electrode current and 17.7 uW. It took 26.1 minutes with
+three other simulations on the machine.
 
 The droop is above the schematic's 0.016 mV because 0.03 fF of wiring remains between the OTA output and
 HOLD. The channel configuration now simulates this extracted core in every bench, so the benches
