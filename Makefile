@@ -4,7 +4,7 @@ TYPICAL := tt_5v00_27c
 LOGIC_LIBS := build/logic/bucbal_logic_cosim.so
 LOGIC_CORE := rtl/bucbal_logic.sv rtl/bucbal_sequencer.sv rtl/bucbal_sync.sv
 
-.PHONY: all logic tables test signoff check channel mismatch corners clean
+.PHONY: all logic tables test signoff signoff_core check channel layout layout_png mismatch corners clean
 
 all: logic
 
@@ -17,14 +17,25 @@ tables:
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	signoff run $(CONFIG)
 
+signoff_core: layout
+	signoff run signoff/bucbal_core.toml
+
 # the README's test command
-check: test signoff
+check: test signoff_core signoff
+
+# drawn core; the GDS is built, never committed
+layout:
+	$(PYTHON) layout/bucbal_core.py --out build/gds/bucbal_core.gds
+
+# picture of the core through KLayout's own view
+layout_png:
+	$(PYTHON) layout/bucbal_core.py --out build/gds/bucbal_core.gds --png doc/core_layout.png
 
 # one channel run at typical, with a plot of the pulse and the calibration
-channel: logic
+channel: logic layout
 	signoff sim $(CONFIG) channel --corner $(TYPICAL)
 	$(PYTHON) -m bucbal.plots channel build/signoff/bucbal.sim.channel/spec/channel/$(TYPICAL)/waveforms.txt doc/channel_typical.png
 
