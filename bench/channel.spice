@@ -26,6 +26,9 @@ vtrim4 trim4_drive 0 0
 
 .control
 set num_threads=1
+* XSPICE devices drop trtol to 1 for the whole circuit, which costs about 40 % more time points
+* on this deck with no change in the charges; keep the default.
+set xtrtol=7
 save i(vsense) v(dl) v(eb) v(vdda) i(vvdda) v(vddl) i(vvddl) v(vref_source) i(vvref)
 + v(xchan.source_to_a_h) v(xchan.supply_to_b_h) v(xchan.short_open_h) v(xchan.reset_h)
 + v(xchan.integrate_h) v(xchan.int) v(xchan.src) v(xchan.hold) v(xchan.snk)
