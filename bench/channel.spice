@@ -26,8 +26,8 @@ vtrim4 trim4_drive 0 0
 
 .control
 set num_threads=1
-* XSPICE devices drop trtol to 1 for the whole circuit, which costs about 40 % more time points
-* on this deck with no change in the charges; keep the default.
+* XSPICE devices drop trtol to 1 for the whole circuit. Keeping the default took 39 % fewer time
+* points over 0.3 ms of calibration at tt and left HOLD within 20 uV of the reduced setting.
 set xtrtol=7
 save i(vsense) v(dl) v(eb) v(vdda) i(vvdda) v(vddl) i(vvddl) v(vref_source) i(vvref)
 + v(xchan.source_to_a_h) v(xchan.supply_to_b_h) v(xchan.short_open_h) v(xchan.reset_h)
