@@ -1,5 +1,5 @@
 * bucbal bias: cascoded NMOS mirror from IBIAS
-.subckt bucbal_bias VDDA VSS IBIAS IOTA ISINK ISOURCE ITRIM ICOMP
+.subckt bucbal_bias VDDA VSS IBIAS IOTA ISINK ISOURCE ITRIM ICOMP ISTACK
 
 * reference, 1 uA
 XRC1 IBIAS IBIAS NREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit, gm/ID 17 at 0.5 uA
@@ -16,6 +16,8 @@ XOO XO NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=
 XOOC IOTA IBIAS XO VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
 XOK XK NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
 XOKC ISINK IBIAS XK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
+XOP XP NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOPC ISTACK IBIAS XP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
 
 * 1 uA output
 XOC1 XC NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit

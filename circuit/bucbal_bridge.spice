@@ -1,6 +1,6 @@
 * Bucbal bridge
 
-.subckt bucbal_bridge VDDA VSS VREF SRC SNK EA EB SOURCE_TO_A SOURCE_TO_A_B B_TO_SINK B_TO_SINK_B SUPPLY_TO_B SUPPLY_TO_B_B A_TO_SINK A_TO_SINK_B SHORT_OPEN SHORT_OPEN_B SOURCE_TO_SINK SOURCE_TO_SINK_B DUMP DUMP_B REPLICA REPLICA_B
+.subckt bucbal_bridge VDDA VSS VREF SRC SNK EA EB SOURCE_TO_A SOURCE_TO_A_B B_TO_SINK B_TO_SINK_B SUPPLY_TO_B SUPPLY_TO_B_B A_TO_SINK A_TO_SINK_B SHORT_OPEN SHORT_OPEN_B SOURCE_TO_SINK SOURCE_TO_SINK_B DUMP DUMP_B REPLICA REPLICA_B ISTACK
 
 * source to A
 XMSAN SRC SOURCE_TO_A EA VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1.3 kohm with EA at 1.6 V, ss
@@ -12,9 +12,10 @@ XMBS EB B_TO_SINK SNK VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 as=0.725 ad=0
 * supply to B
 XMSB EB SUPPLY_TO_B_B VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1.4 kohm, ss
 
-* A to sink
-XMASN EA A_TO_SINK SNK VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ carries the low end of EA
-XMASP EA A_TO_SINK_B SNK VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ 1.6 kohm with EA at VDDA - 1.2 V, ss
+* A to the phase-2 stack
+* PMOS alone, because the stack needs EA above about 2.3 V anyway and a small switch keeps
+* the stack drain light.
+XMAS EA A_TO_SINK_B DRAIN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 3 kohm with EA at VDDA - 1.4 V, ss
 
 * short, closed while SHORT_OPEN is low
 XMSHA EA SHORT_OPEN_B VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1.4 kohm at VREF, ss
@@ -28,8 +29,30 @@ XMSSU GATE_SS SOURCE_TO_SINK_B VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 
 XMSSD GATE_SS SOURCE_TO_SINK_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak on purpose, sets the break delay
 XCSS GATE_SS VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, with the weak pull-down about 10 ns
 
-* sink dump
-XMDU SNK DUMP_B VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1.4 kohm, ss
+* stack dump, for the gap
+XMDU DRAIN DUMP_B VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2.8 kohm, ss, 0.18 V at full scale
+
+* phase-2 stack
+* LOWER holds SNK within about 0.1 V of VREF from 0.5 uA to 64 uA with no loop, so the sink
+* keeps its phase-1 operating point. UPPER takes the rest of VDDA less SNK, and every device of
+* the path stays under 2.5 V, where impact ionisation is below 1e-4 of the drain current.
+XMSU DRAIN UPPER MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ gm/ID 13 at 64 uA, 15 fF on DRAIN, L=1 halves impact ionisation
+XMSL MID LOWER SNK VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=24 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 24 bias units, gm/ID 14.5 at 64 uA, 18 at 0.5 uA, SNK at VREF near 6 uA
+
+* stack bias
+XMPU UPPER UPPER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ gm/ID 19 at 1 uA, UPPER 0.7 to 0.95 V below VDDA
+XMPR ISTACK ISTACK UPPER VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two PMOS units, gm/ID 8 at 0.25 uA each
+XMPB LOWER ISTACK UPPER VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS unit, 0.25 uA
+XMB LOWER LOWER VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ bias unit, gm/ID 18 at 0.25 uA, source at VREF for the body effect
+XCL LOWER VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, takes the kick of MID at the gap's start
+
+* return of the bias current
+* The bias unit's 0.25 uA enters VREF, so an equal current is taken back out of it. What is left
+* is the mismatch of two mirrors, a few nA.
+XMPN RETURN ISTACK UPPER VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS unit, 0.25 uA
+XMND RETURN RETURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ NMOS unit, gm/ID 12 at 0.25 uA
+XMNR VREF RETURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ NMOS unit
+XCU UPPER VDDA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, ties UPPER to VDDA at the DRAIN edges
 
 * replica of the phase-1 load: EB pad, then 20 kohm to the EA pad
 XMRE SNK REPLICA REP VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1.2 kohm at VREF, ss
