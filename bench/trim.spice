@@ -1,5 +1,5 @@
 Bucbal trim DAC: DC sweep over its 31 corrections
-* SNK is held at VDDA - 2 V, about where EA leaves it in phase 2, and ITRIM comes from the bias block.
+* SNK is held at VREF (1.6 V), where the phase-2 stack keeps it, and ITRIM comes from the bias block.
 * Each correction from -15 to +15 is one operating point, positive codes adding sink current.
 * step_max_pc and step_min_pc are the largest and smallest change between adjacent codes, signed so
 * that a negative step_min_pc shows a non-monotonic code, and taken as charge over a 32 us phase.
@@ -7,7 +7,7 @@ Bucbal trim DAC: DC sweep over its 31 corrections
 .include circuit/bucbal_bias.spice
 .include circuit/bucbal_trim_dac.spice
 
-.param vsink={vdd-2}
+.param vsink=1.6
 
 * supplies and bias, the other bias outputs loaded by 1 Mohm to VDDA
 vvdda vdda 0 {vdd}
@@ -17,7 +17,8 @@ rsource vdda isource 1meg
 rota vdda iota 1meg
 rsinkbias vdda isink 1meg
 rcomp vdda icomp 1meg
-xbias vdda 0 ibias iota isink isource itrim icomp bucbal_bias
+rstack vdda istack 1meg
+xbias vdda 0 ibias iota isink isource itrim icomp istack bucbal_bias
 
 * SNK at its phase-2 level
 vsnk snk 0 {vsink}

@@ -33,26 +33,30 @@ XCSS GATE_SS VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, with the weak pull
 XMDU DRAIN DUMP_B VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2.8 kohm, ss, 0.18 V at full scale
 
 * phase-2 stack
-* LOWER holds SNK within about 0.1 V of VREF from 0.5 uA to 64 uA with no loop, so the sink
-* keeps its phase-1 operating point. UPPER takes the rest of VDDA less SNK, and every device of
+* LOWER holds SNK within about 0.1 V of VREF from 0.5 uA to 64 uA, and no loop has to settle
+* at the gap's start. UPPER takes the rest of VDDA less SNK, and every device of
 * the path stays under 2.5 V, where impact ionisation is below 1e-4 of the drain current.
-XMSU DRAIN UPPER MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ gm/ID 13 at 64 uA, 15 fF on DRAIN, L=1 halves impact ionisation
+XMSU DRAIN UPPER MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ gm/ID 15 at 64 uA for a low VGS, 30 fF on DRAIN, L=1 halves impact ionisation
 XMSL MID LOWER SNK VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=24 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 24 bias units, gm/ID 14.5 at 64 uA, 18 at 0.5 uA, SNK at VREF near 6 uA
 
 * stack bias
-XMPU UPPER UPPER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ gm/ID 19 at 1 uA, UPPER 0.7 to 0.95 V below VDDA
+XMPU UPPER UPPER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ weak inversion at 0.75 uA, UPPER 0.65 to 0.9 V below VDDA
 XMPR ISTACK ISTACK UPPER VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two PMOS units, gm/ID 8 at 0.25 uA each
-XMPB LOWER ISTACK UPPER VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS unit, 0.25 uA
-XMB LOWER LOWER VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ bias unit, gm/ID 18 at 0.25 uA, source at VREF for the body effect
-XCL LOWER VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, takes the kick of MID at the gap's start
+XMPN NBIAS ISTACK UPPER VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS unit, 0.25 uA
+XMND NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ NMOS unit, gm/ID 12 at 0.25 uA
+XCU UPPER VDDA sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, holds UPPER when DRAIN and MID jump at the gap's start
 
-* return of the bias current
-* The bias unit's 0.25 uA enters VREF, so an equal current is taken back out of it. What is left
-* is the mismatch of two mirrors, a few nA.
-XMPN RETURN ISTACK UPPER VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS unit, 0.25 uA
-XMND RETURN RETURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ NMOS unit, gm/ID 12 at 0.25 uA
-XMNR VREF RETURN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ NMOS unit
-XCU UPPER VDDA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, ties UPPER to VDDA at the DRAIN edges
+* lower gate: a bias unit follows LOWER and the amplifier puts its source on VREF
+* The bias unit's source is not tied to VREF itself, because the lower device's gate capacitance
+* would then couple SNK into VREF, the hold OTA's reference.
+XMB VDDA LOWER FOLLOW VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ bias unit, gm/ID 18 at 0.25 uA, source near VREF for the body effect
+XMNF FOLLOW NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ NMOS unit, 0.25 uA
+XMNT TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ NMOS unit, 0.25 uA
+XMIR MIRROR VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gm/ID 18 at 0.125 uA, Gm 2.3 uS
+XMIF LOWER FOLLOW TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches XMIR
+XMLR MIRROR MIRROR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS unit
+XMLF LOWER MIRROR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS unit
+XCL LOWER VSS sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, dominant pole near 170 kHz, takes the kick of MID at the gap's start
 
 * replica of the phase-1 load: EB pad, then 20 kohm to the EA pad
 XMRE SNK REPLICA REP VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1.2 kohm at VREF, ss
