@@ -1,6 +1,6 @@
 * Bucbal bridge
 
-.subckt bucbal_bridge VDDA VSS VREF SRC SNK EA EB SOURCE_TO_A SOURCE_TO_A_B B_TO_SINK B_TO_SINK_B SUPPLY_TO_B SUPPLY_TO_B_B A_TO_SINK A_TO_SINK_B SHORT_OPEN SHORT_OPEN_B SOURCE_TO_SINK SOURCE_TO_SINK_B DUMP DUMP_B REPLICA REPLICA_B ISTACK
+.subckt bucbal_bridge VDDA VSS VREF SRC SNK EA EB SOURCE_TO_A SOURCE_TO_A_B B_TO_SINK B_TO_SINK_B SUPPLY_TO_B SUPPLY_TO_B_B A_TO_SINK A_TO_SINK_B SHORT_OPEN SHORT_OPEN_B SOURCE_TO_SINK SOURCE_TO_SINK_B DUMP DUMP_B REPLICA REPLICA_B ISTACK HOLD
 
 * source to A
 XMSAN SRC SOURCE_TO_A EA VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1.3 kohm with EA at 1.6 V, ss
@@ -15,7 +15,7 @@ XMSB EB SUPPLY_TO_B_B VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 a
 * A to the phase-2 stack
 * PMOS alone, because the stack needs EA above about 2.3 V anyway and a small switch keeps
 * the stack drain light.
-XMAS EA A_TO_SINK_B DRAIN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 3 kohm with EA at VDDA - 1.4 V, ss
+XMAS EA A_TO_SINK_B DRAIN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 4 kohm with EA at VDDA - 1.2 V, ss, 0.26 V at full scale
 
 * short, closed while SHORT_OPEN is low
 XMSHA EA SHORT_OPEN_B VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1.4 kohm at VREF, ss
@@ -34,29 +34,32 @@ XMDU DRAIN DUMP_B VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.
 
 * phase-2 stack
 * LOWER holds SNK within about 0.1 V of VREF from 0.5 uA to 64 uA, and no loop has to settle
-* at the gap's start. UPPER takes the rest of VDDA less SNK, and every device of
-* the path stays under 2.5 V, where impact ionisation is below 1e-4 of the drain current.
-XMSU DRAIN UPPER MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ gm/ID 15 at 64 uA for a low VGS, 30 fF on DRAIN, L=1 halves impact ionisation
-XMSL MID LOWER SNK VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=24 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 24 bias units, gm/ID 14.5 at 64 uA, 18 at 0.5 uA, SNK at VREF near 6 uA
+* at the gap's start. UPPER takes the rest of VDDA less SNK, so every device of the path stays
+* under 2.5 V, where impact ionisation is below 1e-4 of the drain current.
+XMSU DRAIN UPPER MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ gm/ID 11 at 64 uA, wide for a low VGS, L=1 halves impact ionisation
+XMSL MID LOWER SNK VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=24 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 24 bias units, gm/ID 15 at 64 uA and 18 at 0.5 uA, SNK at VREF near 6 uA
 
 * stack bias
-XMPU UPPER UPPER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ weak inversion at 0.75 uA, UPPER 0.65 to 0.9 V below VDDA
-XMPR ISTACK ISTACK UPPER VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two PMOS units, gm/ID 8 at 0.25 uA each
-XMPN NBIAS ISTACK UPPER VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS unit, 0.25 uA
-XMND NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ NMOS unit, gm/ID 12 at 0.25 uA
+XMPU UPPER UPPER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ gm/ID 19 at 0.75 uA, UPPER 0.7 to 0.95 V below VDDA
+XMPR ISTACK ISTACK UPPER VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two PMOS units, gm/ID 11 at 0.25 uA each
+XMPN NBIAS ISTACK UPPER VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS unit, 0.25 uA for the amplifier's tail
+XMND NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ NMOS unit, gm/ID 13 at 0.25 uA
 XCU UPPER VDDA sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, holds UPPER when DRAIN and MID jump at the gap's start
 
-* lower gate: a bias unit follows LOWER and the amplifier puts its source on VREF
-* The bias unit's source is not tied to VREF itself, because the lower device's gate capacitance
-* would then couple SNK into VREF, the hold OTA's reference.
-XMB VDDA LOWER FOLLOW VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ bias unit, gm/ID 18 at 0.25 uA, source near VREF for the body effect
-XMNF FOLLOW NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ NMOS unit, 0.25 uA
+* lower-gate bias
+* A 1/64 replica of the sink, on HOLD, draws its current through the bias unit, and the amplifier
+* holds the unit's source at VREF, so LOWER follows the code. The unit is drawn narrow to keep SNK
+* 35 to 60 mV above VREF at every code. With SNK below VREF the hold OTA's output would rail low,
+* and the sample switch, at VGS 0 from that side, would leak HOLD down at hot corners.
+XMB VDDA LOWER FOLLOW VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 1/192 of the lower device, gm/ID 18 at 16 nA to 11 at 1 uA
+XMRS FOLLOW HOLD RDEG VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 1/64 of the sink's main device, same current density, 1 uA at full scale
+XRRS RDEG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=580 $ 582 kohm, 64 times the sink's degeneration
 XMNT TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ NMOS unit, 0.25 uA
 XMIR MIRROR VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gm/ID 18 at 0.125 uA, Gm 2.3 uS
 XMIF LOWER FOLLOW TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches XMIR
 XMLR MIRROR MIRROR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS unit
 XMLF LOWER MIRROR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PMOS unit
-XCL LOWER VSS sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, dominant pole near 170 kHz, takes the kick of MID at the gap's start
+XCL LOWER VSS sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, bias loop unity gain near 170 kHz, takes the kick of MID at the gap's start
 
 * replica of the phase-1 load: EB pad, then 20 kohm to the EA pad
 XMRE SNK REPLICA REP VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1.2 kohm at VREF, ss

@@ -46,8 +46,6 @@ XMBP1 YCP1 VCP YCP0 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.
 XMBP2 VCP VCP YCP1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ three in series, VSG 0.5 V above a unit
 
 * remove: PMOS units into SNK
-* In the gap the dump holds SNK near VDDA and these units starve. They recover within 1 us
-* of phase 2 and add about 0.13 pC at a magnitude of 15, which calibration does not see.
 XMREM SNK REMOVE_B PCOM VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum, 0.75 uA at most
 XMPS0 PCOM MAG0_B PG0 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum
 XMPU0_0 XP0_0 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching

@@ -107,3 +107,22 @@ Supply bench time-out
    In one configuration run on a more heavily loaded machine (290 CPU-minutes against 222 before) the
    supply bench, 13 to 14 minutes in earlier runs, had not finished within its 20-minute time-out at
    any corner. The channel-level benches now have 45 minutes each.
+
+Upper stack device voltage
+   The first stack had an upper device of W = 20 um, with its gate on a W = 20 um PMOS diode. At slow
+   corner and 4.5 V it took 2.42 V at code 64 (phase2 bench, ss), close to the 2.5 V bound, while the
+   lower device had 0.45 V. Both are now 40 um wide, which raises the upper gate and lowers the upper
+   device's VGS, and the worst case is 2.34 V (phase2 bench, ss, code 64).
+
+Stack bias on VREF
+   The lower-gate bias was first a diode-connected bias unit with its source on VREF, its current taken
+   back out by a mirror. The lower device's channel capacitance then coupled SNK through LOWER into VREF,
+   a path around the hold OTA that the loop bench's break does not open. The loop bench read 421.9
+   degrees at code 1 (tt), with the loop gain falling at 20 dB a decade from 1 Hz and the phase turned
+   by a full circle. A follower and a small amplifier now hold the bias unit's source at VREF, so VREF
+   sees only a gate, and the loop bench reads 61.9 degrees at code 1 (tt).
+
+Stack gate kick at the gap's start
+   DRAIN and MID float near SNK in phase 1 and jump by up to 3.9 V when the dump closes. With 1 pF on
+   UPPER and on LOWER this kicked UPPER by 0.22 V and LOWER by 95 mV, and SNK stood 176 mV from VREF
+   200 ns after the edge at code 1 (phase2 bench, ff). With 2 pF on each the figure is 151 mV.
