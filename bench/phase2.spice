@@ -137,7 +137,8 @@ cwire_eb eb 0 80f
 .options method=gear reltol=1e-4 gmin=1e-15
 .csparam t_sampled={sample_end-4u} t_sample={sample_end} t_hold={sample_end+0.5u}
 .csparam t_gap={phase1_end+edge} t_phase2={phase2+edge} t_end={phase2_end} t_stop={phase2_end+2u}
-.csparam t_settle=200n t_close={phase2} t_length={phase2_end-phase2} t_open={phase2_end+1u}
+.csparam t_close={phase2} t_length={phase2_end-phase2} t_open={phase2_end+1u}
+.csparam t_gap_settled={phase1_end+edge+200n} t_phase2_settled={phase2+edge+200n}
 
 .control
 set num_threads=1
@@ -152,25 +153,32 @@ let ea_error_na = 1e9*(q_phase2_c/$&t_length - i_sampled_a)
 let i_sampled_ua = 1e6*i_sampled_a
 
 * gap and phase 2, less 200 ns after each edge
-let window = (time gt ($&t_gap + $&t_settle))*(time lt $&t_close) + (time gt ($&t_phase2 + $&t_settle))*(time lt $&t_end)
-let snk_offset_mv = 1000*abs(v(snk) - v(vref))*window
-let snk_vref_max_mv = vecmax(snk_offset_mv)
-let vds_upper = (v(xbridge.drain) - v(xbridge.mid))*window
-let vds_lower = (v(xbridge.mid) - v(snk))*window
-let vds_cascode = (v(snk) - v(xcore.xsink.mid))*window
-let vds_main = (v(xcore.xsink.mid) - v(xcore.xsink.deg))*window
-let upper_v_max = vecmax(vds_upper)
-let lower_v_max = vecmax(vds_lower)
-let cascode_v_max = vecmax(vds_cascode)
-let main_v_max = vecmax(vds_main)
-let device_v = vector(4)
-let device_v[0] = upper_v_max
-let device_v[1] = lower_v_max
-let device_v[2] = cascode_v_max
-let device_v[3] = main_v_max
-let device_v_max = vecmax(device_v)
-let lower_drain_headroom = (v(xbridge.mid) - v(snk))*window + 10*(1 - window)
-let lower_v_min = vecmin(lower_drain_headroom)
+let snk_offset_mv = 1000*abs(v(snk) - v(vref))
+let vds_upper = v(xbridge.drain) - v(xbridge.mid)
+let vds_lower = v(xbridge.mid) - v(snk)
+let vds_cascode = v(snk) - v(xcore.xsink.mid)
+let vds_main = v(xcore.xsink.mid) - v(xcore.xsink.deg)
+meas tran snk_gap_mv max snk_offset_mv from=$&t_gap_settled to=$&t_close
+meas tran snk_phase2_mv max snk_offset_mv from=$&t_phase2_settled to=$&t_end
+meas tran upper_gap_v max vds_upper from=$&t_gap_settled to=$&t_close
+meas tran upper_phase2_v max vds_upper from=$&t_phase2_settled to=$&t_end
+meas tran lower_gap_v max vds_lower from=$&t_gap_settled to=$&t_close
+meas tran lower_phase2_v max vds_lower from=$&t_phase2_settled to=$&t_end
+meas tran cascode_gap_v max vds_cascode from=$&t_gap_settled to=$&t_close
+meas tran cascode_phase2_v max vds_cascode from=$&t_phase2_settled to=$&t_end
+meas tran main_gap_v max vds_main from=$&t_gap_settled to=$&t_close
+meas tran main_phase2_v max vds_main from=$&t_phase2_settled to=$&t_end
+meas tran lower_gap_min_v min vds_lower from=$&t_gap_settled to=$&t_close
+meas tran lower_phase2_min_v min vds_lower from=$&t_phase2_settled to=$&t_end
+let snk_vref_max_mv = (snk_gap_mv + snk_phase2_mv + abs(snk_gap_mv - snk_phase2_mv))/2
+let upper_v_max = (upper_gap_v + upper_phase2_v + abs(upper_gap_v - upper_phase2_v))/2
+let lower_v_max = (lower_gap_v + lower_phase2_v + abs(lower_gap_v - lower_phase2_v))/2
+let cascode_v_max = (cascode_gap_v + cascode_phase2_v + abs(cascode_gap_v - cascode_phase2_v))/2
+let main_v_max = (main_gap_v + main_phase2_v + abs(main_gap_v - main_phase2_v))/2
+let stack_v_max = (upper_v_max + lower_v_max + abs(upper_v_max - lower_v_max))/2
+let sink_v_max = (cascode_v_max + main_v_max + abs(cascode_v_max - main_v_max))/2
+let device_v_max = (stack_v_max + sink_v_max + abs(stack_v_max - sink_v_max))/2
+let lower_v_min = (lower_gap_min_v + lower_phase2_min_v - abs(lower_gap_min_v - lower_phase2_min_v))/2
 
 * gap start and hold
 meas tran hold_v find v(hold) at=$&t_hold
