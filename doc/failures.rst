@@ -120,12 +120,13 @@ Stack bias on VREF
    a path around the hold OTA that the loop bench's break does not open. The loop bench read 421.9
    degrees at code 1 (tt), with the loop gain falling at 20 dB a decade from 1 Hz and the phase turned
    by a full circle. A follower and a small amplifier now hold the bias unit's source at VREF, so VREF
-   sees only a gate, and the loop bench reads 61.9 degrees at code 1 (tt).
+   sees only a gate, and the loop bench reads 61.6 degrees at code 1 (tt).
 
 Stack gate kick at the gap's start
    DRAIN and MID float near SNK in phase 1 and jump by up to 3.9 V when the dump closes. With 1 pF on
    UPPER and on LOWER this kicked UPPER by 0.22 V and LOWER by 95 mV, and SNK stood 176 mV from VREF
-   200 ns after the edge at code 1 (phase2 bench, ff). With 2 pF on each the figure is 151 mV.
+   200 ns after the edge at code 1 (phase2 bench, ff). With 2 pF on each the figure is 151 mV, and
+   82 mV with the replica bias described below.
 
 Hold droop through the OTA output
    With a fixed lower-gate bias SNK fell from 1.70 V at code 1 to 1.49 V at code 127 in the gap and
@@ -133,5 +134,5 @@ Hold droop through the OTA output
    at VGS 0 from that side, leaked HOLD down. The droop bench read -0.12 mV (tt) and -0.31 mV (ff) at
    70 C against 0.017 mV before, and the phase2 bench read -20.5 nA at code 127 (ff). The bias unit's
    current now comes from a 1/64 replica of the sink on HOLD and the unit is drawn at 1/192 of the lower
-   device, so SNK sits 35 to 60 mV above VREF at every code. The droop bench now reads 0.0003 to
-   0.0007 mV over the corners.
+   device, so SNK sits 35 to 60 mV above VREF at every code. The droop bench now reads within
+   0.0008 mV at every corner.
