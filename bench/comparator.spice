@@ -14,7 +14,7 @@ vvref vref_source 0 1.6
 rvref vref_source vref 10k
 vinp inp_source vref 0
 rinp inp_source inp 1k
-xbias vdda 0 ibias iota isink isource itrim icomp bucbal_bias
+xbias vdda 0 ibias iota isink isource itrim icomp istack bucbal_bias
 xota_load iota iota vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xsink_load isink isink vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xsource_load isource isource vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58

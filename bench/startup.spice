@@ -10,7 +10,7 @@ Bucbal trim DAC start-up: full-scale add and remove currents after a VDDA ramp
 vvdda vdda 0 pwl(0 0 1u 0 {t_on} {vdd})
 iibias vdda ibias 1u
 ribias vdda ibias 1g
-xbias vdda 0 ibias iota isink isource itrim icomp bucbal_bias
+xbias vdda 0 ibias iota isink isource itrim icomp istack bucbal_bias
 rota vdda iota 1meg
 rsinkbias vdda isink 1meg
 rsource vdda isource 1meg

@@ -120,3 +120,32 @@ Shield over the wrong gate
    The first grounded line was drawn over the dummy switch's gate, one device too far along the row, and
    left the coupling unchanged. Deleting shapes from a copy of the GDS and extracting it again in Magic
    showed that the coupling was all in the switch's output drop, and the line now sits over the switch.
+
+Upper stack device voltage
+   The first stack had an upper device of W = 20 um, with its gate on a W = 20 um PMOS diode. At slow
+   corner and 4.5 V it took 2.42 V at code 64 (phase2 bench, ss), close to the 2.5 V bound, while the
+   lower device had 0.45 V. Both are now 40 um wide, which raises the upper gate and lowers the upper
+   device's VGS, and the worst case is 2.34 V (phase2 bench, ss, code 64).
+
+Stack bias on VREF
+   The lower-gate bias was first a diode-connected bias unit with its source on VREF, its current taken
+   back out by a mirror. The lower device's channel capacitance then coupled SNK through LOWER into VREF,
+   a path around the hold OTA that the loop bench's break does not open. The loop bench read 421.9
+   degrees at code 1 (tt), with the loop gain falling at 20 dB a decade from 1 Hz and the phase turned
+   by a full circle. A follower and a small amplifier now hold the bias unit's source at VREF, so VREF
+   sees only a gate, and the loop bench reads 61.6 degrees at code 1 (tt).
+
+Stack gate kick at the gap's start
+   DRAIN and MID float near SNK in phase 1 and jump by up to 3.9 V when the dump closes. With 1 pF on
+   UPPER and on LOWER this kicked UPPER by 0.22 V and LOWER by 95 mV, and SNK stood 176 mV from VREF
+   200 ns after the edge at code 1 (phase2 bench, ff). With 2 pF on each the figure is 151 mV, and
+   82 mV with the replica bias described below.
+
+Hold droop through the OTA output
+   With a fixed lower-gate bias SNK fell from 1.70 V at code 1 to 1.49 V at code 127 in the gap and
+   phase 2, below VREF above about 6 uA. The hold OTA's output then railed low, and the sample switch,
+   at VGS 0 from that side, leaked HOLD down. The droop bench read -0.12 mV (tt) and -0.31 mV (ff) at
+   70 C against 0.017 mV before, and the phase2 bench read -20.5 nA at code 127 (ff). The bias unit's
+   current now comes from a 1/64 replica of the sink on HOLD and the unit is drawn at 1/192 of the lower
+   device, so SNK sits 35 to 60 mV above VREF at every code. The droop bench now reads within
+   0.0008 mV at every corner.
