@@ -70,7 +70,7 @@ xsource vdda 0 iref isource source_on0_h source_on1_h source_on2_h source_on3_h 
 xcore vdda 0 vref snk snk hold iota isink ota_on_h ota_on_hb sample_h sample_hb sink_on_h sink_on_hb bucbal_core
 xbridge vdda 0 vref src snk ea eb source_to_a_h source_to_a_hb b_to_sink_h b_to_sink_hb supply_to_b_h supply_to_b_hb
 + a_to_sink_h a_to_sink_hb short_open_h short_open_hb source_to_sink_h source_to_sink_hb dump_h dump_hb
-+ replica_h replica_hb istack hold bucbal_bridge
++ replica_h replica_hb istack hold sink_on_hb bucbal_bridge
 xtrim vdda 0 itrim snk mag0_h mag1_h mag2_h mag3_h mag0_hb mag1_hb mag2_hb mag3_hb add_h add_hb remove_h remove_hb bucbal_trim_dac
 xintegrator vdda 0 vref snk int 0 vdda vdda 0 bucbal_integrator
 xcomp_load icomp icomp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -107,7 +107,7 @@ vsource src_dac src 0
 xcore vdda 0 vref snk_core snk_core hold iota isink on on_b sample sample_b on on_b bucbal_core
 vsink snk snk_core 0
 xbridge vdda 0 vref src snk ea eb phase1 phase1_b phase1 phase1_b phase2 phase2_b phase2 phase2_b short_open short_open_b
-+ acquire acquire_b dump dump_b acquire acquire_b istack hold bucbal_bridge
++ acquire acquire_b dump dump_b acquire acquire_b istack hold on_b bucbal_bridge
 
 * trim and comparator bias outputs loaded by their PMOS diodes
 xtrim_load itrim itrim vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58

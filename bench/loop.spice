@@ -55,7 +55,7 @@ xsource vdda 0 iref isource en0 en1 en2 en3 en4 en5 en6 en0_b en1_b en2_b en3_b 
 vsource src_dac src 0
 xcore vdda 0 vref snk_core sense hold iota isink on off on off on off bucbal_core
 vsink snk snk_core 0
-xbridge vdda 0 vref src snk ea eb phase1 phase1_b phase1 phase1_b off on off on acquire_b acquire acquire acquire_b off on acquire acquire_b istack hold bucbal_bridge
+xbridge vdda 0 vref src snk ea eb phase1 phase1_b phase1 phase1_b off on off on acquire_b acquire acquire acquire_b off on acquire acquire_b istack hold off bucbal_bridge
 
 * trim and comparator bias outputs loaded by their PMOS diodes
 xtrim_load itrim itrim vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58

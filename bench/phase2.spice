@@ -112,7 +112,7 @@ vsource src_dac src 0
 xcore vdda 0 vref snk_core snk_core hold iota isink on on_b sample sample_b on on_b bucbal_core
 vsink snk snk_core 0
 xbridge vdda 0 vref src snk ea_bridge eb phase1 phase1_b phase1 phase1_b phase2 phase2_b phase2 phase2_b short_open short_open_b
-+ acquire acquire_b dump dump_b acquire acquire_b istack hold bucbal_bridge
++ acquire acquire_b dump dump_b acquire acquire_b istack hold on_b bucbal_bridge
 vea ea ea_bridge 0
 xtrim vdda 0 itrim snk off off off off high high high high off high off high bucbal_trim_dac
 

@@ -1,6 +1,6 @@
 * Bucbal bridge
 
-.subckt bucbal_bridge VDDA VSS VREF SRC SNK EA EB SOURCE_TO_A SOURCE_TO_A_B B_TO_SINK B_TO_SINK_B SUPPLY_TO_B SUPPLY_TO_B_B A_TO_SINK A_TO_SINK_B SHORT_OPEN SHORT_OPEN_B SOURCE_TO_SINK SOURCE_TO_SINK_B DUMP DUMP_B REPLICA REPLICA_B ISTACK HOLD
+.subckt bucbal_bridge VDDA VSS VREF SRC SNK EA EB SOURCE_TO_A SOURCE_TO_A_B B_TO_SINK B_TO_SINK_B SUPPLY_TO_B SUPPLY_TO_B_B A_TO_SINK A_TO_SINK_B SHORT_OPEN SHORT_OPEN_B SOURCE_TO_SINK SOURCE_TO_SINK_B DUMP DUMP_B REPLICA REPLICA_B ISTACK HOLD SINK_OFF
 
 * source to A
 XMSAN SRC SOURCE_TO_A EA VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1.3 kohm with EA at 1.6 V, ss
@@ -20,6 +20,11 @@ XMAS EA A_TO_SINK_B DRAIN VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad
 * short, closed while SHORT_OPEN is low
 XMSHA EA SHORT_OPEN_B VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1.4 kohm at VREF, ss
 XMSHB EB SHORT_OPEN_B VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1.4 kohm at VREF, ss
+
+* EB to VREF whenever the sink is off
+* This closes in cycle 21, one cycle before the short, while EA is still open. EA's pad charge
+* then drains back through the electrode instead of leaving through the short.
+XMSHE EB SINK_OFF VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as the EB short
 
 * source to sink
 * The gate falls through a weak pull-down, so this switch opens 8 to 13 ns after

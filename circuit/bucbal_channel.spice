@@ -46,7 +46,7 @@ xdown_force VDDL VSS FORCE FORCED_L bucbal_level_down
 xbias VDDA VSS IBIAS IOTA ISINK ISOURCE ITRIM ICOMP ISTACK bucbal_bias
 xsource VDDA VSS IREF ISOURCE SOURCE_ON0_H SOURCE_ON1_H SOURCE_ON2_H SOURCE_ON3_H SOURCE_ON4_H SOURCE_ON5_H SOURCE_ON6_H SOURCE_ON0_HB SOURCE_ON1_HB SOURCE_ON2_HB SOURCE_ON3_HB SOURCE_ON4_HB SOURCE_ON5_HB SOURCE_ON6_HB SRC bucbal_source_dac
 xcore VDDA VSS VREF SNK SNK HOLD IOTA ISINK OTA_ON_H OTA_ON_HB SAMPLE_H SAMPLE_HB SINK_ON_H SINK_ON_HB bucbal_core
-xbridge VDDA VSS VREF SRC SNK EA EB SOURCE_TO_A_H SOURCE_TO_A_HB B_TO_SINK_H B_TO_SINK_HB SUPPLY_TO_B_H SUPPLY_TO_B_HB A_TO_SINK_H A_TO_SINK_HB SHORT_OPEN_H SHORT_OPEN_HB SOURCE_TO_SINK_H SOURCE_TO_SINK_HB DUMP_H DUMP_HB REPLICA_H REPLICA_HB ISTACK HOLD bucbal_bridge
+xbridge VDDA VSS VREF SRC SNK EA EB SOURCE_TO_A_H SOURCE_TO_A_HB B_TO_SINK_H B_TO_SINK_HB SUPPLY_TO_B_H SUPPLY_TO_B_HB A_TO_SINK_H A_TO_SINK_HB SHORT_OPEN_H SHORT_OPEN_HB SOURCE_TO_SINK_H SOURCE_TO_SINK_HB DUMP_H DUMP_HB REPLICA_H REPLICA_HB ISTACK HOLD SINK_ON_HB bucbal_bridge
 xtrim VDDA VSS ITRIM SNK MAG0_H MAG1_H MAG2_H MAG3_H MAG0_HB MAG1_HB MAG2_HB MAG3_HB ADD_H ADD_HB REMOVE_H REMOVE_HB bucbal_trim_dac
 xintegrator VDDA VSS VREF SNK INT INTEGRATE_H INTEGRATE_HB RESET_H RESET_HB bucbal_integrator
 xcomparator VDDA VSS INT VREF ICOMP COMPARATOR_ON_H COMPARATOR_ON_HB STROBE_H STROBE_HB COMPARATOR_H bucbal_comparator
