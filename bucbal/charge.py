@@ -276,8 +276,21 @@ def residual_figures(wave):
         ("q_untrimmed_pc", untrimmed),
         ("trim_range_pc", removing - adding),
         ("untrimmed_pct_of_range", abs(centre) / half * 100),
+        ("nulling_code", nulling_code(untrimmed, removing, adding)),
     ]
     return figures
+
+
+def nulling_code(untrimmed, removing, adding):
+    """Trim code that would null the untrimmed charge, interpolated towards the end code on its side.
+
+    Positive codes add phase-2 current and so lower the charge; a positive residual is nulled between
+    0 and +15, a negative one between -15 and 0.
+    """
+    end, code = (adding, 15) if untrimmed >= 0 else (removing, -15)
+    if (untrimmed >= 0) == (end >= untrimmed) or end == untrimmed:
+        raise WaveformError(f"the end code {code:+d} moves the charge from {untrimmed:.3g} pC to {end:.3g} pC, not towards zero")
+    return code * untrimmed / (untrimmed - end)
 
 
 def main(argv=None):

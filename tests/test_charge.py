@@ -196,6 +196,20 @@ def test_residual_place_in_trim_range(tmp_path, capsys):
     # centre +5 pC, half range 25 pC
     assert float(printed["untrimmed_pct_of_range"]) == pytest.approx(20.0, abs=0.3)
     assert float(printed["trim_range_pc"]) == pytest.approx(50.0, abs=0.1)
+    # +6 pC is nulled 6/26 of the way from code 0 to +15
+    assert float(printed["nulling_code"]) == pytest.approx(15 * 6 / 26, abs=0.05)
+
+
+def test_nulling_code_on_both_sides():
+    # a negative residual is nulled by removing: -1 pC against +22.7 pC at -15
+    assert charge.nulling_code(-1.0, 22.7, -24.5) == pytest.approx(-15 / 23.7, rel=1e-6)
+    # the same magnitudes mirrored
+    assert charge.nulling_code(1.0, 24.5, -22.7) == pytest.approx(15 / 23.7, rel=1e-6)
+    # end codes that move the charge the wrong way are refused
+    with pytest.raises(charge.WaveformError):
+        charge.nulling_code(-1.0, -5.0, 20.0)
+    with pytest.raises(charge.WaveformError):
+        charge.nulling_code(2.0, -10.0, 8.0)
 
 
 def test_stored_trim_error_against_nominal(tmp_path, capsys):
