@@ -178,14 +178,18 @@ def edge_step(time, value, edge, held_before, span=1e-6, guard=0.1e-6):
     return float(np.mean(value[after])) - float(offset)
 
 
-def window_steps(wave):
+def window_steps(wave, until=None):
     """Steps of C_int at each opening of its reset switch and each opening of its integrate switch."""
     need(wave, "m_reset", "m_integrate", "v_int")
     time = wave[TIME]
+    resets = crossings(time, wave["m_reset"], rising=False)
+    integrates = crossings(time, wave["m_integrate"], rising=False)
+    if until is not None:
+        resets, integrates = resets[resets < until], integrates[integrates < until]
     steps = []
-    for edge in crossings(time, wave["m_reset"], rising=False):
+    for edge in resets:
         steps.append(edge_step(time, wave["v_int"], edge, held_before=True))
-    for edge in crossings(time, wave["m_integrate"], rising=False):
+    for edge in integrates:
         steps.append(edge_step(time, wave["v_int"], edge, held_before=False))
     return steps
 
@@ -197,22 +201,36 @@ def worst(values):
     return max(values, key=abs)
 
 
-def channel_figures(wave):
-    """Figures of the channel bench: two full-scale periods after calibration."""
-    found = pulses(wave)
-    if len(found) != 2:
-        raise WaveformError(f"the channel bench needs two pulses, found {len(found)}")
-    figures = []
-    for pulse in found:
+def channel_figures(wave, names=(), trims=None, until=None, calibration_end=None):
+    """Figures of the channel bench: two full-scale periods after calibration, then named pulses.
+
+    The first two pulses are the full-scale periods. Pulses after them are named in order, as in
+    pulse_figures, and only the pulses that start before until are taken. The calibration window's
+    edges are taken before calibration_end, so that a later calibration is left out.
+    """
+    trims = trims or {}
+    unknown = sorted(set(trims) - set(names))
+    if unknown:
+        raise WaveformError(f"trims given for pulses that are not named: {', '.join(unknown)}")
+    found = pulses(wave, until)
+    if len(found) != 2 + len(names):
+        raise WaveformError(f"the channel bench needs two full-scale pulses and {len(names)} more, found {len(found)}")
+    figures = [("pulse_count", len(found))]
+    for pulse in found[:2]:
         net, first, error = pulse_charges(wave, pulse)
         figures += [("q_unbalanced_pc", net * 1e12), ("q_phase1_nc", first * 1e9), ("q_check_error_pc", error * 1e12)]
+    for name, pulse in zip(names, found[2:]):
+        net, first, error = pulse_charges(wave, pulse)
+        figures += [(f"q_{name}_pc", net * 1e12), ("q_check_error_pc", error * 1e12)]
+        if name in trims:
+            figures.append((f"q_{name}_trim_error_pc", (net + trims[name] * TRIM_STEP_CHARGE) * 1e12))
     period = found[1].start - found[0].start
     figures.append(("period_us", period * 1e6))
     figures.append(("i_mean_na", mean_current(wave, found[1].start, period) * 1e9))
     figures.append(("power_uw", power(wave, found[1].start, period, [found[1]]) * 1e6))
-    phase1 = [(pulse.start + 1e-6, pulse.phase2 - 5e-6) for pulse in found]
+    phase1 = [(pulse.start + 1e-6, pulse.phase2 - 5e-6) for pulse in found[:2]]
     figures.append(("headroom_v", least_headroom(wave, phase1)))
-    steps = window_steps(wave)
+    steps = window_steps(wave, calibration_end)
     if len(steps) != 10:
         raise WaveformError(f"calibration should give 10 window edges (5 steps), found {len(steps)}")
     figures.append(("window_edge_mv", worst(steps) * 1e3))
@@ -237,8 +255,7 @@ def pulse_figures(wave, names, trims=None, until=None):
         net, first, error = pulse_charges(wave, pulse)
         figures += [(f"q_{name}_pc", net * 1e12), (f"q_phase1_{name}_pc", first * 1e12), ("q_check_error_pc", error * 1e12)]
         if name in trims:
-            nominal = -trims[name] * TRIM_STEP_CHARGE
-            figures.append((f"q_{name}_trim_error_pc", (net - nominal) * 1e12))
+            figures.append((f"q_{name}_trim_error_pc", (net + trims[name] * TRIM_STEP_CHARGE) * 1e12))
     return figures
 
 
@@ -297,22 +314,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["channel", "pulses", "residual"])
     parser.add_argument("file", nargs="?", help="waveform file; default: waveforms.txt in $SIGNOFF_DIR")
-    parser.add_argument("--names", default="", help="pulses: comma-separated names of the pulses in order")
-    parser.add_argument("--trims", default="", help="pulses: name:trim pairs for pulses with a stored trim")
-    parser.add_argument("--until", type=float, help="pulses: take only the pulses that start before this time, in seconds")
+    parser.add_argument("--names", default="", help="comma-separated names of the pulses in order (channel: after the first two)")
+    parser.add_argument("--trims", default="", help="name:trim pairs for pulses with a stored trim")
+    parser.add_argument("--until", type=float, help="take only the pulses that start before this time, in seconds")
+    parser.add_argument("--calibration-end", type=float, help="channel: take the window edges before this time, in seconds")
     args = parser.parse_args(argv)
     path = args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "waveforms.txt"
     try:
         wave = read_waveforms(path)
+        names = [name for name in args.names.split(",") if name]
+        trims = parse_trims(args.trims)
         if args.kind == "channel":
-            figures = channel_figures(wave)
+            figures = channel_figures(wave, names, trims, args.until, args.calibration_end)
         elif args.kind == "residual":
             figures = residual_figures(wave)
         else:
-            names = [name for name in args.names.split(",") if name]
             if not names:
                 raise WaveformError("pulses needs --names")
-            figures = pulse_figures(wave, names, parse_trims(args.trims), args.until)
+            figures = pulse_figures(wave, names, trims, args.until)
     except WaveformError as error:
         print(f"charge: {error}", file=sys.stderr)
         return 1

@@ -250,3 +250,37 @@ def test_until_leaves_out_a_cut_pulse(tmp_path, capsys):
     assert charge.main(["pulses", str(path), "--names", "full", "--until", "150e-6"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["q_full_pc"]) == pytest.approx(1.0, abs=0.05)
+
+
+def test_channel_takes_two_periods_then_named_pulses(tmp_path, capsys):
+    # two full-scale periods of 400 us, then a code-1 pulse with an applied remove of 6, and five
+    # calibration steps of C_int ahead of them; a sixth step after the calibration's end is left out
+    lsb = 0.5e-6
+    starts = [100e-6, 500e-6, 950e-6]
+    seconds = [balanced_second(-3e-12), balanced_second(-3e-12), lsb - 0.3e-6 + 2e-12 / PHASE]
+    wave = pulse_train(starts, [FULL_SCALE, FULL_SCALE, lsb], seconds, 1100e-6)
+    time = wave["time"]
+    ones = np.ones_like(time)
+    wave["m_reset"] = 5.0 - sum(square(time, 4e-6 + 15e-6 * k, 10e-6 + 15e-6 * k) for k in range(5))
+    wave["m_reset"] -= square(time, 1040e-6, 1045e-6)
+    wave["m_integrate"] = sum(square(time, 2e-6 + 15e-6 * k, 12e-6 + 15e-6 * k) for k in range(5))
+    wave["m_integrate"] += square(time, 1030e-6, 1047e-6)
+    wave["v_int"] = 1.6 * ones
+    wave.update(vdda=5 * ones, i_vdda=10e-6 + np.abs(wave["i_el"]), vddl=1.8 * ones, i_vddl=1e-6 * ones,
+                vref=1.6 * ones, i_vref=0 * ones, v_src=3.5 * ones)
+    path = write(tmp_path / "channel.txt", wave)
+    arguments = ["channel", str(path), "--names", "code1_remove6", "--trims", "code1_remove6:-6"]
+    assert charge.main(arguments + ["--calibration-end", "100e-6"]) == 0
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        printed.setdefault(name, []).append(float(value))
+    assert printed["pulse_count"] == [3]
+    assert printed["q_unbalanced_pc"] == pytest.approx([-3.0, -3.0], abs=0.05)
+    assert printed["q_code1_remove6_pc"][0] == pytest.approx(7.6, abs=0.05)
+    assert printed["q_code1_remove6_trim_error_pc"][0] == pytest.approx(-2.0, abs=0.05)
+    assert printed["period_us"][0] == pytest.approx(400.0, abs=0.01)
+    # without the calibration's end the sixth step is counted, and the run fails
+    assert charge.main(arguments) == 1
+    # a pulse too many or too few fails
+    assert charge.main(arguments[:2] + ["--calibration-end", "100e-6"]) == 1
