@@ -149,3 +149,31 @@ Hold droop through the OTA output
    current now comes from a 1/64 replica of the sink on HOLD and the unit is drawn at 1/192 of the lower
    device, so SNK sits 35 to 60 mV above VREF at every code. The droop bench now reads within
    0.0008 mV at every corner.
+
+Status pins from a second logic instance
+   One d_cosim instance carries at most 32 outputs, and adding FAULT made 37. A second Verilator
+   library for the status pins, fed the same inputs, made ngspice stop with a segmentation fault right
+   after the operating point (sequence bench, tt). One instance now carries 32 bits: A_TO_SINK shares
+   the bit of SUPPLY_TO_B, which has exactly its timing, and TRIM_OUT[3:0] is read from the MAG bits.
+
+Pad charge left on the electrode
+   With both contacts tied to VREF on the same edge after phase 2, EA's pad charge, 1 pF times EA's
+   phase-2 level less VREF, left through the short and stayed on the electrode. The untrimmed charge
+   was -3.67 pC (residual, tt), and the calibration, which cannot see it, ended at trim 0. A second
+   EB short, closed whenever the sink is off, now ties EB to VREF in cycle 21 while EA is open, and
+   EA's pad drains back through the electrode. The untrimmed charge is -0.98 pC (residual, tt).
+
+Cost of the channel-level pulse sequence
+   A channel-level bench with ten pulses and two calibrations (2.62 ms) had not finished within its
+   45-minute time-out at tt with other runs on the machine, after more than 20 CPU-minutes. Pulses
+   cost about twice as much with the logic and its clock as through the level shifters alone. The
+   low-code and stored-trim pulses now run at block level (codes bench), and the cases that need the
+   logic (AMP 0, the calibration that meets a sag, the capped trim, the phase-1 sag) follow the
+   channel bench's two periods, so one calibration serves both.
+
+Planted stack fault that nothing caught
+   The first planted slip for the phase-2 stack tied the upper device's gate to VDDA. The lower device
+   then took 2.37 V at most (phase2 bench, ff, code 1), under the 2.5 V bound, and the current out of
+   EA moved by 13 nA, so no row failed. The planted slip is now the stack's two gates exchanged, which
+   puts 3.4 V on the upper device and 59 nA of drain-to-substrate current on EA (phase2 bench, tt,
+   code 64).
