@@ -4,7 +4,7 @@ TYPICAL := tt_5v00_27c
 LOGIC_LIBS := build/logic/bucbal_logic_cosim.so
 LOGIC_CORE := rtl/bucbal_logic.sv rtl/bucbal_sequencer.sv rtl/bucbal_sync.sv
 
-.PHONY: all logic tables test signoff signoff_core check channel layout layout_png mismatch corners clean
+.PHONY: all logic tables test signoff signoff_core check channel layout layout_png mismatch corners terms clean
 
 all: logic
 
@@ -46,6 +46,10 @@ mismatch: logic
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 corners: logic
 	signoff run corners/bucbal_crossings.toml
+
+# outside CI: each term of the untrimmed full-scale charge, block level at the three corners
+terms: layout
+	$(PYTHON) -m bucbal.terms
 
 # vlnggen names its output after the first .v argument; with .sv alone it writes a hidden ".so",
 # so each wrapper is built in a folder of its own
