@@ -45,7 +45,7 @@ mismatch: logic
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 corners: logic
-	signoff run corners/bucbal_crossings.toml
+	signoff run studies/bucbal_crossings.toml
 
 # outside CI: each term of the untrimmed full-scale charge, block level at the three corners
 terms: layout

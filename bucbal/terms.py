@@ -11,7 +11,7 @@ import numpy as np
 
 from bucbal.charge import WaveformError, crossings, integrate, need, read_waveforms
 
-CONFIG = "signoff/bucbal_terms.toml"
+CONFIG = "studies/bucbal_terms.toml"
 BENCH = "terms"
 CORNERS = ["tt_5v00_27c", "ss_4v50_0c", "ff_5v50_70c"]
 RESULTS = Path("build/signoff/bucbal_terms.sim.terms/spec/terms")
