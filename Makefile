@@ -40,11 +40,11 @@ channel: logic layout
 	$(PYTHON) -m bucbal.plots channel build/signoff/bucbal.sim.channel/spec/channel/$(TYPICAL)/waveforms.txt doc/channel_typical.png
 
 # outside CI: the calibrated channel in five mismatch samples at fast
-mismatch: logic
-	signoff sim $(CONFIG) channel --corner ff_5v50_70c --samples 5
+mismatch: logic layout
+	signoff sim studies/bucbal_mismatch.toml channel --corner ff_5v50_70c -j 5
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
-corners: logic
+corners: logic layout
 	signoff run studies/bucbal_crossings.toml
 
 # outside CI: each term of the untrimmed full-scale charge, block level at the three corners
