@@ -68,7 +68,7 @@ XCL LOWER VSS sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, bias loop unity g
 
 * replica of the phase-1 load: EB pad, then 20 kohm to the EA pad
 XMRE SNK REPLICA REP VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1.2 kohm at VREF, ss
-XCRP REP VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+XCRP REP VSS sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4 $ 1.3 pF, keeps 46 degrees in the direct path at slow devices with low RC
 XRRF REP REPFAR VSS sky130_fd_pr__res_high_po w=1 l=60 $ 20 kohm
 XCRF REPFAR VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 
