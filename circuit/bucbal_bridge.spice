@@ -41,7 +41,7 @@ XMDU DRAIN DUMP_B VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.
 * LOWER is ready before the gap and holds SNK near VREF at every code, so no loop has to settle
 * at the gap's start. UPPER takes the rest of VDDA less SNK, so every device of the path stays
 * under 2.5 V, where impact ionisation is below 1e-4 of the drain current.
-XMSU DRAIN UPPER MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58 $ gm/ID 11 at 64 uA, wide for a low VGS, L=1 halves impact ionisation
+XMSU DRAIN UPPER MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=56 l=1 as=16.24 ad=16.24 ps=112.58 pd=112.58 $ gm/ID 11 at 64 uA, wide for a low VGS, L=1 halves impact ionisation
 XMSL MID LOWER SNK VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=24 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 24 units of 4 um, gm/ID 15 at 64 uA and 18 at 0.5 uA
 
 * stack bias
