@@ -49,16 +49,17 @@ ven5_b en5_b 0 {vdd*(1-bit5)}
 ven6_b en6_b 0 {vdd*(1-bit6)}
 
 * blocks
-xbias vdda 0 ibias iota isink isource itrim icomp bucbal_bias
+xbias vdda 0 ibias iota isink isource itrim icomp itimer bucbal_bias
 xsource vdda 0 iref isource en0 en1 en2 en3 en4 en5 en6 en0_b en1_b en2_b en3_b en4_b en5_b en6_b src_dac bucbal_source_dac
 vsource src_dac src 0
 xcore vdda 0 vref snk_core sense hold iota isink on off on off on off bucbal_core
 vsink snk snk_core 0
 xbridge vdda 0 vref src snk ea eb phase1 phase1_b phase1 phase1_b off on off on acquire_b acquire acquire acquire_b off on acquire acquire_b bucbal_bridge
 
-* trim and comparator bias outputs loaded by their PMOS diodes
+* trim, comparator and timer bias outputs loaded by their PMOS diodes
 xtrim_load itrim itrim vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcomp_load icomp icomp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtimer_load itimer itimer vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * electrode, with a DC path across the double layer
 rseries ea dl 20k

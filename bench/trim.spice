@@ -17,7 +17,8 @@ rsource vdda isource 1meg
 rota vdda iota 1meg
 rsinkbias vdda isink 1meg
 rcomp vdda icomp 1meg
-xbias vdda 0 ibias iota isink isource itrim icomp bucbal_bias
+rtimer vdda itimer 1meg
+xbias vdda 0 ibias iota isink isource itrim icomp itimer bucbal_bias
 
 * SNK at its phase-2 level
 vsnk snk 0 {vsink}

@@ -1,5 +1,5 @@
 * bucbal bias: cascoded NMOS mirror from IBIAS
-.subckt bucbal_bias VDDA VSS IBIAS IOTA ISINK ISOURCE ITRIM ICOMP
+.subckt bucbal_bias VDDA VSS IBIAS IOTA ISINK ISOURCE ITRIM ICOMP ITIMER
 
 * reference, 1 uA
 XRC1 IBIAS IBIAS NREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit, gm/ID 17 at 0.5 uA
@@ -22,4 +22,15 @@ XOC1 XC NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps
 XOC2 XC NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
 XOCC1 ICOMP IBIAS XC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
 XOCC2 ICOMP IBIAS XC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
+* 50 nA output, a stack of units
+XOM1 ITIMER NREF XM1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ ten units in series give a twentieth of 1 uA
+XOM2 XM1 NREF XM2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOM3 XM2 NREF XM3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOM4 XM3 NREF XM4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOM5 XM4 NREF XM5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOM6 XM5 NREF XM6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOM7 XM6 NREF XM7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOM8 XM7 NREF XM8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOM9 XM8 NREF XM9 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOM10 XM9 NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
 .ends bucbal_bias

@@ -7,8 +7,9 @@ xdigital VDDL VSS CLK RST_N TRIG AMP0 AMP1 AMP2 AMP3 AMP4 AMP5 AMP6 CAL TRIM_LOA
 + SOURCE_ON0_L SOURCE_ON1_L SOURCE_ON2_L SOURCE_ON3_L SOURCE_ON4_L SOURCE_ON5_L SOURCE_ON6_L SINK_ON_L OTA_ON_L SAMPLE_L SOURCE_TO_A_L B_TO_SINK_L SUPPLY_TO_B_L A_TO_SINK_L SHORT_OPEN_L SOURCE_TO_SINK_L DUMP_L REPLICA_L MAG0_L MAG1_L MAG2_L MAG3_L ADD_L REMOVE_L INTEGRATE_L RESET_L COMPARATOR_ON_L STROBE_L
 + BUSY CAL_DONE MISSED TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 bucbal_digital
 
-* safety shifters, forced while VDDL is low
-xmonitor VDDA VSS VDDL FORCE bucbal_supply_monitor
+* safety shifters, forced while VDDL is low or a phase has run too long
+xmonitor VDDA VSS VDDL VREF EXPIRED_B FORCE bucbal_supply_monitor
+xdown_force VDDL VSS FORCE FORCED_L bucbal_level_down
 xup_source_on0 VDDL VDDA VSS SOURCE_ON0_L FORCE SOURCE_ON0_H SOURCE_ON0_HB bucbal_level_up
 xup_source_on1 VDDL VDDA VSS SOURCE_ON1_L FORCE SOURCE_ON1_H SOURCE_ON1_HB bucbal_level_up
 xup_source_on2 VDDL VDDA VSS SOURCE_ON2_L FORCE SOURCE_ON2_H SOURCE_ON2_HB bucbal_level_up
@@ -27,6 +28,12 @@ xup_source_to_sink VDDL VDDA VSS SOURCE_TO_SINK_L FORCE SOURCE_TO_SINK_H SOURCE_
 xup_dump VDDL VDDA VSS DUMP_L FORCE DUMP_H DUMP_HB bucbal_level_up
 xup_replica VDDL VDDA VSS REPLICA_L FORCE REPLICA_H REPLICA_HB bucbal_level_up
 
+* phase time-out
+* The time-out watches the logic's short request through a shifter of its own that is never
+* forced, since forcing closes the short and would clear the time-out at once.
+xup_request VDDL VDDA VSS SHORT_OPEN_L VSS REQUEST_H REQUEST_HB bucbal_level_up
+xtimeout VDDA VSS VREF ITIMER REQUEST_H EXPIRED_B bucbal_timeout
+
 * other shifters
 xup_sink_on VDDL VDDA VSS SINK_ON_L VSS SINK_ON_H SINK_ON_HB bucbal_level_up
 xup_mag0 VDDL VDDA VSS MAG0_L VSS MAG0_H MAG0_HB bucbal_level_up
@@ -42,7 +49,7 @@ xup_strobe VDDL VDDA VSS STROBE_L VSS STROBE_H STROBE_HB bucbal_level_up
 xdown VDDL VSS COMPARATOR_H COMPARATOR bucbal_level_down
 
 * analog
-xbias VDDA VSS IBIAS IOTA ISINK ISOURCE ITRIM ICOMP bucbal_bias
+xbias VDDA VSS IBIAS IOTA ISINK ISOURCE ITRIM ICOMP ITIMER bucbal_bias
 xsource VDDA VSS IREF ISOURCE SOURCE_ON0_H SOURCE_ON1_H SOURCE_ON2_H SOURCE_ON3_H SOURCE_ON4_H SOURCE_ON5_H SOURCE_ON6_H SOURCE_ON0_HB SOURCE_ON1_HB SOURCE_ON2_HB SOURCE_ON3_HB SOURCE_ON4_HB SOURCE_ON5_HB SOURCE_ON6_HB SRC bucbal_source_dac
 xcore VDDA VSS VREF SNK SNK HOLD IOTA ISINK OTA_ON_H OTA_ON_HB SAMPLE_H SAMPLE_HB SINK_ON_H SINK_ON_HB bucbal_core
 xbridge VDDA VSS VREF SRC SNK EA EB SOURCE_TO_A_H SOURCE_TO_A_HB B_TO_SINK_H B_TO_SINK_HB SUPPLY_TO_B_H SUPPLY_TO_B_HB A_TO_SINK_H A_TO_SINK_HB SHORT_OPEN_H SHORT_OPEN_HB SOURCE_TO_SINK_H SOURCE_TO_SINK_HB DUMP_H DUMP_HB REPLICA_H REPLICA_HB bucbal_bridge
