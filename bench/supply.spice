@@ -157,7 +157,7 @@ cwire_src src 0 60f
 cwire_ea ea 0 80f
 cwire_eb eb 0 80f
 
-.csparam case={case} fault={fault} start={start} t_end={t_end} vdd={vdd}
+.csparam case={case} fault={fault} start={start} t_end={t_end} vdd={vdd} fall={fall} dwell={dwell}
 
 .control
 set num_threads=1
@@ -176,11 +176,11 @@ end
 if case ge 2 and case le 9
   meas tran open_at_fault find v(short_open) at=$&fault
   if open_at_fault gt half
-    meas tran t_closed when v(short_open)=$&half fall=1 td=$&fault
+    meas tran t_closed when v(short_open)=$&half fall=1
   else
     meas tran open_after max v(short_open) from=$&fault to=$&t_end
     if open_after gt half
-      meas tran t_closed when v(short_open)=$&half fall=1 td=$&fault
+      meas tran t_closed when v(short_open)=$&half fall=1
     else
       let t_closed = fault
     end
@@ -206,9 +206,9 @@ if case = 6
   print timeout_us
 end
 
-* force seen by the logic
+* force seen by the logic, during the sag and over a normal pulse
 if case = 9
-  let t_to = fault + 5u
+  let t_to = fault + fall + dwell
   meas tran forced_peak_v max v(forced_l) from=$&fault to=$&t_to
   print forced_peak_v
 end

@@ -11,7 +11,7 @@ XMPL1 L1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 p
 XMPL2 STAGE ITIMER L1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
 
 * timing capacitor, held empty while the short is closed
-XCT RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4 $ 1.75 pF, 25 nA to VREF in 112 us
+XCT RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7 $ 1.45 pF, about 110 us to VREF at typical
 XMNR RAMP REQUEST_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ empties the capacitor in well under a microsecond
 XMPQ REQUEST_B REQUEST VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small inverter
 XMNQ REQUEST_B REQUEST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small inverter

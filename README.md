@@ -106,8 +106,28 @@ when C_int still fell. The trim is applied unscaled at every code. TRIM_LOAD wri
 directly and TRIM_OUT reads it back. A TRIM_LOAD held through the release of reset loads a stored code in
 place of the start-up calibration, and CAL_DONE then stays low until a calibration has run.
 
-A VDDL monitor on VDDA forces the bridge open, the short closed and the source, OTA and sample off whenever
-VDDL is below about 1 V.
+### Supply and clock faults
+
+Every logic output reaches VDDA through a cross-coupled level shifter, and the safety shifters (source
+enables, OTA, sample, the bridge switches, the short, dump and replica) have a force input that opens the
+bridge, closes the short and turns the source, OTA and sample off. Two circuits on VDDA drive that force.
+
+The VDDL monitor forces the channel while VDDL is too low for the shifters. A small PMOS pair compares VDDL
+with a level made from VREF: the current that a stack of thirteen long NMOS units carries with VREF on its
+gates is passed through a diode-connected stack of eight such units. Since both stacks are alike, the
+level moves little with process and temperature, and a quarter more current while forced gives the
+hysteresis. The monitor forces below 1.43 to 1.48 V and releases above 1.51 to 1.54 V, while a shifter
+still switches down to 0.90 V at ff and 1.14 V at ss and 5.5 V (monitor bench). Note that the monitor needs
+VREF: with VREF absent and VDDL up, nothing forces.
+
+The phase time-out stops a pulse that the logic never ends, as when the clock stops in phase 1. It watches
+the logic's short request through a shifter of its own that is never forced, because forcing closes the
+short and would clear the time-out at once. While the short is requested open, 25 nA from the bias block
+(ITIMER) charges 1.45 pF, and once that passes VREF the time-out forces the channel through the monitor's
+output gate. The force holds until the request drops. A normal pulse keeps the short open for 74 us, and the
+time-out fires about 110 us after the short opens.
+
+The combined force is shifted down to VDDL as FORCED_L for the logic.
 
 ## Ports
 
