@@ -2,16 +2,16 @@
 .subckt bucbal_timeout VDDA VSS VREF ITIMER REQUEST EXPIRED_B
 
 * mirror from ITIMER
-XMPD ITIMER ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit, 50 nA
-XMPC1 C1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units in series, 25 nA
+XMPD ITIMER ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit, takes ITIMER (about 40 nA)
+XMPC1 C1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units in series, about 20 nA
 XMPC2 RAMP ITIMER C1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPT1 T1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units in series, 25 nA
+XMPT1 T1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units in series, about 20 nA
 XMPT2 TAIL ITIMER T1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPL1 L1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units in series, 25 nA
+XMPL1 L1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units in series, about 20 nA
 XMPL2 STAGE ITIMER L1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
 
 * timing capacitor, held empty while the short is closed
-XCT RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7 $ 1.45 pF, about 110 us to VREF at typical
+XCT RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7 $ 1.45 pF, reaches VREF about 110 us into a stopped pulse at typical
 XMNR RAMP REQUEST_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ empties the capacitor in well under a microsecond
 XMPQ REQUEST_B REQUEST VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small inverter
 XMNQ REQUEST_B REQUEST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small inverter
@@ -21,7 +21,7 @@ XMPA DA RAMP TAIL VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4
 XMPB DB VREF TAIL VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ pair
 XMNA DA DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ mirror load
 XMNB DB DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ mirror load
-XMNS STAGE DB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ second stage against 25 nA, so no rail current
+XMNS STAGE DB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ second stage against 20 nA, so no rail current
 
 * output
 XMP1 MID STAGE VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small inverter
