@@ -59,8 +59,8 @@ bench or run that covers it, and where it stands now. Figures in the status colu
        electrode.
      - serious
      - A VDDL monitor on VDDA forces the bridge open, the short closed and the source, OTA and sample off.
-     - supply bench: power-up with VDDL at 0, and VDDL lost in phase 1
-     - Fixed. With VDDL lost in phase 1 the short closes 0.32, 0.62 and 0.23 us after VDDL crosses 1 V at tt, ss and ff, and 2.8 to 3 ms later the electrode carries -0.62 to -0.69 nA; with VDDA rising and VDDL at 0 it carries 0.15, 0.24 and 1.75 nA (supply).
+     - supply bench: power-up with VDDL at 0, VDDL lost, held at 1.0 V or 1.1 V, or sagging to 1.3 V in phase 1; monitor bench: thresholds against the lowest VDDL of a shifter
+     - Fixed. The monitor forces below 1.41 to 1.47 V of VDDL, 0.32 V or more above the lowest VDDL at which a shifter switches (monitor, every corner at 4.5 and 5.5 V). With VDDL lost in phase 1 the short closes 0.28 to 0.34 us after the fall starts, and 2.8 to 3 ms later the electrode carries -0.54 to -0.59 nA; with VDDA rising and VDDL at 0 it carries 0.13, 0.04 and 1.64 nA at tt, ss and ff (supply).
    * - R7
      - The model left out pad charge, node charge, the sink's output conductance, edge skew and comparator
        offset, so it missed the transistors by 2.3 to 2.8 pC.

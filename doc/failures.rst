@@ -112,17 +112,29 @@ VDDL monitor threshold
    The monitor set its threshold with one NMOS, gate at VDDL, against the current of a self-biased PMOS
    stack that varied from 13 to 79 nA over the corners, and it released its force at 0.93 V of VDDL at ss,
    4.5 V and 0 C, below the 1.1 to 1.2 V at which a level shifter still switches there. The threshold is
-   now the gate voltage at which a stack of eight long NMOS units carries the current that thirteen such
-   units carry with VREF on their gates. Because both stacks are alike, process and temperature move it by
-   only 50 mV: the monitor forces below 1.43 to 1.48 V and releases above 1.51 to 1.54 V, against a lowest
-   working VDDL of 0.90 to 1.14 V for a shifter (monitor bench, every corner at 4.5 and 5.5 V).
+   now the gate voltage at which a stack of long NMOS units carries the current that a longer stack of the
+   same units carries with VREF on its gates. Because both stacks are alike, process, temperature and VDDA
+   move it by only 60 mV: the monitor forces below 1.41 to 1.47 V and releases above 1.50 to 1.54 V,
+   against a lowest working VDDL of 0.90 to 1.14 V for a shifter (monitor bench, every corner at 4.5 and
+   5.5 V).
 
 VDDL monitor speed
    The first monitor of that kind took VDDL on the gates of the eight-unit stack itself, and during a 1 us
    sag of VDDL to 1.3 V its sense node rose by only 0.35 V (supply bench, tt). The stack's channel charge,
    about 100 fF of gate, had to be carried by some 10 nA. The stack now only sets a DC level, and a pair of
-   small PMOS compares VDDL with it. The short then closes 0.11 us after the start of the sag at tt.
+   small PMOS compares VDDL with it. The short now closes 0.16 to 0.20 us after the start of the sag
+   (supply bench, every corner).
 
 Phase time-out length
    With 1.75 pF the time-out fired 133 us after the short opened (supply bench, tt, clock stopped in
    phase 1), too close to 150 us for the slow corner. 1.45 pF gives 110 us at tt.
+
+VDDL monitor current
+   With stacks of 13 and 8 units the monitor drew 123 nA from VDDA at tt, 178 nA while forcing. Stacks of
+   26 and 15 units halve that to 62 and 90 nA and move the thresholds by under 20 mV.
+
+Short-closing measure
+   The first block-level supply bench found the closing of the short with a `when` measure delayed by
+   `td` to the fault, and at tt it returned a time 104 us before the start of the run for the VDDL loss.
+   The short does not close before the fault in any case, so the bench now takes the first fall of
+   SHORT_OPEN with no delay.

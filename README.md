@@ -50,8 +50,25 @@ tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c.
 | C_int step at the calibration window edges (channel) | within 10 mV | 4.9 mV | 4.3 mV | 5.7 mV |
 | charge measurement against the double layer (channel) | within 0.1 pC | 0.036 pC | 0.027 pC | 0.043 pC |
 | pulses at codes 0, 1, 2, 127 (sequence): count; charge at 1, 2, 127 | 3; each within 10 pC | 3; -3.80, -3.95, -3.53 pC | 3; -3.02, -3.14, -2.92 pC | 3; -4.71, -5.25, -5.79 pC |
-| VDDL lost in phase 1: short closed after; current 2.8 ms on (supply) | 5 us; within 10 nA | 0.32 us; -0.62 nA | 0.62 us; -0.69 nA | 0.23 us; -0.62 nA |
-| VDDA rising with VDDL at 0: electrode current (supply) | within 10 nA | 0.15 nA | 0.24 nA | 1.75 nA |
+| VDDL lost in phase 1: start of the fall to the short closing; current 2.8 ms after (supply) | 5 us; within 10 nA | 0.34 us; -0.54 nA | 0.28 us; -0.59 nA | 0.33 us; -0.54 nA |
+| VDDL falling to 1.0 V, 1.1 V in phase 1: start of the fall to the short closing (supply) | 5 us | 0.62, 0.69 us | 0.49, 0.57 us | 0.71, 0.77 us |
+| VDDL sagging to 1.3 V for 1 us in phase 1: short closing; FORCED_L during the sag (supply) | 5 us; at least 1.0 V | 0.18 us; 1.31 V | 0.20 us; 1.30 V | 0.16 us; 1.30 V |
+| CLK stopped in acquire, phase 1, the gap, phase 2: stop to the short closing (supply) | 150 us | 0, 91.7, 73.7, 55.8 us | 0, 109.9, 91.9, 73.9 us | 0, 73.5, 55.5, 37.5 us |
+| phase time-out, short opening to the force (supply) | 80 to 150 us | 109.7 us | 127.9 us | 91.5 us |
+| current 2.8 ms after the short closes, VDDL held low or CLK stopped (supply) | within 10 nA | -3.60 to 1.33 nA | -4.60 to 2.12 nA | -2.96 to 0.71 nA |
+| FORCED_L over a normal pulse (supply) | within 0.1 V | 0.07 mV | 0.06 mV | 0.06 mV |
+| VDDA rising with VDDL at 0: electrode current (supply) | within 10 nA | 0.13 nA | 0.04 nA | 1.64 nA |
+| VDDL monitor falling threshold less the lowest shifter VDDL, at 4.5 and 5.5 V (monitor) | at least 0.03 V | 0.410, 0.415 V | 0.325, 0.331 V | 0.517, 0.526 V |
+| VDDL monitor rising threshold, at 4.5 and 5.5 V (monitor) | at most 1.6 V | 1.510, 1.526 V | 1.520, 1.537 V | 1.497, 1.513 V |
+
+The supply and monitor rows come from `signoff sim` runs of the present circuits, not from that
+configuration run. The supply bench now runs the bias, source DAC, core, bridge, safety shifters, monitor,
+time-out and electrode without the logic, whose outputs are PWL waveforms on VDDL with the sequencer's
+timing at code 127. The channel bench, rerun at tt with the time-out in the channel and an earlier sizing
+of the monitor that drew 60 nA more, gave -3.59 and -3.55 pC, 0.50 nA, 2.046 nC and 18.6 uW. The timer
+output added to the bias block changes the mismatch draws of the trim bench, and in sample 2 of 20 at tt
+the largest trim step is now 2.005 pC against the 2 pC limit (1.921 pC at most before). That spread comes
+from ITRIM, as the pending list says under itrim_mismatch.
 
 The first pulse after reset is reported apart because it starts from a discharged hold capacitor; one
 of 20 mismatch samples at ss gave +5.8 pC on it in an earlier run, as the design failures log explains
@@ -113,19 +130,20 @@ enables, OTA, sample, the bridge switches, the short, dump and replica) have a f
 bridge, closes the short and turns the source, OTA and sample off. Two circuits on VDDA drive that force.
 
 The VDDL monitor forces the channel while VDDL is too low for the shifters. A small PMOS pair compares VDDL
-with a level made from VREF: the current that a stack of thirteen long NMOS units carries with VREF on its
-gates is passed through a diode-connected stack of eight such units. Since both stacks are alike, the
-level moves little with process and temperature, and a quarter more current while forced gives the
-hysteresis. The monitor forces below 1.43 to 1.48 V and releases above 1.51 to 1.54 V, while a shifter
-still switches down to 0.90 V at ff and 1.14 V at ss and 5.5 V (monitor bench). Note that the monitor needs
-VREF: with VREF absent and VDDL up, nothing forces.
+with a level made from VREF: the current that a stack of 26 long NMOS units carries with VREF on its gates
+is passed through a diode-connected stack of 15 such units. Since both stacks are alike, the level moves
+little with process and temperature, and a quarter more current while forced gives the hysteresis. The
+monitor forces below 1.41 to 1.47 V and releases above 1.50 to 1.54 V, while a shifter still switches down
+to 0.90 V at ff and 1.14 V at ss and 5.5 V (monitor bench). It draws about 60 nA from VDDA, and 90 nA while
+forcing (tt). Note that the monitor needs VREF: with VREF absent and VDDL up, nothing forces.
 
 The phase time-out stops a pulse that the logic never ends, as when the clock stops in phase 1. It watches
 the logic's short request through a shifter of its own that is never forced, because forcing closes the
-short and would clear the time-out at once. While the short is requested open, 25 nA from the bias block
-(ITIMER) charges 1.45 pF, and once that passes VREF the time-out forces the channel through the monitor's
-output gate. The force holds until the request drops. A normal pulse keeps the short open for 74 us, and the
-time-out fires about 110 us after the short opens.
+short and would clear the time-out at once. While the short is requested open, about 20 nA mirrored from
+the bias block's ITIMER output charges 1.45 pF, and once that passes VREF the time-out forces the channel
+through the monitor's output gate. The force holds until the request drops. A normal pulse keeps the short
+open for 74 us, and the time-out fires 91 to 128 us after the short opens (supply bench, ff and ss). It
+draws about 85 nA from VDDA (tt).
 
 The combined force is shifted down to VDDL as FORCED_L for the logic.
 
@@ -168,10 +186,15 @@ Run alone with `signoff sim`, one ngspice thread a run, on this machine (8 cores
 | channel (2.6 ms: reset, calibration, two periods) | tt | 11.7 min |
 | residual, one sample (560 us, present revision) | tt | 6.1 min, with eight other runs on the machine |
 | trim, settling, droop and loop together, three corners | all | 1.9 min |
+| supply, ten cases of up to 3.2 ms, block level | tt | 7.4 CPU-minutes, 3.9 min with two runs at once |
+| monitor, one supply voltage | tt | under 1 min |
 
 In an earlier configuration run (33.5 minutes), with eight runs at once, the channel bench took 17.1, 16.4
 and 16.0 minutes at tt, ss and ff, a residual sample of the previous 430 us revision 4.1 to 4.7 minutes,
-the sequence bench 7.9 to 8.9 minutes and the supply bench 13.3 to 13.9 minutes.
+the sequence bench 7.9 to 8.9 minutes and the supply bench, then a channel-level bench, 13.3 to 13.9
+minutes. With the time-out and the present monitor in the channel, 200 us of the channel bench at tt take
+151 s against 136 s before, on the same loaded machine, with the same number of time points and 8 % more
+iterations. The whole channel bench took 26.5 minutes at tt with three other simulations on the machine.
 
 Most of a channel-level run goes into restarting the time step at the corners of the clock and logic
 edges (about 25 time points an edge) and into evaluating about 1,100 transistors. A profile of 100 us of
