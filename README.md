@@ -64,8 +64,9 @@ tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c.
 The supply and monitor rows come from `signoff sim` runs of the present circuits, not from that
 configuration run. The supply bench now runs the bias, source DAC, core, bridge, safety shifters, monitor,
 time-out and electrode without the logic, whose outputs are PWL waveforms on VDDL with the sequencer's
-timing at code 127. The channel bench, rerun at tt with the time-out in the channel and an earlier sizing
-of the monitor that drew 60 nA more, gave -3.59 and -3.55 pC, 0.50 nA, 2.046 nC and 18.6 uW. The timer
+timing at code 127. The channel bench, rerun with the time-out in the channel, gave
+-3.59 and -3.55 pC, 0.50 nA, 2.046 nC and 18.6 uW at tt (with an earlier sizing of the monitor that drew
+60 nA more) and -3.05 and -3.02 pC, 0.50 nA, 2.043 nC and 16.3 uW at ss. The timer
 output added to the bias block changes the mismatch draws of the trim bench, and in sample 2 of 20 at tt
 the largest trim step is now 2.005 pC against the 2 pC limit (1.921 pC at most before). That spread comes
 from ITRIM, as the pending list says under itrim_mismatch.
