@@ -66,7 +66,8 @@ configuration run. The supply bench now runs the bias, source DAC, core, bridge,
 time-out and electrode without the logic, whose outputs are PWL waveforms on VDDL with the sequencer's
 timing at code 127. The channel bench, rerun with the time-out in the channel, gave
 -3.59 and -3.55 pC, 0.50 nA, 2.046 nC and 18.6 uW at tt (with an earlier sizing of the monitor that drew
-60 nA more) and -3.05 and -3.02 pC, 0.50 nA, 2.043 nC and 16.3 uW at ss. The timer
+60 nA more), -3.05 and -3.02 pC, 0.50 nA, 2.043 nC and 16.3 uW at ss, and -5.88 and -5.85 pC, 0.50 nA,
+2.049 nC and 20.5 uW at ff. The residual and sequence benches have not been rerun since. The timer
 output added to the bias block changes the mismatch draws of the trim bench, and in sample 2 of 20 at tt
 the largest trim step is now 2.005 pC against the 2 pC limit (1.921 pC at most before). That spread comes
 from ITRIM, as the pending list says under itrim_mismatch.
@@ -195,7 +196,8 @@ and 16.0 minutes at tt, ss and ff, a residual sample of the previous 430 us revi
 the sequence bench 7.9 to 8.9 minutes and the supply bench, then a channel-level bench, 13.3 to 13.9
 minutes. With the time-out and the present monitor in the channel, 200 us of the channel bench at tt take
 151 s against 136 s before, on the same loaded machine, with the same number of time points and 8 % more
-iterations. The whole channel bench took 26.5 minutes at tt with three other simulations on the machine.
+iterations. The whole channel bench took 26.5, 29.0 and 30.9 minutes at tt, ss and ff with three or four other
+simulations on the machine.
 
 Most of a channel-level run goes into restarting the time step at the corners of the clock and logic
 edges (about 25 time points an edge) and into evaluating about 1,100 transistors. A profile of 100 us of
