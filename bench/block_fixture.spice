@@ -64,7 +64,8 @@ xup_add vddl vdda 0 add_l 0 add_h add_hb bucbal_level_up
 xup_remove vddl vdda 0 remove_l 0 remove_h remove_hb bucbal_level_up
 
 * blocks; the integrator sits on SNK with its integrate switch open, as in a pulse
-xbias vdda 0 ibias iota isink isource itrim icomp istack bucbal_bias
+xbias vdda 0 ibias iota isink isource itrim icomp istack itimer bucbal_bias
+xtimer_load itimer itimer vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsource vdda 0 iref isource source_on0_h source_on1_h source_on2_h source_on3_h source_on4_h source_on5_h source_on6_h
 + source_on0_hb source_on1_hb source_on2_hb source_on3_hb source_on4_hb source_on5_hb source_on6_hb src bucbal_source_dac
 xcore vdda 0 vref snk snk hold iota isink ota_on_h ota_on_hb sample_h sample_hb sink_on_h sink_on_hb bucbal_core

@@ -106,7 +106,8 @@ voff off 0 0
 vhigh high 0 {vdd}
 
 * blocks
-xbias vdda 0 ibias iota isink isource itrim icomp istack bucbal_bias
+xbias vdda 0 ibias iota isink isource itrim icomp istack itimer bucbal_bias
+xtimer_load itimer itimer vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsource vdda 0 iref isource en0 en1 en2 en3 en4 en5 en6 en0_b en1_b en2_b en3_b en4_b en5_b en6_b src_dac bucbal_source_dac
 vsource src_dac src 0
 xcore vdda 0 vref snk_core snk_core hold iota isink on on_b sample sample_b on on_b bucbal_core

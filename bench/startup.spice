@@ -10,7 +10,9 @@ Bucbal trim DAC start-up: full-scale add and remove currents after a VDDA ramp
 vvdda vdda 0 pwl(0 0 1u 0 {t_on} {vdd})
 iibias vdda ibias 1u
 ribias vdda ibias 1g
-xbias vdda 0 ibias iota isink isource itrim icomp istack bucbal_bias
+xbias vdda 0 ibias iota isink isource itrim icomp istack itimer bucbal_bias
+xtimer_load itimer itimer vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+rstack vdda istack 1meg
 rota vdda iota 1meg
 rsinkbias vdda isink 1meg
 rsource vdda isource 1meg

@@ -18,7 +18,8 @@ rota vdda iota 1meg
 rsinkbias vdda isink 1meg
 rcomp vdda icomp 1meg
 rstack vdda istack 1meg
-xbias vdda 0 ibias iota isink isource itrim icomp istack bucbal_bias
+rtimer vdda itimer 1meg
+xbias vdda 0 ibias iota isink isource itrim icomp istack itimer bucbal_bias
 
 * SNK at its phase-2 level
 vsnk snk 0 {vsink}
