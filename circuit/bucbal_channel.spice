@@ -47,7 +47,6 @@ xup_reset VDDL VDDA VSS RESET_L VSS RESET_H RESET_HB bucbal_level_up
 xup_comparator_on VDDL VDDA VSS COMPARATOR_ON_L VSS COMPARATOR_ON_H COMPARATOR_ON_HB bucbal_level_up
 xup_strobe VDDL VDDA VSS STROBE_L VSS STROBE_H STROBE_HB bucbal_level_up
 xdown VDDL VSS COMPARATOR_H COMPARATOR bucbal_level_down
-xdown_force VDDL VSS FORCE FORCED_L bucbal_level_down
 
 * analog
 xbias VDDA VSS IBIAS IOTA ISINK ISOURCE ITRIM ICOMP ISTACK ITIMER bucbal_bias
