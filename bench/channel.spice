@@ -42,7 +42,7 @@ set num_threads=1
 * XSPICE devices drop trtol to 1 for the whole circuit. At 7 the time step grew past the 20 ns of
 * the pad's charging through the electrode at each phase edge, and the charge integrated from the
 * series resistor missed the double layer's by up to 0.15 pC (codes bench, tt); at 2 it stays
-* within 0.09 pC with about 15 % fewer time points than at 1.
+* within 0.09 pC for 14 % less CPU time than at 1 (codes bench, tt).
 set xtrtol=2
 save i(vsense) v(dl) v(eb) v(vdda) i(vvdda) v(vddl) i(vvddl) v(vref_source) i(vvref) v(fault)
 + v(xchan.source_to_a_h) v(xchan.supply_to_b_h) v(xchan.short_open_h) v(xchan.reset_h)
