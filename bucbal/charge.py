@@ -12,8 +12,9 @@ import numpy as np
 C_DOUBLE_LAYER = 15e-9
 R_FARADAIC = 10e6
 
-# One trim step moves the phase-2 current by 50 nA for the 32 us of phase 2
-TRIM_STEP_CHARGE = 50e-9 * 32e-6
+# One trim step moves the phase-2 current by ITRIM / 10, 44 nA at typical (663 nA at a magnitude of
+# 15 in the trim bench, tt), for the 32 us of phase 2
+TRIM_STEP_CHARGE = 44e-9 * 32e-6
 
 # Bench waveform columns, named by the decks' `let` vectors
 TIME = "time"
@@ -241,7 +242,8 @@ def pulse_figures(wave, names, trims=None, until=None):
     """Net and first-phase charge of each pulse, named in order; the count must match.
 
     trims maps a pulse's name to the signed trim applied in its phase 2 (positive adds sink current).
-    For those pulses the charge less the trim's nominal share, -trim * 1.6 pC, is printed as well.
+    For those pulses the charge less the trim's nominal share, -trim * TRIM_STEP_CHARGE, is printed
+    as well.
     """
     trims = trims or {}
     unknown = sorted(set(trims) - set(names))

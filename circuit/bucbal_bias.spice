@@ -10,7 +10,12 @@ XR2 NREF NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 p
 * 0.5 uA outputs
 XOS XS NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
 XOSC ISOURCE IBIAS XS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
-XOT XT NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+* ITRIM sets every trim step, so its mirror is two branches of two units in series: four times a
+* unit's area for half its mismatch, at about 11 % less current, so a trim step is about 44 nA.
+XOT1 XT NREF XT1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOT2 XT1 NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOT3 XT NREF XT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOT4 XT2 NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
 XOTC ITRIM IBIAS XT VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
 XOO XO NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
 XOOC IOTA IBIAS XO VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit

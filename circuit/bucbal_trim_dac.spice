@@ -33,7 +33,7 @@ XMNR3A VGN VGN MNR3_M VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=20 as=0.244 ad=0
 XMNR3B MNR3_M VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=20 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ lower half
 
 * NMOS cascode bias
-XMPCN VCN ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as a PMOS unit, 50 nA
+XMPCN VCN ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as a PMOS unit, 44 nA
 XMBN0 VCN VCN YCN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ same as an NMOS cascode
 XMBN1 YCN YCN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ weak inversion, leaves 0.6 V on the NMOS units
 
@@ -48,38 +48,38 @@ XMBP2 VCP VCP YCP1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.122 ad=0.1
 * remove: PMOS units into SNK
 XMREM SNK REMOVE_B PCOM VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum, 0.75 uA at most
 XMPS0 PCOM MAG0_B PG0 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum
-XMPU0_0 XP0_0 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU0_0 XP0_0 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC0_0 PG0 VCP XP0_0 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
 XMPS1 PCOM MAG1_B PG1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum
-XMPU1_0 XP1_0 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU1_0 XP1_0 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC1_0 PG1 VCP XP1_0 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
-XMPU1_1 XP1_1 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU1_1 XP1_1 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC1_1 PG1 VCP XP1_1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
 XMPS2 PCOM MAG2_B PG2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum
-XMPU2_0 XP2_0 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU2_0 XP2_0 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC2_0 PG2 VCP XP2_0 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
-XMPU2_1 XP2_1 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU2_1 XP2_1 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC2_1 PG2 VCP XP2_1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
-XMPU2_2 XP2_2 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU2_2 XP2_2 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC2_2 PG2 VCP XP2_2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
-XMPU2_3 XP2_3 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU2_3 XP2_3 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC2_3 PG2 VCP XP2_3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
 XMPS3 PCOM MAG3_B PG3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum
-XMPU3_0 XP3_0 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU3_0 XP3_0 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC3_0 PG3 VCP XP3_0 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
-XMPU3_1 XP3_1 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU3_1 XP3_1 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC3_1 PG3 VCP XP3_1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
-XMPU3_2 XP3_2 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU3_2 XP3_2 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC3_2 PG3 VCP XP3_2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
-XMPU3_3 XP3_3 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU3_3 XP3_3 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC3_3 PG3 VCP XP3_3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
-XMPU3_4 XP3_4 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU3_4 XP3_4 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC3_4 PG3 VCP XP3_4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
-XMPU3_5 XP3_5 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU3_5 XP3_5 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC3_5 PG3 VCP XP3_5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
-XMPU3_6 XP3_6 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU3_6 XP3_6 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC3_6 PG3 VCP XP3_6 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
-XMPU3_7 XP3_7 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 50 nA, 20 um2 for matching
+XMPU3_7 XP3_7 ITRIM VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ gm/ID 8 at 44 nA, 20 um2 for matching
 XMPC3_7 PG3 VCP XP3_7 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ small, output resistance only
 
 * add: NMOS units out of SNK

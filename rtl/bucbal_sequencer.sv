@@ -56,7 +56,7 @@ module bucbal_sequencer (
   localparam logic [2:0] STEPS_LAST = 3'd4;
   localparam logic [6:0] CALIBRATION_CODE = 7'd127;
 
-  // At code 1 the sink carries 0.5 uA, so more than six remove steps of 50 nA would leave the
+  // At code 1 the sink carries 0.5 uA, so more than six remove steps of about 44 nA would leave the
   // phase-2 stack under 0.2 uA. From code 2 on every magnitude fits.
   localparam logic [3:0] REMOVE_CAP_CODE1 = 4'd6;
 

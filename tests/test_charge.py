@@ -213,23 +213,23 @@ def test_nulling_code_on_both_sides():
 
 
 def test_stored_trim_error_against_nominal(tmp_path, capsys):
-    # code 1 with an applied remove of 6 steps: phase 2 is 0.3 uA short, +9.6 pC, plus a -2 pC residual;
-    # code 1 with an add of 15: phase 2 is 0.75 uA long, -24 pC, plus the same residual
-    lsb = 0.5e-6
-    seconds = [lsb - 0.3e-6 + 2e-12 / PHASE, lsb + 0.75e-6 + 2e-12 / PHASE]
+    # code 1 with an applied remove of 6 steps of 44 nA: phase 2 is 0.264 uA short, +8.448 pC, plus a
+    # -2 pC residual; code 1 with an add of 15: phase 2 is 0.66 uA long, -21.12 pC, plus the same residual
+    lsb, step = 0.5e-6, 44e-9
+    seconds = [lsb - 6 * step + 2e-12 / PHASE, lsb + 15 * step + 2e-12 / PHASE]
     wave = pulse_train([50e-6, 200e-6], [lsb, lsb], seconds, 350e-6)
     path = write(tmp_path / "trims.txt", wave)
     assert charge.main(["pulses", str(path), "--names", "remove,add", "--trims", "remove:-6,add:15"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["q_remove_pc"]) == pytest.approx(7.6, abs=0.05)
-    assert float(printed["q_add_pc"]) == pytest.approx(-26.0, abs=0.05)
+    assert float(printed["q_remove_pc"]) == pytest.approx(6.448, abs=0.05)
+    assert float(printed["q_add_pc"]) == pytest.approx(-23.12, abs=0.05)
     assert float(printed["q_remove_trim_error_pc"]) == pytest.approx(-2.0, abs=0.05)
     assert float(printed["q_add_trim_error_pc"]) == pytest.approx(-2.0, abs=0.05)
     # the same trims with their signs swapped miss by twice the nominal share
     assert charge.main(["pulses", str(path), "--names", "remove,add", "--trims", "remove:6,add:-15"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["q_remove_trim_error_pc"]) == pytest.approx(17.2, abs=0.05)
-    assert float(printed["q_add_trim_error_pc"]) == pytest.approx(-50.0, abs=0.05)
+    assert float(printed["q_remove_trim_error_pc"]) == pytest.approx(14.896, abs=0.05)
+    assert float(printed["q_add_trim_error_pc"]) == pytest.approx(-44.24, abs=0.05)
 
 
 def test_garbled_trims_fail(tmp_path):
@@ -257,7 +257,7 @@ def test_channel_takes_two_periods_then_named_pulses(tmp_path, capsys):
     # calibration steps of C_int ahead of them; a sixth step after the calibration's end is left out
     lsb = 0.5e-6
     starts = [100e-6, 500e-6, 950e-6]
-    seconds = [balanced_second(-3e-12), balanced_second(-3e-12), lsb - 0.3e-6 + 2e-12 / PHASE]
+    seconds = [balanced_second(-3e-12), balanced_second(-3e-12), lsb - 6 * 44e-9 + 2e-12 / PHASE]
     wave = pulse_train(starts, [FULL_SCALE, FULL_SCALE, lsb], seconds, 1100e-6)
     time = wave["time"]
     ones = np.ones_like(time)
@@ -277,7 +277,7 @@ def test_channel_takes_two_periods_then_named_pulses(tmp_path, capsys):
         printed.setdefault(name, []).append(float(value))
     assert printed["pulse_count"] == [3]
     assert printed["q_unbalanced_pc"] == pytest.approx([-3.0, -3.0], abs=0.05)
-    assert printed["q_code1_remove6_pc"][0] == pytest.approx(7.6, abs=0.05)
+    assert printed["q_code1_remove6_pc"][0] == pytest.approx(6.448, abs=0.05)
     assert printed["q_code1_remove6_trim_error_pc"][0] == pytest.approx(-2.0, abs=0.05)
     assert printed["period_us"][0] == pytest.approx(400.0, abs=0.01)
     # without the calibration's end the sixth step is counted, and the run fails
