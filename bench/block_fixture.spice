@@ -91,3 +91,8 @@ cwire_src src 0 60f
 cwire_ea ea 0 80f
 cwire_eb eb 0 80f
 cwire_int int 0 30f
+
+* KLU took the residual bench from 125 s to 83 s of CPU at tt and moved no charge by more than
+* 0.012 pC at tt and ss. The channel-level decks stay on Sparse, where KLU needed about 13 Newton
+* iterations a time point against 3.
+.options klu
