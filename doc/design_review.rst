@@ -120,3 +120,151 @@ bench or run that covers it, and where it stands now. Figures in the status colu
        same two times.
      - bucbal.charge and its tests; charge_measurement_agreement row
      - Fixed. Tests of bucbal.charge cover a swapped phase, a factor of 2 and a truncated waveform; the double-layer check agrees within 0.014 pC at every corner (channel).
+
+Review of the first channel
+---------------------------
+
+The first whole channel was then run as a new user would, on cases its benches did not cover (F1 to
+F9), and the change of plan that followed was read by a reader who had no part in it (A1 to A7). The
+second short on EB in cycle 21 departs from the plan's idle potential, so it was read on its own
+before it was built (E1 and E2). Figures name their run; ``config`` is the configuration run of
+``bash .ci/run`` recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - In phase 2 SNK followed EA up to VDDA, where the sink's cascode had up to 3.8 V across it and drew
+       impact-ionisation current: -16.3 pC with a 5 kOhm, 5 nF electrode at typical.
+     - serious
+     - A phase-2 stack of two NMOS devices between EA and SNK, the lower gate biased from a 1/64
+       replica of the sink and the upper gate 0.7 to 0.95 V below VDDA.
+     - phase2 bench rows phase2_current, phase2_snk, phase2_device_voltage; codes bench at code 64
+     - Fixed. See the README's results table (phase2 and codes rows, config).
+   * - F2
+     - The trim's PMOS half had no headroom in phase 2 below mid-scale, so a negative trim did nothing at
+       low codes.
+     - serious
+     - SNK now sits 35 to 85 mV above VREF in phase 2 at every code, so the remove half keeps about 3 V.
+     - trim bench with SNK at 1.6 V; codes bench at codes 1 and 10 with remove trims; channel bench at
+       code 1 with a stored -15
+     - Fixed. See the README (trim, codes and channel rows, config).
+   * - F3
+     - The monitor let go at 0.93 V of VDDL while the shifters could not switch below 1.2 V, so a sag to
+       1.0 V left the bridge latched.
+     - serious
+     - The monitor compares VDDL with a level derived from VREF (falling threshold 1.41 to 1.47 V, rising
+       1.50 to 1.54 V).
+     - supply bench cases 3 and 4; monitor bench
+     - Fixed. See the README (supply and monitor rows).
+   * - F4
+     - The loop bench's operating-point row compared two currents that are one branch and could not fail.
+     - serious
+     - The row compares SNK with VREF (within 20 mV) and a second row the source with the code's nominal
+       current (within 5 %).
+     - loop_operating_point, loop_source_current
+     - Fixed. See the README (loop rows, config).
+   * - F5
+     - The calibration trimmed nothing: -3 to -6 pC stayed, made of terms it cannot see.
+     - serious
+     - Each term measured (README, charge terms); the largest, EA's pad charge, is returned through the
+       electrode by the second EB short in cycle 21.
+     - make terms; residual and channel benches
+     - Fixed in part. The untrimmed charge is about -1 pC and the calibration still ends at trim 0, because
+       what is left is under one step; the calibrated charge is within the 2 pC aim (README).
+   * - F6
+     - CI cost 222 to 304 CPU-minutes.
+     - serious
+     - Analog rows at block level through the real shifters (residual, codes, supply); the logic runs only
+       in the channel bench, which also carries the forced-state cases.
+     - the configuration run's CPU time
+     - See the README's run times.
+   * - F7
+     - A stopped clock left the source on the electrode.
+     - minor
+     - A phase time-out on VDDA watches the short request and forces the safe state after about 110 us.
+     - supply bench cases 5 to 8, timeout_expiry
+     - Fixed. See the README (supply rows).
+   * - F8
+     - The droop bench drove the sample switch and its dummy with edges the channel does not make.
+     - minor
+     - None in the droop bench; the block-level benches (residual, codes, terms) drive SAMPLE through the
+       real shifter, and the charge terms measure the pedestal there.
+     - make terms (sample pedestal row)
+     - Measured: the pedestal is +0.14 to +0.19 mV on HOLD, -0.31 to -0.48 pC, and calibration sees it
+       (terms, all corners).
+   * - F9
+     - Without its logic library a channel run simulates on for its whole length.
+     - minor
+     - Every target that runs the channel builds the logic first.
+     - Makefile
+     - Fixed.
+   * - A1
+     - A precision loop on the phase-2 cascode cannot be ready at the gap's edge.
+     - serious
+     - The lower gate comes from a replica bias that is settled before the gap; the logic caps the remove
+       magnitude at 6 at code 1.
+     - phase2 bench (snk_gap_min_v, hold_step_mv); channel bench at code 1 with a stored -15
+     - Fixed. See the README (phase2 and channel rows).
+   * - A2
+     - A single cascode moves the impact-ionisation current instead of removing it.
+     - serious
+     - Two stacked devices, each under 2.5 V.
+     - phase2_device_voltage at every corner and at the crossings
+     - Fixed. 2.44 V at most at the crossing of slow, 0 C and 5.5 V (phase2, make corners).
+   * - A3
+     - A time-out on the bridge switches turns itself off and on again.
+     - serious
+     - The time-out watches the short request through its own unforced shifter and holds its force until
+       the request drops.
+     - supply bench cases 5 to 8 (short closed, current within 10 nA after 3 ms)
+     - Fixed. See the README (supply rows).
+   * - A4
+     - The logic never learns that the analog side was forced, so a sag in an integrate step leaves a
+       wrong trim with CAL_DONE set.
+     - serious
+     - FORCE is shifted down into the logic, caught asynchronously and synchronised; a forced pulse ends in
+       the short state, a forced calibration starts again once the force has gone, and FAULT is set until
+       the next CAL or reset.
+     - channel bench rows integrate_sag_trim, integrate_sag_calibrated, integrate_sag_fault,
+       phase1_sag_short, phase1_sag_no_phase2, phase1_sag_fault
+     - Fixed. See the README (channel rows, config).
+   * - A5
+     - The shifters are hardest to switch at slow, 0 C and 5.5 V.
+     - minor
+     - The monitor's threshold is judged against the shifter at 4.5 and 5.5 V at every corner.
+     - monitor_margin at vdd 4.5 and 5.5
+     - Fixed. The margin is at least 0.32 V (monitor, ss).
+   * - A6
+     - The stack's drain node dumps charge onto EA at the start of phase 2.
+     - minor
+     - In the charge table; the drain node is 26 to 28 fF.
+     - make terms
+     - Measured: +0.04 pC at every corner (terms).
+   * - A7
+     - The hold OTA must not serve another loop with its inputs exchanged while the sample switch conducts.
+     - minor
+     - None needed; the OTA serves the hold loop alone.
+     - none
+     - No case in the design.
+   * - E1
+     - If the charge window closed at the phase-2 mark, the pad charge returned in cycle 21 would fall
+       outside it and the model would miss it by about 2 pC.
+     - serious
+     - The window already runs from the phase-1 make to the closing of the short in cycle 22, and a test
+       of bucbal.charge puts a current between the phase-2 mark and the short.
+     - bucbal.charge tests; charge_measurement_agreement
+     - Fixed. The cycle-21 return is 1.70 to 2.72 pC and lies inside the window (terms).
+   * - E2
+     - The written budget still named the idle potential as the first margin step and summed to -8.5 pC.
+     - minor
+     - The README's charge table replaces the budget with measured terms.
+     - README, charge terms
+     - Fixed.

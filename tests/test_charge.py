@@ -284,3 +284,15 @@ def test_channel_takes_two_periods_then_named_pulses(tmp_path, capsys):
     assert charge.main(arguments) == 1
     # a pulse too many or too few fails
     assert charge.main(arguments[:2] + ["--calibration-end", "100e-6"]) == 1
+
+
+def test_charge_after_phase2_before_the_short_counts():
+    # the pad charge that returns through the electrode in the gap after phase 2 lies in the window
+    wave = pulse_train([50e-6], [FULL_SCALE], [FULL_SCALE], 200e-6)
+    time = wave["time"]
+    returned = 2e-12
+    gap = 50e-6 + 2 * PHASE + CYCLE + 1e-6
+    wave["i_el"] = wave["i_el"] + returned / 1e-6 * ((time >= gap) & (time < gap + 1e-6))
+    (pulse,) = charge.pulses(wave)
+    net, _, _ = charge.pulse_charges(wave, pulse)
+    assert net == pytest.approx(returned, abs=0.05e-12)
