@@ -179,14 +179,17 @@ def edge_step(time, value, edge, held_before, span=1e-6, guard=0.1e-6):
     return float(np.mean(value[after])) - float(offset)
 
 
-def window_steps(wave, until=None):
-    """Steps of C_int at each opening of its reset switch and each opening of its integrate switch."""
+def window_steps(wave, until=None, since=None):
+    """Steps of C_int at each opening of its reset switch and each opening of its integrate switch,
+    taken between since and until where they are given."""
     need(wave, "m_reset", "m_integrate", "v_int")
     time = wave[TIME]
     resets = crossings(time, wave["m_reset"], rising=False)
     integrates = crossings(time, wave["m_integrate"], rising=False)
     if until is not None:
         resets, integrates = resets[resets < until], integrates[integrates < until]
+    if since is not None:
+        resets, integrates = resets[resets > since], integrates[integrates > since]
     steps = []
     for edge in resets:
         steps.append(edge_step(time, wave["v_int"], edge, held_before=True))
@@ -202,12 +205,13 @@ def worst(values):
     return max(values, key=abs)
 
 
-def channel_figures(wave, names=(), trims=None, until=None, calibration_end=None):
+def channel_figures(wave, names=(), trims=None, until=None, calibration_end=None, calibration_start=None):
     """Figures of the channel bench: two full-scale periods after calibration, then named pulses.
 
     The first two pulses are the full-scale periods. Pulses after them are named in order, as in
     pulse_figures, and only the pulses that start before until are taken. The calibration window's
-    edges are taken before calibration_end, so that a later calibration is left out.
+    edges are taken between calibration_start and calibration_end, so that a calibration that was
+    dropped, or a later one, is left out.
     """
     trims = trims or {}
     unknown = sorted(set(trims) - set(names))
@@ -231,7 +235,7 @@ def channel_figures(wave, names=(), trims=None, until=None, calibration_end=None
     figures.append(("power_uw", power(wave, found[1].start, period, [found[1]]) * 1e6))
     phase1 = [(pulse.start + 1e-6, pulse.phase2 - 5e-6) for pulse in found[:2]]
     figures.append(("headroom_v", least_headroom(wave, phase1)))
-    steps = window_steps(wave, calibration_end)
+    steps = window_steps(wave, calibration_end, calibration_start)
     if len(steps) != 10:
         raise WaveformError(f"calibration should give 10 window edges (5 steps), found {len(steps)}")
     figures.append(("window_edge_mv", worst(steps) * 1e3))
@@ -320,6 +324,7 @@ def main(argv=None):
     parser.add_argument("--trims", default="", help="name:trim pairs for pulses with a stored trim")
     parser.add_argument("--until", type=float, help="take only the pulses that start before this time, in seconds")
     parser.add_argument("--calibration-end", type=float, help="channel: take the window edges before this time, in seconds")
+    parser.add_argument("--calibration-start", type=float, help="channel: take the window edges after this time, in seconds")
     args = parser.parse_args(argv)
     path = args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "waveforms.txt"
     try:
@@ -327,7 +332,7 @@ def main(argv=None):
         names = [name for name in args.names.split(",") if name]
         trims = parse_trims(args.trims)
         if args.kind == "channel":
-            figures = channel_figures(wave, names, trims, args.until, args.calibration_end)
+            figures = channel_figures(wave, names, trims, args.until, args.calibration_end, args.calibration_start)
         elif args.kind == "residual":
             figures = residual_figures(wave)
         else:

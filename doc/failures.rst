@@ -175,7 +175,7 @@ Planted stack fault that nothing caught
    The first planted slip for the phase-2 stack tied the upper device's gate to VDDA. The lower device
    then took 2.37 V at most (phase2 bench, ff, code 1), under the 2.5 V bound, and the current out of
    EA moved by 13 nA, so no row failed. The planted slip is now the stack's two gates exchanged, which
-   puts 3.4 V on the upper device and 59 nA of drain-to-substrate current on EA (phase2 bench, tt,
+   puts 3.4 V on the upper device and 60 nA of drain-to-substrate current on EA (phase2 bench, tt,
    code 64).
 
 VDDL monitor threshold

@@ -282,6 +282,9 @@ def test_channel_takes_two_periods_then_named_pulses(tmp_path, capsys):
     assert printed["period_us"][0] == pytest.approx(400.0, abs=0.01)
     # without the calibration's end the sixth step is counted, and the run fails
     assert charge.main(arguments) == 1
+    # a start after the first step leaves one step out, and the run fails too
+    assert charge.main(arguments + ["--calibration-end", "100e-6", "--calibration-start", "8e-6"]) == 1
+    assert charge.main(arguments + ["--calibration-end", "100e-6", "--calibration-start", "1e-6"]) == 0
     # a pulse too many or too few fails
     assert charge.main(arguments[:2] + ["--calibration-end", "100e-6"]) == 1
 
