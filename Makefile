@@ -8,13 +8,19 @@ LOGIC_CORE := rtl/bucbal_logic.sv rtl/bucbal_sequencer.sv rtl/bucbal_sync.sv
 
 all: logic
 
+# Python packages the project imports
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 logic: $(LOGIC_LIBS)
 
 # gm/ID tables (committed; remade only on request)
 tables:
 	$(PYTHON) -m bucbal.gmid
 
-test: logic
+test: logic build/deps.stamp
 	$(PYTHON) -m pytest -q tests
 
 signoff: logic layout
@@ -27,7 +33,7 @@ signoff_core: layout
 check: test signoff_core signoff
 
 # drawn core; the GDS is built, never committed
-layout:
+layout: build/deps.stamp
 	$(PYTHON) layout/bucbal_core.py --out build/gds/bucbal_core.gds
 
 # picture of the core through KLayout's own view

@@ -3,26 +3,27 @@
 Bucbal is one charge-balanced biphasic stimulation channel for a 16-channel cochlear-implant stimulator on
 SKY130. It drives up to 63.5 uA (7 bits, 0.5 uA LSB) through an electrode pair with no blocking capacitor.
 A cascoded PMOS source DAC sets the first phase. The NMOS sink that carried the first phase samples it with a
-folded-cascode holding OTA, holds its gate on a 5 pF MIM capacitor and alone draws the second phase, so the
-two phases match without relying on device matching. A start-up calibration measures what charge injection
-and droop still leave, with the electrode disconnected, and trims it with a sign-and-magnitude DAC of 50 nA
-steps in the second phase.
+folded-cascode holding OTA, holds its gate on a 5 pF MIM capacitor and alone draws the second phase through
+a two-device phase-2 stack that keeps it where it was sampled, so the two phases match without relying on
+device matching. A start-up calibration measures what charge injection and droop still leave, with the
+electrode disconnected, and trims it with a sign-and-magnitude DAC of about 44 nA steps in the second
+phase. A VDDL monitor and a phase time-out force a safe state that the logic also sees.
 
 ```
  IREF IBIAS VREF                       VDDA
    |    |    |                           |
  [bias]-+----+--------------.     [source DAC 7b]--SRC--+--source_to_a-------EA---.
    |                        |                           |                          |
- [VDDL monitor]             |                     source_to_sink               electrode
-   |                        |                           |                    20k + (15n || 10M)
+ [VDDL monitor]--.          |                     source_to_sink               electrode
+ [phase time-out]+ FORCE    |                           |                    20k + (15n || 10M)
    |   [hold OTA]<--sense---+-----------SNK-------------+--b_to_sink-------EB   1 pF pads
-   |      |    ^ VREF       |            |              +--a_to_sink-------EA     |
+   |      |    ^ VREF       |            |              +--[phase-2 stack]--a_to_sink--EA
    |   sample switch        |     [sink + cascode]      +--replica load        supply_to_b--VDDA
    |      |                 |            |              +--[trim DAC +-15]     short: EA, EB to VREF
    |   HOLD--Rz--C_hold-----'         R_deg             +--[integrator C_int]--[comparator]--.
    |                                   VSS                                                    |
  [level shifters] <=========== [logic: synchroniser, sequencer, SAR, trim register] <=========+
-                                          CLK RST_N TRIG AMP CAL TRIM_LOAD TRIM
+                    FORCED ===>   CLK RST_N TRIG AMP CAL TRIM_LOAD TRIM   ===> FAULT
 ```
 
 ## Results
@@ -140,12 +141,11 @@ bridge, the integrator and the trim DAC.
 
 `signoff` is a required tool: it is the project's tested sign-off command, and only a run whose last line
 is `SIGNOFF PASS` is signed off. The other tools are ngspice 45 (with d_cosim and `ngspice vlnggen`),
-Verilator and the SKY130 kit under `$PDK_ROOT`. Python packages are in `requirements.txt`.
+Verilator, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Python packages are in
+`requirements.txt`.
 
-    python3 -m pip install -r requirements.txt
-    make layout     # the core's GDS, which every configuration run needs
     make channel    # the whole channel at typical; writes doc/channel_typical.png
-    make check      # the tests: charge-measurement tests, then signoff run on the core and the channel
+    make check      # the tests: charge-measurement and charge-term tests, then signoff run on the core and the channel
 
 `.ci/run` installs what the project uses and calls `make check`. With rows still open, `signoff run` ends in
 `SIGNOFF OPEN`, and every open row stands in `signoff/pending` with its reason.
@@ -156,9 +156,11 @@ A pulse starts on the first clock edge after the synchronised trigger, with the 
 then. For 16 us the source feeds the sink directly (acquire), a replica load gives SNK the capacitance that
 the electrode will give it, and the hold OTA servoes the sink's gate until SNK sits at VREF. Phase 1 then
 hands the current over to the electrode (make before break) for 32 us, with the loop still closed. The
-sample switch opens half a clock before phase 1 ends. After a one-cycle gap in which the sink runs into a
-dump path, phase 2 reverses the bridge and the held sink draws the current back for 32 us, with the trim
-current added or removed. The short then ties both contacts to VREF until the next pulse.
+sample switch opens half a clock before phase 1 ends. In the one-cycle gap that follows, the sink draws
+its current from VDDA through the phase-2 stack, and phase 2 then switches the stack's drain onto EA while
+EB goes to VDDA, so the held sink draws the current back out of EA for 32 us, with the trim current added
+or removed. In cycle 21 EB is tied to VREF while EA is still open, so the charge on EA's pad drains back
+through the electrode, and from cycle 22 the short ties both contacts to VREF until the next pulse.
 
 | clock cycles (4 us) | state |
 |---|---|
@@ -166,10 +168,17 @@ current added or removed. The short then ties both contacts to VREF until the ne
 | 3.5 | short opens |
 | 4 to 11 | phase 1: SOURCE_TO_A and B_TO_SINK, sample closed |
 | 11.5 | sample opens |
-| 12 | gap: source off, sink into its dump, trim on |
-| 13 to 20 | phase 2: SUPPLY_TO_B and A_TO_SINK, trim on |
-| 21 | gap: bridge open, sink and trim off |
+| 12 | gap: source off, stack drain to VDDA (DUMP), trim on |
+| 13 to 20 | phase 2: SUPPLY_TO_B, stack drain to EA (A_TO_SINK), trim on |
+| 21 | gap: bridge open, sink and trim off, EB to VREF through the second EB short |
 | 22 on | short closed, OTA off |
+
+The phase-2 stack is two NMOS devices between the stack's drain and SNK. The lower device's gate comes from
+a bias unit that carries the current of a 1/64 replica of the sink on HOLD, with a small amplifier holding
+the unit's source at VREF, so the gate is ready before the gap at every code and SNK stays 35 to 85 mV
+above VREF in the gap and in phase 2. The upper device's gate sits 0.7 to 0.95 V below VDDA, so neither
+device has more than about 2.4 V across it. Without the stack SNK followed EA up towards VDDA, where the
+sink's cascode drew impact-ionisation current from its drain and the trim's remove half lost its headroom.
 
 Calibration runs after reset and on a CAL pulse, always at code 127. The electrode stays shorted and
 disconnected. Each of five steps samples the source into the sink for 8 cycles, holds, runs source and held
@@ -177,9 +186,16 @@ sink together with the trial trim for 8 cycles while the integrator's reset swit
 VREF, then opens the reset switch and integrates the net current on 20 pF for 8 cycles. The comparator then
 reads whether C_int rose above VREF. The first step decides the sign with the trim off and four steps find
 the magnitude. For a positive sign a trial is kept when C_int still rose; for a negative sign it is kept
-when C_int still fell. The trim is applied unscaled at every code. TRIM_LOAD writes the trim register
-directly and TRIM_OUT reads it back. A TRIM_LOAD held through the release of reset loads a stored code in
-place of the start-up calibration, and CAL_DONE then stays low until a calibration has run.
+when C_int still fell. The trim is applied unscaled at every code, except that at code 1 a remove
+magnitude above 6 is applied as 6, so that the stack still carries at least 0.2 uA. TRIM_LOAD writes the
+trim register directly and TRIM_OUT reads it back (TRIM_OUT[3:0] shows the capped magnitude while such a
+code-1 pulse runs). A TRIM_LOAD held through the release of reset loads a stored code in place of the
+start-up calibration, and CAL_DONE then stays low until a calibration has run.
+
+When the analog side forces its safe state, the force reaches the logic as FORCED. It is caught
+asynchronously, so a force shorter than a clock period is seen, and synchronised. A pulse then ends at
+once in the short state, a calibration is dropped and starts again once the force has gone, a trigger is
+dropped and flagged on MISSED, and FAULT is set until the next CAL or reset.
 
 ### Supply and clock faults
 
@@ -205,6 +221,48 @@ draws about 85 nA from VDDA (tt).
 
 The combined force is shifted down to VDDL as FORCED_L for the logic.
 
+## Charge terms
+
+Calibration sees the source against the held sink with the electrode disconnected, so it cannot see
+charge that moves only when the electrode is in the bridge. `make terms` (outside CI) runs two full-scale
+pulses at trim 0 through the block-level fixture at each corner, measures each term from the run (node
+charges from a swept current into the floating node after the pulse, the make loss from the electrode
+and SRC charge, the pedestal and drift from HOLD times the sink's gm_eff found from a code-126 pulse), and
+sets their sum against the net charge of the same pulse. The figures below come from those runs, made
+before the replica load went to 1.3 pF, the upper stack device to 56 um and ITRIM to its two-by-two
+mirror; values are pC per full-scale pulse.
+
+| term | tt | ss | ff |
+|---|---|---|---|
+| EA pad, with the cycle-21 return | -0.007 | -0.006 | -0.009 |
+| EA pad as it was, without the return | -2.21 | -1.70 | -2.73 |
+| phase-1 make: source charge into SNK while SOURCE_TO_SINK opens | -0.634 | -0.714 | -0.641 |
+| SRC node over phase 1 (C_SRC 134, 138, 130 fF) | -0.198 | -0.209 | -0.191 |
+| SNK node over phase 2 | 0.000 | 0.000 | 0.000 |
+| stack drain onto EA at phase 2 (C_DRAIN 26 to 28 fF) | +0.038 | +0.042 | +0.038 |
+| source current in phase 1 against the sampled current | +0.286 | +0.271 | +0.306 |
+| sample pedestal (HOLD +0.164, +0.144, +0.186 mV) | -0.389 | -0.313 | -0.479 |
+| HOLD drift to the end of phase 2 | +0.006 | +0.021 | -0.011 |
+| phase-1 against phase-2 switch time | +0.001 | +0.005 | 0.000 |
+| sum | -0.896 | -0.903 | -0.987 |
+| net charge of the same pulse | -0.947 | -0.951 | -1.070 |
+| not explained | -0.051 | -0.047 | -0.083 |
+
+The largest term was EA's pad charge, which left through the short when both contacts were tied to VREF on
+one edge. The second EB short, closed while the sink is off, now returns it through the electrode in
+cycle 21. The largest term left is the make loss, the source current that flows into SNK for the 8 to 13 ns
+that SOURCE_TO_SINK stays closed after the phase-1 make; a shorter break delay would cut it. The pedestal is
+the only large term the calibration sees, and what is left unseen is under one trim step, so the
+calibration ends at trim 0 and the calibrated charge is the untrimmed one, about -1 pC.
+
+## Studies outside CI
+
+| command | configuration | what it runs | result |
+|---|---|---|---|
+| `make corners` | studies/bucbal_crossings.toml | each block's shortest bench at the crossings of the ranges | doc/corners.rst |
+| `make terms` | studies/bucbal_terms.toml | the charge terms above | the table above |
+| `make mismatch` | studies/bucbal_mismatch.toml | the calibrated channel in five mismatch samples at ff | see below |
+
 ## Ports
 
 | port | kind | description |
@@ -218,7 +276,7 @@ The combined force is shifted down to VDDL as FORCED_L for the logic.
 | TRIG | logic in | pulse request, asynchronous; ignored with AMP at 0 |
 | AMP[6:0] | logic in | amplitude code |
 | CAL, TRIM_LOAD, TRIM[4:0] | logic in | calibration request, trim register write (TRIM[4] set adds sink current) |
-| BUSY, CAL_DONE, MISSED, TRIM_OUT[4:0] | logic out | status and trim readback |
+| BUSY, CAL_DONE, MISSED, FAULT, TRIM_OUT[4:0] | logic out | status, safe-state flag and trim readback |
 
 ## Layout of the repository
 
@@ -227,10 +285,11 @@ The combined force is shifted down to VDDL as FORCED_L for the logic.
 | circuit/ | one block a file: leaf blocks, the core, the logic interface (bucbal_digital) and the channel |
 | rtl/ | the logic in SystemVerilog and the d_cosim wrapper |
 | bench/ | one ngspice deck a bench, and the channel fixture that the channel-level benches share |
-| bucbal/ | gm/ID tables and their generator, the charge measurement, plots |
+| bucbal/ | gm/ID tables and their generator, the charge measurement, the charge terms, plots |
 | layout/ | the script that draws the core |
-| signoff/ | the configurations, the locked limits and the pending list |
-| tests/ | tests of the charge measurement |
+| signoff/ | the configurations that CI runs, the locked limits and the pending list |
+| studies/ | configurations run outside CI: corner crossings, charge terms, channel mismatch |
+| tests/ | tests of the charge measurement and the charge terms; planted faults |
 | doc/ | design review, design failures, plots |
 
 Every device is sized from the gm/ID tables in `bucbal/tables/`, which `bucbal/gmid.py` generates with
