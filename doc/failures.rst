@@ -208,3 +208,21 @@ Short-closing measure
    `td` to the fault, and at tt it returned a time 104 us before the start of the run for the VDDL loss.
    The short does not close before the fault in any case, so the bench now takes the first fall of
    SHORT_OPEN with no delay.
+
+Channel bench past its time-out
+   With the AMP-0 trigger, a second calibration that met the sag, the capped code-1 pulse and the
+   phase-1 sag after its two periods, the channel bench ran 3.6 ms and had not finished after 45 minutes
+   at any corner in a configuration run, after 42 CPU-minutes each. The channel bench now runs 2.7 ms:
+   its start-up calibration meets the sag and runs again, and the other cases moved to the forced bench,
+   which loads a stored code through reset and runs 0.3 ms.
+
+Patch of the planted stack fault
+   The planted fault's patch carried the upper stack device's old width as context, and after the device
+   was widened to 56 um the patch no longer applied, so the fault check failed in a configuration run.
+   The patch was made again from the present bridge.
+
+Series-resistor charge at a coarse time step
+   With trtol at 7 the time step after each phase edge grew past the 20 ns in which EA's pad charges
+   through the electrode's 20 kohm, and the charge integrated from the series resistor missed 15 nF times
+   the double layer's change by up to 0.15 pC (codes bench, tt; 0.14 pC in the channel bench at tt).
+   The channel-level benches run at trtol 2, which keeps it within 0.09 pC.
