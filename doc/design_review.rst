@@ -31,7 +31,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
        handover to the electrode with the loop closed.
      - settling bench from HOLD at 0 V (q_phase1_pc); sequence bench, full scale after code 1; residual
        bench, first pulse after reset (row first_pulse_from_discharged_hold)
-     - Fixed. From HOLD at 0 V the sink is within 5 nA of the source 16 us into phase 1 and phase 1 carries 2.046 nC at tt (settling); full scale after code 1 leaves -3.53 pC at tt, -2.92 at ss, -5.79 at ff (sequence); the first pulse after reset, from a discharged hold, leaves -3.27 pC at tt (residual) and up to +5.8 pC in one of 20 mismatch samples at ss.
+     - Fixed. From HOLD at 0 V the sink is within 5.1 nA of the source 16 us into phase 1 (settling); full scale right after code 1 and the first pulse from a discharged hold, the latter in 20 mismatch samples at ss, are in the README's results table (codes and residual, config).
    * - R3
      - The integration window opened on the edge that released SNK from VDDA, dumping SNK's charge and
        any overlap current into C_int, always upward.
@@ -39,7 +39,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - During the delay the reset switch holds SNK and C_int at VREF; the window opens and closes on single
        switch edges; the trial code is set at the start of the delay.
      - channel bench, window_edge_mv (C_int step at each window edge of the five steps)
-     - Fixed. The worst C_int step across a window edge is 4.9 mV at tt, 4.2 at ss, 5.7 at ff (channel). The comparison of the SAR result with the code interpolated from the residual bench is not made yet.
+     - Fixed. The C_int steps across the window edges are in the README (channel, config). The SAR ends at trim 0 at every corner (channel, config), and the code interpolated from the residual bench is -0.6 to -0.75 (residual, config), so the two lie within one code.
    * - R4
      - Through SOURCE_TO_SINK, SNK carries about 0.7 pF instead of 2.5 pF, so the loop crosses over two to four
        times higher, with 24 to 39 degrees of margin.
@@ -73,13 +73,13 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - minor
      - The budget carries them; layout is to keep C_SRC under 0.3 pF and C_SNK under 0.5 pF.
      - channel bench before-trim (residual bench) and after-trim figures
-     - Open. The after-trim figures are -3.0 to -5.8 pC (channel) and the before-trim figure -3.6 pC at tt (residual); the integrate step with source and sink off is not run yet.
+     - Open in part. The before-trim and after-trim figures are in the README (residual and channel, config) and each term of the budget is measured (README, charge terms); the integrate step with source and sink off is not run yet (signoff/pending, r8_integrate_off).
    * - R9
      - The power budget was counted low (source dump to cycle 19, OTA on for 80 us).
      - minor
      - Source off in the gap; recount of about 27 uW.
      - power row
-     - Fixed. 17.7 uW at tt (channel).
+     - Fixed. The power is in the README (channel, config); the phase-2 stack's bias and replica added about 10 uW.
    * - R10
      - The simulation time has little margin for CI.
      - minor
