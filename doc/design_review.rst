@@ -22,7 +22,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - serious
      - The trim DAC is sign and magnitude and carries no current while the sink samples.
      - loop and settling rows at code 1; sequence bench (codes 0, 1, 2)
-     - Fixed. Loop margin at code 1 is 55.8 to 70.5 degrees and sink error -0.04 nA at every corner (loop, settling); codes 0, 1 and 2 give no pulse, -3.80 and -3.95 pC at tt (sequence).
+     - Fixed. The loop rows at code 1 and the settling row are in the README (loop, settling, config); a trigger at AMP 0 gives no pulse (forced, config), and codes 1 and 2 are judged by the codes bench (config).
    * - R2
      - Phase 1 starts from the gate that the previous pulse left (or from a discharged hold capacitor),
        the source starves while the OTA slews, and 15 to 210 pC of phase-1 charge is lost.
@@ -46,14 +46,14 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - serious
      - A replica load (MIM through res_high_po) on SNK whenever the direct path samples.
      - loop row at path 0 and path 1, codes 1 and 127
-     - Fixed. Path 1 margin 59.2 to 64.0 degrees against 60.6 to 71.4 for path 0 at code 127 (loop, all corners). A calibration transient was watched for ringing on HOLD only in the channel plot at tt.
+     - Fixed. The replica load is now 1.3 pF; the loop margins of both paths are in the README (loop, config), and the crossings are in doc/corners.rst.
    * - R5
      - The loop bench's operating point, with the 15 nF open at DC, carries at most 0.33 uA, so it measures a
        loop that does not exist.
      - serious
      - The loop bench's electrode carries a DC path across the double layer.
      - loop bench prints the operating-point sink current; row loop_operating_point within 1 %
-     - Fixed. Operating-point sink current within 0.003 % of the source at codes 1 and 127, both paths, every corner (loop).
+     - Fixed, and the row replaced under F4: SNK against VREF and the source against its nominal current (loop, config).
    * - R6
      - Losing VDDL leaves cross-coupled shifters latched, so the bridge can stay closed and DC reaches the
        electrode.
@@ -85,13 +85,13 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - minor
      - Faults aim at short benches; channel and residual run times are recorded.
      - README run times
-     - Open. Alone, the channel bench takes 11.7 minutes on one core at tt and a residual sample about 4 minutes; in the configuration run (8 runs at once, 33.5 minutes on 8 cores) the channel bench took 16.0 to 17.1 minutes and a residual sample 4.1 to 4.7, against 15 and 3 minutes (README, run times).
+     - Open. See the README's run times and signoff/pending (simulation_time).
    * - R11
      - Phase-1 headroom is 0.4 V, not 0.5 V.
      - minor
      - None needed beyond keeping switch drops under budget; the channel bench prints the least headroom.
      - channel bench headroom_v
-     - Measured. The least headroom in phase 1 is 1.32 V at ss (channel).
+     - Measured. The least headroom in phase 1 is 1.32 V at ss (channel, config).
    * - S1
      - The SAR keeps a magnitude trial when C_int ends above VREF whatever the sign, so a negative residual
        is driven to the end of the range (-15) or left uncorrected.
@@ -110,7 +110,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - serious
      - The trim is applied unscaled at every code.
      - sequence bench, pulses at codes 1 and 2
-     - Fixed. Trim unscaled; codes 1 and 2 after calibration at 127 leave -3.0 to -5.2 pC at every corner (sequence).
+     - Fixed. The trim is applied unscaled; codes 1 and 2 and the stored-trim pulses are in the README (codes, config).
    * - S4
      - Integrating up to the logic's phase-2 end mark leaves out the end of phase 2 and the pad
        equalisation in the last gap, hiding a negative residual.
@@ -119,7 +119,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
        both taken from the switch controls after their level shifters; the double layer is read at the
        same two times.
      - bucbal.charge and its tests; charge_measurement_agreement row
-     - Fixed. Tests of bucbal.charge cover a swapped phase, a factor of 2 and a truncated waveform; the double-layer check agrees within 0.014 pC at every corner (channel).
+     - Fixed. Tests of bucbal.charge cover a swapped phase, a factor of 2, a truncated waveform and a charge between phase 2 and the short; the double-layer check is in the README (channel, config).
 
 Review of the first channel
 ---------------------------
