@@ -21,7 +21,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
        OTA rails and the loop has no gain at code 1.
      - serious
      - The trim DAC is sign and magnitude and carries no current while the sink samples.
-     - loop and settling rows at code 1; sequence bench (codes 0, 1, 2)
+     - loop and settling rows at code 1; forced bench (AMP 0); codes bench (codes 1 and 2)
      - Fixed. The loop rows at code 1 and the settling row are in the README (loop, settling, config); a trigger at AMP 0 gives no pulse (forced, config), and codes 1 and 2 are judged by the codes bench (config).
    * - R2
      - Phase 1 starts from the gate that the previous pulse left (or from a discharged hold capacitor),
@@ -29,7 +29,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - serious
      - 16 us of acquire through SOURCE_TO_SINK with the electrode shorted, then a make-before-break
        handover to the electrode with the loop closed.
-     - settling bench from HOLD at 0 V (q_phase1_pc); sequence bench, full scale after code 1; residual
+     - settling bench from HOLD at 0 V (q_phase1_pc); codes bench, full scale after code 1; residual
        bench, first pulse after reset (row first_pulse_from_discharged_hold)
      - Fixed. From HOLD at 0 V the sink is within 5.1 nA of the source 16 us into phase 1 (settling); full scale right after code 1 and the first pulse from a discharged hold, the latter in 20 mismatch samples at ss, are in the README's results table (codes and residual, config).
    * - R3
@@ -109,7 +109,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - Scaling the trim by the code ratio is wrong because the residual depends little on amplitude.
      - serious
      - The trim is applied unscaled at every code.
-     - sequence bench, pulses at codes 1 and 2
+     - codes bench, pulses at codes 1 and 2
      - Fixed. The trim is applied unscaled; codes 1 and 2 and the stored-trim pulses are in the README (codes, config).
    * - S4
      - Integrating up to the logic's phase-2 end mark leaves out the end of phase 2 and the pad
