@@ -28,59 +28,73 @@ phase. A VDDL monitor and a phase time-out force a safe state that the logic als
 
 ## Results
 
-The figures in this table are from the schematic, in one configuration run made before the core was drawn,
-`bash .ci/run` on a clean clone with an empty HOME (35.3 minutes on 8 cores, 222 CPU-minutes), which ended
-`SIGNOFF OPEN` with every binding row built so far met and the rows of the parts not built yet open. tt is
-tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c.
+These figures come from the configuration run of commit 9542091, `bash .ci/run` on a clean clone with an
+empty HOME and a copy of shared/ beside it. tt is tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c. The
+core (hold OTA, sample switch, hold capacitor, sink) is simulated from its extracted layout in every
+bench that holds it; the other blocks are schematics with estimated wire loads (signoff prints such rows
+as met on the schematic). Rows of the parts not built yet (model, logic bench, reset test, flow) stand
+open in signoff/pending, so the run ends in `SIGNOFF OPEN`; the core's own configuration ends in
+`SIGNOFF PASS`.
 
 | row (bench) | limit | tt | ss | ff |
 |---|---|---|---|---|
-| unbalanced charge per full-scale pulse after calibration, two pulses (channel) | within 10 pC | -3.59, -3.56 pC | -3.05, -3.02 pC | -5.89, -5.86 pC |
-| mean electrode current, second period (channel) | within 5 nA | 0.50 nA | 0.50 nA | 0.50 nA |
-| first-phase charge, full scale (channel) | 2.032 nC within 2 % (tt), 5 % | 2.046 nC | 2.043 nC | 2.049 nC |
-| power less stimulation current (channel) | at most 80 uW at tt | 17.7 uW | 15.7 uW | 20.0 uW |
-| untrimmed residual in the trim range (residual) | at most 80 % at ss, 20 samples | 14.7 % | 10.1 to 13.7 % in 20 samples | 24.6 % |
-| untrimmed charge, trim at 0 (residual) | reported | -3.51 pC | -3.01 pC | -5.79 pC |
-| first full-scale pulse from a discharged hold capacitor (residual) | within 10 pC | -3.27 pC | -2.33 pC | -5.69 pC |
-| largest trim step (trim) | at most 2 pC | 1.58 pC | 1.57 pC | 1.61 pC |
-| sink plus trim less source, 16 us into phase 1, codes 1 and 127 (settling) | within 64 nA | -4.97 nA | -4.97 nA | -4.96 nA |
-| hold droop at 70 C (droop) | within 0.5 mV | 0.016 mV | 0.014 mV | 0.017 mV |
-| hold-loop phase margin, least of codes 1 and 127 and both paths (loop) | at least 45 degrees | 63.8 | 59.2 | 55.8 |
-| loop operating point, sink against source (loop) | within 1 % | under 0.003 % | under 0.003 % | under 0.003 % |
-| least source headroom in phase 1 (channel) | printed | 1.85 V | 1.32 V | 2.36 V |
-| C_int step at the calibration window edges (channel) | within 10 mV | 4.9 mV | 4.3 mV | 5.7 mV |
-| charge measurement against the double layer (channel) | within 0.1 pC | 0.036 pC | 0.027 pC | 0.043 pC |
-| pulses at codes 0, 1, 2, 127 (sequence): count; charge at 1, 2, 127 | 3; each within 10 pC | 3; -3.80, -3.95, -3.53 pC | 3; -3.02, -3.14, -2.92 pC | 3; -4.71, -5.25, -5.79 pC |
-| VDDL lost in phase 1: start of the fall to the short closing; current 2.8 ms after (supply) | 5 us; within 10 nA | 0.34 us; -0.54 nA | 0.28 us; -0.59 nA | 0.33 us; -0.54 nA |
-| VDDL falling to 1.0 V, 1.1 V in phase 1: start of the fall to the short closing (supply) | 5 us | 0.62, 0.69 us | 0.49, 0.57 us | 0.71, 0.77 us |
-| VDDL sagging to 1.3 V for 1 us in phase 1: short closing; FORCED_L during the sag (supply) | 5 us; at least 1.0 V | 0.18 us; 1.31 V | 0.20 us; 1.30 V | 0.16 us; 1.30 V |
-| CLK stopped in acquire, phase 1, the gap, phase 2: stop to the short closing (supply) | 150 us | 0, 91.7, 73.7, 55.8 us | 0, 109.9, 91.9, 73.9 us | 0, 73.5, 55.5, 37.5 us |
-| phase time-out, short opening to the force (supply) | 80 to 150 us | 109.7 us | 127.9 us | 91.5 us |
-| current 2.8 ms after the short closes, VDDL held low or CLK stopped (supply) | within 10 nA | -3.60 to 1.33 nA | -4.60 to 2.12 nA | -2.96 to 0.71 nA |
-| FORCED_L over a normal pulse (supply) | within 0.1 V | 0.07 mV | 0.06 mV | 0.06 mV |
-| VDDA rising with VDDL at 0: electrode current (supply) | within 10 nA | 0.13 nA | 0.04 nA | 1.64 nA |
-| VDDL monitor falling threshold less the lowest shifter VDDL, at 4.5 and 5.5 V (monitor) | at least 0.03 V | 0.410, 0.415 V | 0.325, 0.331 V | 0.517, 0.526 V |
-| VDDL monitor rising threshold, at 4.5 and 5.5 V (monitor) | at most 1.6 V | 1.510, 1.526 V | 1.520, 1.537 V | 1.497, 1.513 V |
+| unbalanced charge per full-scale pulse after calibration, two pulses (channel) | within 10 pC | -0.774 to -0.773 pC | -0.793 to -0.788 pC | -0.835 to -0.833 pC |
+| untrimmed charge, trim 0 (residual) | reported | -0.966 pC | -0.934 pC | -1.05 pC |
+| mean electrode current, second period (channel) | within 5 nA | 0.454 nA | 0.455 nA | 0.447 nA |
+| first-phase charge, full scale (channel) | 2.032 nC within 2 % (tt), 5 % | 2.05 nC | 2.04 to 2.04 nC | 2.05 nC |
+| power less stimulation current (channel) | at most 80 uW at tt | 28 uW | - | - |
+| untrimmed residual in the trim range (residual) | at most 80 %, 20 samples at ss | - | 3.01 to 6.05 % | - |
+| largest trim step, 20 mismatch samples (trim) | at most 2 pC | 1.41 to 1.66 pC | - | - |
+| sink plus trim less source, 16 us into phase 1, codes 1 and 127 (settling) | within 64 nA | -5.04 to -0.115 nA | -5.04 to -0.118 nA | -5.04 to -0.115 nA |
+| hold droop at 70 C (droop) | within 0.5 mV | 0.0303 mV | 0.0275 mV | 0.0342 mV |
+| hold-loop phase margin, codes 1 and 127, both paths (loop) | at least 45 degrees | 52.1 to 60.2 degrees | 46.5 to 65.9 degrees | 51.1 to 56.1 degrees |
+| SNK less VREF at the loop's operating point (loop) | within 20 mV | -0.396 to -0.281 mV | -0.137 to -0.0658 mV | -1.33 to -1.05 mV |
+| source current against the code's nominal current (loop) | within 5 % | 0.779 to 0.9 % | 0.64 to 0.756 % | 0.918 to 1.05 % |
+| series-resistor charge against the double layer (channel) | within 0.1 pC | -0.0297 to -0.0267 pC | -0.0289 to -0.0278 pC | -0.0371 to -0.0368 pC |
+| C_int step at the calibration window edges (channel) | within 10 mV | 1.24 mV | 1 mV | 2.02 mV |
+| CAL_DONE at 600 us after a sag in the first integrate step (channel) | 0 | 0 | 0 | 0 |
+| CAL_DONE once the calibration has run again (channel) | 1 | 1 | 1 | 1 |
+| FAULT after the sag (channel) | 1 | 1 | 1 | 1 |
+| pulses from a trigger at AMP 0 and one at code 1 (forced) | 1 | 1 | 1 | 1 |
+| code 1 with a stored -15, capped at -6, less its nominal share (forced) | within 10 pC | 0.0771 pC | -0.0111 pC | 0.231 pC |
+| FAULT before the phase-1 sag (forced) | 0 | 0 | 0 | 0 |
+| short closed after a 1 us sag to 1.3 V in phase 1 (forced) | at most 5 us | 0.214 us | 0.234 us | 0.206 us |
+| phase 2 after that sag (forced) | 0 | 0 | 0 | 0 |
+| FAULT after that sag (forced) | 1 | 1 | 1 | 1 |
+| code 1 after full scale (codes) | within 10 pC | 0.0564 pC | -0.0501 pC | 0.108 pC |
+| full scale right after code 1 (codes) | within 10 pC | -0.836 pC | -0.799 pC | -0.968 pC |
+| code 2 (codes) | within 10 pC | 0.065 pC | 0.329 pC | 0.0227 pC |
+| code 64 (codes) | within 10 pC | -0.402 pC | -0.395 pC | -0.627 pC |
+| code 1, remove 6, less its nominal share (codes) | within 10 pC | 0.226 pC | 0.0675 pC | 0.264 pC |
+| code 10, remove 8, less its nominal share (codes) | within 10 pC | 0.0196 pC | -0.0943 pC | 0.208 pC |
+| code 1, add 15, less its nominal share (codes) | within 10 pC | 0.0063 pC | 0.268 pC | -0.591 pC |
+| current out of EA in phase 2 less the sampled current, codes 1, 64, 127 (phase2) | within 50 nA | -1.08 to 13.6 nA | -0.168 to 11.8 nA | -1.91 to 13.2 nA |
+| SNK's largest distance from VREF in gap and phase 2 (phase2) | at most 200 mV | 61.6 to 77.5 mV | 47.2 to 74.9 mV | 72.2 to 84.8 mV |
+| largest voltage across a device of the phase-2 path (phase2) | at most 2.5 V | 2.18 to 2.27 V | 2.26 to 2.33 V | 2.05 to 2.16 V |
+| first pulse from a discharged hold (residual) | within 10 pC | -0.533 pC | 0.084 pC | -0.79 pC |
+| first pulse from a discharged hold, 20 samples at ss (residual) | within 10 pC | - | -0.516 to 1.51 pC | - |
+| comparator offset, 20 samples (comparator) | within 30 mV | -5.25 to 5.75 mV | - | - |
+| trim full-scale add current after 1 us and 1 ms VDDA ramps (startup) | 600 to 900 nA | 663 nA | 655 nA | 680 nA |
+| trim full-scale remove current after those ramps (startup) | 600 to 900 nA | 664 nA | 656 nA | 677 nA |
+| VDDA rising with VDDL at 0: electrode current (supply) | within 10 nA | 0.126 nA | 0.039 nA | 1.53 nA |
+| VDDL lost in phase 1: short closed after (supply) | at most 5 us | 0.344 us | 0.278 us | 0.371 us |
+| VDDL lost: electrode current once drained (supply) | within 10 nA | -0.542 nA | -0.591 nA | -0.538 nA |
+| VDDL held at 1.0 or 1.1 V: short closed after (supply) | at most 5 us | 0.628 to 0.699 us | 0.486 to 0.562 us | 0.709 to 0.773 us |
+| 1 us sag to 1.3 V in phase 1: short closed after (supply) | at most 5 us | 0.178 us | 0.198 us | 0.163 us |
+| that sag: FORCED_L peak (supply) | at least 1.0 V | 1.31 V | 1.31 V | 1.3 V |
+| normal pulse: FORCED_L peak (supply) | within 0.1 V | 7e-05 V | 5.9e-05 V | 5.8e-05 V |
+| clock stopped in acquire, phase 1, gap, phase 2: short closed after (supply) | at most 150 us | 0 to 91.8 us | 0 to 110 us | 0 to 73.5 us |
+| time-out after the short opens, clock stopped in phase 1 (supply) | 80 to 150 us | 110 us | 128 us | 91.5 us |
+| electrode current once drained, VDDL held low or clock stopped (supply) | within 10 nA | -3.6 to 1.33 nA | -4.59 to 2.12 nA | -2.95 to 0.711 nA |
+| monitor falling threshold less the shifter's lowest VDDL, 4.5 and 5.5 V (monitor) | at least 0.03 V | 0.41 to 0.415 V | 0.325 to 0.331 V | 0.517 to 0.526 V |
+| monitor rising threshold, 4.5 and 5.5 V (monitor) | at most 1.6 V | 1.51 to 1.53 V | 1.52 to 1.54 V | 1.5 to 1.51 V |
 
-The supply and monitor rows come from `signoff sim` runs of the present circuits, not from that
-configuration run. The supply bench now runs the bias, source DAC, core, bridge, safety shifters, monitor,
-time-out and electrode without the logic, whose outputs are PWL waveforms on VDDL with the sequencer's
-timing at code 127. The channel bench, rerun with the time-out in the channel, gave
--3.59 and -3.55 pC, 0.50 nA, 2.046 nC and 18.6 uW at tt (with an earlier sizing of the monitor that drew
-60 nA more), -3.05 and -3.02 pC, 0.50 nA, 2.043 nC and 16.3 uW at ss, and -5.88 and -5.85 pC, 0.50 nA,
-2.049 nC and 20.5 uW at ff. The residual and sequence benches have not been rerun since. The timer
-output added to the bias block changes the mismatch draws of the trim bench, and in sample 2 of 20 at tt
-the largest trim step is now 2.005 pC against the 2 pC limit (1.921 pC at most before). That spread comes
-from ITRIM, as the pending list says under itrim_mismatch.
-
-The first pulse after reset is reported apart because it starts from a discharged hold capacitor; one
-of 20 mismatch samples at ss gave +5.8 pC on it in an earlier run, as the design failures log explains
-under 'Residual read on the first pulse'.
-
-The calibration ended at trim code +0 at all three corners (channel): what it sees of the residual is under
-one step, and the -3 to -6 pC that remains is mostly pad and node charge at the phase edges, which the
-calibration cannot see. The model, the logic's own bench, reset test and flow and most of the planted
-faults are not built yet; `signoff/pending` lists each of them with its reason.
+The calibration ends at trim 0 at every corner (channel), since what it sees of the residual is under one
+step, and the calibrated charge is the untrimmed one, about -0.8 pC. The code interpolated from the
+residual bench is -0.60 to -0.75 in the 20 samples at ss (residual). The drawn core's configuration gives
+0.027 to 0.034 mV of droop on the extracted core at 70 C, clean DRC in KLayout and Magic, an LVS match in
+netgen, and catches its planted layout fault; the channel configuration catches its planted stack fault
+through phase2_current.
 
 ## Core layout
 
@@ -116,7 +130,8 @@ the lowest track of its channels between ground tracks and on a trunk between tw
 switch-control track passes under it. A grounded met1 line over the sample switch's gate keeps the OTA
 output, which rails during hold, off HOLD.
 
-Results of `signoff run -j 2 signoff/bucbal_core.toml` (1.2 minutes, DRC on one thread):
+Results of `signoff run -j 2 signoff/bucbal_core.toml` (1.2 minutes, DRC on one thread), made when the
+core was first drawn; the droop figures of the present circuit are in the results table above:
 
 | item | result |
 |---|---|
@@ -297,25 +312,16 @@ ngspice (`make tables`) at the three corners; the reason for each size is writte
 
 ## Run times
 
-Run alone with `signoff sim`, one ngspice thread a run, on this machine (8 cores):
+The configuration run of commit 9542091 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
+nothing else simulating for most of it) took 35.0 minutes and 218 CPU-minutes, against the 30 minutes and
+150 CPU-minutes aimed at. Each of the three channel runs (2.7 ms with the logic, trtol 2) took about 31
+CPU-minutes and set the wall time; the 23 residual runs, the 30 supply cases and the other block benches
+took the rest. Run alone, a channel run costs about half as much CPU time as with eight runs at once,
+because the runs then share the memory bus. The whole run stays well inside CI's 120 minutes on 8 cores,
+but on a 2-core machine it would take about 110 minutes, so the budget stays open in signoff/pending
+(simulation_time).
 
-| bench | corner | time |
-|---|---|---|
-| channel (2.6 ms: reset, calibration, two periods) | tt | 11.7 min |
-| residual, one sample (560 us, present revision) | tt | 6.1 min, with eight other runs on the machine |
-| trim, settling, droop and loop together, three corners | all | 1.9 min |
-| supply, ten cases of up to 3.2 ms, block level | tt | 7.4 CPU-minutes, 3.9 min with two runs at once |
-| monitor, one supply voltage | tt | under 1 min |
-
-In an earlier configuration run (33.5 minutes), with eight runs at once, the channel bench took 17.1, 16.4
-and 16.0 minutes at tt, ss and ff, a residual sample of the previous 430 us revision 4.1 to 4.7 minutes,
-the sequence bench 7.9 to 8.9 minutes and the supply bench, then a channel-level bench, 13.3 to 13.9
-minutes. With the time-out and the present monitor in the channel, 200 us of the channel bench at tt take
-151 s against 136 s before, on the same loaded machine, with the same number of time points and 8 % more
-iterations. The whole channel bench took 26.5, 29.0 and 30.9 minutes at tt, ss and ff with three or four other
-simulations on the machine.
-
-Most of a channel-level run goes into restarting the time step at the corners of the clock and logic
-edges (about 25 time points an edge) and into evaluating about 1,100 transistors. A profile of 100 us of
-the channel bench at tt gave 3,180 time points and 9,195 iterations, with 68 % of the time in loading the
-matrix.
+Most of a channel-level run goes into restarting the time step after each 2 ns clock edge: 70 % of the
+time points fall within 100 ns of one. The block-level pulse benches run on the KLU solver, which took the
+residual bench from 125 to 83 CPU-seconds at tt; on the channel-level decks KLU needed four times the
+Newton iterations and is not used.
