@@ -312,13 +312,14 @@ ngspice (`make tables`) at the three corners; the reason for each size is writte
 
 ## Run times
 
-The configuration run of commit 9542091 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
-nothing else simulating for most of it) took 35.0 minutes and 218 CPU-minutes, against the 30 minutes and
+The configuration run of commit 9542091 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores; a
+niced study of six channel runs shared the machine for its first 10 minutes) took 35.0 minutes and
+218 CPU-minutes, against the 30 minutes and
 150 CPU-minutes aimed at. Each of the three channel runs (2.7 ms with the logic, trtol 2) took about 31
 CPU-minutes and set the wall time; the 23 residual runs, the 30 supply cases and the other block benches
 took the rest. Run alone, a channel run costs about half as much CPU time as with eight runs at once,
 because the runs then share the memory bus. The whole run stays well inside CI's 120 minutes on 8 cores,
-but on a 2-core machine it would take about 110 minutes, so the budget stays open in signoff/pending
+but 218 CPU-minutes over 2 cores is about 110 minutes, so the budget stays open in signoff/pending
 (simulation_time).
 
 Most of a channel-level run goes into restarting the time step after each 2 ns clock edge: 70 % of the
