@@ -57,41 +57,41 @@ Aoutputs [ source_on0_d source_on1_d source_on2_d source_on3_d source_on4_d sour
 + trim_out3_a trim_out4_a] bucbal_digital_out
 .model bucbal_digital_out dac_bridge out_low=0 out_high={vddl} t_rise=1n t_fall=1n
 
-XSOURCE_ON0 source_on0_a VSS VSS VDDL VDDL SOURCE_ON0 sky130_fd_sc_hd__buf_2
-XSOURCE_ON1 source_on1_a VSS VSS VDDL VDDL SOURCE_ON1 sky130_fd_sc_hd__buf_2
-XSOURCE_ON2 source_on2_a VSS VSS VDDL VDDL SOURCE_ON2 sky130_fd_sc_hd__buf_2
-XSOURCE_ON3 source_on3_a VSS VSS VDDL VDDL SOURCE_ON3 sky130_fd_sc_hd__buf_2
-XSOURCE_ON4 source_on4_a VSS VSS VDDL VDDL SOURCE_ON4 sky130_fd_sc_hd__buf_2
-XSOURCE_ON5 source_on5_a VSS VSS VDDL VDDL SOURCE_ON5 sky130_fd_sc_hd__buf_2
-XSOURCE_ON6 source_on6_a VSS VSS VDDL VDDL SOURCE_ON6 sky130_fd_sc_hd__buf_2
-XSINK_ON sink_on_a VSS VSS VDDL VDDL SINK_ON sky130_fd_sc_hd__buf_2
-XOTA_ON ota_on_a VSS VSS VDDL VDDL OTA_ON sky130_fd_sc_hd__buf_2
-XSAMPLE sample_a VSS VSS VDDL VDDL SAMPLE sky130_fd_sc_hd__buf_2
-XSOURCE_TO_A source_to_a_a VSS VSS VDDL VDDL SOURCE_TO_A sky130_fd_sc_hd__buf_2
-XB_TO_SINK b_to_sink_a VSS VSS VDDL VDDL B_TO_SINK sky130_fd_sc_hd__buf_2
-XSUPPLY_TO_B supply_to_b_a VSS VSS VDDL VDDL SUPPLY_TO_B sky130_fd_sc_hd__buf_2
-XA_TO_SINK a_to_sink_a VSS VSS VDDL VDDL A_TO_SINK sky130_fd_sc_hd__buf_2
-XSHORT_OPEN short_open_a VSS VSS VDDL VDDL SHORT_OPEN sky130_fd_sc_hd__buf_2
-XSOURCE_TO_SINK source_to_sink_a VSS VSS VDDL VDDL SOURCE_TO_SINK sky130_fd_sc_hd__buf_2
-XDUMP dump_a VSS VSS VDDL VDDL DUMP sky130_fd_sc_hd__buf_2
-XREPLICA replica_a VSS VSS VDDL VDDL REPLICA sky130_fd_sc_hd__buf_2
-XMAG0 mag0_a VSS VSS VDDL VDDL MAG0 sky130_fd_sc_hd__buf_2
-XMAG1 mag1_a VSS VSS VDDL VDDL MAG1 sky130_fd_sc_hd__buf_2
-XMAG2 mag2_a VSS VSS VDDL VDDL MAG2 sky130_fd_sc_hd__buf_2
-XMAG3 mag3_a VSS VSS VDDL VDDL MAG3 sky130_fd_sc_hd__buf_2
-XADD add_a VSS VSS VDDL VDDL ADD sky130_fd_sc_hd__buf_2
-XREMOVE remove_a VSS VSS VDDL VDDL REMOVE sky130_fd_sc_hd__buf_2
-XINTEGRATE integrate_a VSS VSS VDDL VDDL INTEGRATE sky130_fd_sc_hd__buf_2
-XRESET reset_a VSS VSS VDDL VDDL RESET sky130_fd_sc_hd__buf_2
-XCOMPARATOR_ON comparator_on_a VSS VSS VDDL VDDL COMPARATOR_ON sky130_fd_sc_hd__buf_2
-XSTROBE strobe_a VSS VSS VDDL VDDL STROBE sky130_fd_sc_hd__buf_2
-XBUSY busy_a VSS VSS VDDL VDDL BUSY sky130_fd_sc_hd__buf_2
-XCAL_DONE cal_done_a VSS VSS VDDL VDDL CAL_DONE sky130_fd_sc_hd__buf_2
-XMISSED missed_a VSS VSS VDDL VDDL MISSED sky130_fd_sc_hd__buf_2
-XFAULT fault_a VSS VSS VDDL VDDL FAULT sky130_fd_sc_hd__buf_2
-XTRIM_OUT0 trim_out0_a VSS VSS VDDL VDDL TRIM_OUT0 sky130_fd_sc_hd__buf_2
-XTRIM_OUT1 trim_out1_a VSS VSS VDDL VDDL TRIM_OUT1 sky130_fd_sc_hd__buf_2
-XTRIM_OUT2 trim_out2_a VSS VSS VDDL VDDL TRIM_OUT2 sky130_fd_sc_hd__buf_2
-XTRIM_OUT3 trim_out3_a VSS VSS VDDL VDDL TRIM_OUT3 sky130_fd_sc_hd__buf_2
-XTRIM_OUT4 trim_out4_a VSS VSS VDDL VDDL TRIM_OUT4 sky130_fd_sc_hd__buf_2
+XSOURCE_ON0 source_on0_a VSS VSS VDDL VDDL SOURCE_ON0 sky130_fd_sc_hd__buf_1
+XSOURCE_ON1 source_on1_a VSS VSS VDDL VDDL SOURCE_ON1 sky130_fd_sc_hd__buf_1
+XSOURCE_ON2 source_on2_a VSS VSS VDDL VDDL SOURCE_ON2 sky130_fd_sc_hd__buf_1
+XSOURCE_ON3 source_on3_a VSS VSS VDDL VDDL SOURCE_ON3 sky130_fd_sc_hd__buf_1
+XSOURCE_ON4 source_on4_a VSS VSS VDDL VDDL SOURCE_ON4 sky130_fd_sc_hd__buf_1
+XSOURCE_ON5 source_on5_a VSS VSS VDDL VDDL SOURCE_ON5 sky130_fd_sc_hd__buf_1
+XSOURCE_ON6 source_on6_a VSS VSS VDDL VDDL SOURCE_ON6 sky130_fd_sc_hd__buf_1
+XSINK_ON sink_on_a VSS VSS VDDL VDDL SINK_ON sky130_fd_sc_hd__buf_1
+XOTA_ON ota_on_a VSS VSS VDDL VDDL OTA_ON sky130_fd_sc_hd__buf_1
+XSAMPLE sample_a VSS VSS VDDL VDDL SAMPLE sky130_fd_sc_hd__buf_1
+XSOURCE_TO_A source_to_a_a VSS VSS VDDL VDDL SOURCE_TO_A sky130_fd_sc_hd__buf_1
+XB_TO_SINK b_to_sink_a VSS VSS VDDL VDDL B_TO_SINK sky130_fd_sc_hd__buf_1
+XSUPPLY_TO_B supply_to_b_a VSS VSS VDDL VDDL SUPPLY_TO_B sky130_fd_sc_hd__buf_1
+XA_TO_SINK a_to_sink_a VSS VSS VDDL VDDL A_TO_SINK sky130_fd_sc_hd__buf_1
+XSHORT_OPEN short_open_a VSS VSS VDDL VDDL SHORT_OPEN sky130_fd_sc_hd__buf_1
+XSOURCE_TO_SINK source_to_sink_a VSS VSS VDDL VDDL SOURCE_TO_SINK sky130_fd_sc_hd__buf_1
+XDUMP dump_a VSS VSS VDDL VDDL DUMP sky130_fd_sc_hd__buf_1
+XREPLICA replica_a VSS VSS VDDL VDDL REPLICA sky130_fd_sc_hd__buf_1
+XMAG0 mag0_a VSS VSS VDDL VDDL MAG0 sky130_fd_sc_hd__buf_1
+XMAG1 mag1_a VSS VSS VDDL VDDL MAG1 sky130_fd_sc_hd__buf_1
+XMAG2 mag2_a VSS VSS VDDL VDDL MAG2 sky130_fd_sc_hd__buf_1
+XMAG3 mag3_a VSS VSS VDDL VDDL MAG3 sky130_fd_sc_hd__buf_1
+XADD add_a VSS VSS VDDL VDDL ADD sky130_fd_sc_hd__buf_1
+XREMOVE remove_a VSS VSS VDDL VDDL REMOVE sky130_fd_sc_hd__buf_1
+XINTEGRATE integrate_a VSS VSS VDDL VDDL INTEGRATE sky130_fd_sc_hd__buf_1
+XRESET reset_a VSS VSS VDDL VDDL RESET sky130_fd_sc_hd__buf_1
+XCOMPARATOR_ON comparator_on_a VSS VSS VDDL VDDL COMPARATOR_ON sky130_fd_sc_hd__buf_1
+XSTROBE strobe_a VSS VSS VDDL VDDL STROBE sky130_fd_sc_hd__buf_1
+XBUSY busy_a VSS VSS VDDL VDDL BUSY sky130_fd_sc_hd__buf_1
+XCAL_DONE cal_done_a VSS VSS VDDL VDDL CAL_DONE sky130_fd_sc_hd__buf_1
+XMISSED missed_a VSS VSS VDDL VDDL MISSED sky130_fd_sc_hd__buf_1
+XFAULT fault_a VSS VSS VDDL VDDL FAULT sky130_fd_sc_hd__buf_1
+XTRIM_OUT0 trim_out0_a VSS VSS VDDL VDDL TRIM_OUT0 sky130_fd_sc_hd__buf_1
+XTRIM_OUT1 trim_out1_a VSS VSS VDDL VDDL TRIM_OUT1 sky130_fd_sc_hd__buf_1
+XTRIM_OUT2 trim_out2_a VSS VSS VDDL VDDL TRIM_OUT2 sky130_fd_sc_hd__buf_1
+XTRIM_OUT3 trim_out3_a VSS VSS VDDL VDDL TRIM_OUT3 sky130_fd_sc_hd__buf_1
+XTRIM_OUT4 trim_out4_a VSS VSS VDDL VDDL TRIM_OUT4 sky130_fd_sc_hd__buf_1
 .ends
