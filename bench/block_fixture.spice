@@ -63,7 +63,7 @@ xup_mag3 vddl vdda 0 mag3_l 0 mag3_h mag3_hb bucbal_level_up
 xup_add vddl vdda 0 add_l 0 add_h add_hb bucbal_level_up
 xup_remove vddl vdda 0 remove_l 0 remove_h remove_hb bucbal_level_up
 
-* blocks; the integrator sits on SNK with its integrate switch open, as in a pulse
+* blocks; the bench drives the integrator's switches and the comparator's controls at VDDA level
 xbias vdda 0 ibias iota isink isource itrim icomp istack itimer bucbal_bias
 xtimer_load itimer itimer vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsource vdda 0 iref isource source_on0_h source_on1_h source_on2_h source_on3_h source_on4_h source_on5_h source_on6_h
@@ -73,8 +73,8 @@ xbridge vdda 0 vref src snk ea eb source_to_a_h source_to_a_hb b_to_sink_h b_to_
 + a_to_sink_h a_to_sink_hb short_open_h short_open_hb source_to_sink_h source_to_sink_hb dump_h dump_hb
 + replica_h replica_hb istack hold sink_on_hb bucbal_bridge
 xtrim vdda 0 itrim snk mag0_h mag1_h mag2_h mag3_h mag0_hb mag1_hb mag2_hb mag3_hb add_h add_hb remove_h remove_hb bucbal_trim_dac
-xintegrator vdda 0 vref snk int 0 vdda vdda 0 bucbal_integrator
-xcomp_load icomp icomp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xintegrator vdda 0 vref snk int integrate_h integrate_hb reset_h reset_hb bucbal_integrator
+xcomparator vdda 0 int vref icomp comparator_on_h comparator_on_hb strobe_h strobe_hb comparator_h bucbal_comparator
 
 * Randles electrode, with the current sensed in its series resistor
 vsense ea ea_series 0
