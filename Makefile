@@ -29,8 +29,9 @@ signoff: logic layout
 signoff_core: layout
 	signoff run signoff/bucbal_core.toml
 
-# the README's test command
-check: test signoff_core signoff
+# the README's test command; the core's configuration and the tests run beside the channel's
+check: logic layout build/deps.stamp
+	$(MAKE) -j3 --output-sync=target test signoff_core signoff
 
 # drawn core; the GDS is built, never committed
 layout: build/deps.stamp

@@ -1,18 +1,18 @@
-Bucbal channel: a calibration that meets a VDDL sag, then two full-scale periods
-* AMP stays at 0 until calibration is over, so the calibration's code cannot come from AMP. VDDL sags
-* to 1.3 V for 1 us in the integrate step of the calibration's first step, so the calibration is dropped
-* and runs again once the force has gone, and FAULT stays set. The two periods then run on the trim of
-* the calibration that ran again.
+Bucbal channel: start-up calibration, a calibration that meets a VDDL sag, two full-scale periods
+* AMP stays at 0 until the start-up calibration is over, so the calibration's code cannot come from
+* AMP. After the first pulse CAL calls a second calibration, and VDDL sags to 1.3 V for 1 us in the
+* integrate step of its first step, so it is dropped and runs again once the force has gone, and FAULT
+* stays set. Its trim must equal the start-up calibration's, and the second period runs on it.
 * Charges, mean current, power and headroom are computed from waveforms.txt by bucbal.charge.
 .include circuit/bucbal_channel.spice
 .include circuit/bucbal_digital.spice
 .include circuit/bucbal_core.spice
 .include bench/fixture.spice
 
-.param t_amp=645u t_first=660u t_second=1660u t_sag1=95u
+.param t_amp=545u t_first=560u t_cal=680u t_second=1560u t_sag1=763u
 vtrig trig_drive 0 pwl(0 0 {t_first} 0 {t_first+2n} {vddl} {t_first+8u} {vddl} {t_first+8u+2n} 0
 + {t_second} 0 {t_second+2n} {vddl} {t_second+8u} {vddl} {t_second+8u+2n} 0)
-vcal cal_drive 0 0
+vcal cal_drive 0 pwl(0 0 {t_cal} 0 {t_cal+2n} {vddl} {t_cal+8u} {vddl} {t_cal+8u+2n} 0)
 vload load_drive 0 0
 vamp0 amp0_drive 0 pwl(0 0 {t_amp} 0 {t_amp+2n} {vddl})
 vamp1 amp1_drive 0 pwl(0 0 {t_amp} 0 {t_amp+2n} {vddl})
@@ -38,26 +38,35 @@ save i(vsense) v(dl) v(eb) v(vdda) i(vvdda) v(vddl) i(vvddl) v(vref_source) i(vv
 + v(xchan.source_to_a_h) v(xchan.supply_to_b_h) v(xchan.short_open_h) v(xchan.reset_h)
 + v(xchan.integrate_h) v(xchan.int) v(xchan.src) v(xchan.hold) v(xchan.snk)
 + v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3) v(trim_out4) v(cal_done)
-tran 50n 2.7m 0 0.5u
+tran 50n 2.6m 0 0.5u
 
-* trim register and flags once the calibration has run again
+* trim registers and flags of both calibrations
 let bit = 0.8
-meas tran b0 find v(trim_out0) at=650u
-meas tran b1 find v(trim_out1) at=650u
-meas tran b2 find v(trim_out2) at=650u
-meas tran b3 find v(trim_out3) at=650u
-meas tran b4 find v(trim_out4) at=650u
-meas tran done find v(cal_done) at=650u
-meas tran done_early find v(cal_done) at=600u
-meas tran fault_start find v(fault) at=80u
-meas tran fault_after find v(fault) at=650u
-let trim_code = ((b0 gt bit) + 2*(b1 gt bit) + 4*(b2 gt bit) + 8*(b3 gt bit)) * (2*(b4 gt bit) - 1)
-let cal_done_v = done
+meas tran a0 find v(trim_out0) at=550u
+meas tran a1 find v(trim_out1) at=550u
+meas tran a2 find v(trim_out2) at=550u
+meas tran a3 find v(trim_out3) at=550u
+meas tran a4 find v(trim_out4) at=550u
+meas tran b0 find v(trim_out0) at=1500u
+meas tran b1 find v(trim_out1) at=1500u
+meas tran b2 find v(trim_out2) at=1500u
+meas tran b3 find v(trim_out3) at=1500u
+meas tran b4 find v(trim_out4) at=1500u
+meas tran start_done find v(cal_done) at=550u
+meas tran restart_done find v(cal_done) at=1260u
+meas tran done find v(cal_done) at=1500u
+meas tran fault_start find v(fault) at=670u
+meas tran fault_after find v(fault) at=1500u
+let trim_code = ((a0 gt bit) + 2*(a1 gt bit) + 4*(a2 gt bit) + 8*(a3 gt bit)) * (2*(a4 gt bit) - 1)
+let trim_after_sag = ((b0 gt bit) + 2*(b1 gt bit) + 4*(b2 gt bit) + 8*(b3 gt bit)) * (2*(b4 gt bit) - 1)
+let trim_change_after_sag = trim_after_sag - trim_code
+let cal_done_at_start = start_done gt bit
 let cal_done_after_sag = done gt bit
-let cal_done_at_600us = done_early gt bit
+let cal_done_during_restart = restart_done gt bit
 let fault_before_sag = fault_start gt bit
 let fault_after_sag = fault_after gt bit
-print trim_code cal_done_v cal_done_after_sag cal_done_at_600us fault_before_sag fault_after_sag
+print trim_code trim_after_sag trim_change_after_sag cal_done_at_start cal_done_after_sag
+print cal_done_during_restart fault_before_sag fault_after_sag
 
 let i_el = i(vsense)
 let v_dl = v(dl) - v(eb)

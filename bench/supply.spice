@@ -162,7 +162,7 @@ cwire_eb eb 0 80f
 .control
 set num_threads=1
 save i(vsense) v(vddl) v(short_open) v(force) v(forced_l) v(request)
-tran 10n $&t_end 0 2u
+tran 10n $&t_end 0 20u
 let half = vdd/2
 
 * VDDA rising with VDDL at 0
