@@ -226,3 +226,18 @@ Series-resistor charge at a coarse time step
    through the electrode's 20 kohm, and the charge integrated from the series resistor missed 15 nF times
    the double layer's change by up to 0.15 pC (codes bench, tt; 0.14 pC in the channel bench at tt).
    The channel-level benches run at trtol 2, which keeps it within 0.09 pC.
+
+CI over its CPU budget
+   A configuration run of the channel took 223 CPU-minutes on its own (`signoff run`, 8 cores), against
+   150 for the whole of CI. Most of each time point went into evaluating devices: the source DAC's 127
+   units and the trim DAC's 30 were each a pair of kit instances, and every instance expands the kit's
+   subcircuit with its own parameters (53 s of netlist expansion before a channel run started). Each
+   group of equal units is now one instance with `m` and `mult`, which scales the kit's mismatch to the
+   group's area, and the logic's output buffers are the kit's buf_1. The phase-2 bench went from 65 s to
+   14 s of CPU at tt, and the channel bench, with a second calibration added, from about 31 to 21
+   CPU-minutes.
+
+Bypass of unchanged devices
+   ngspice's `bypass` option cut the codes bench from 115 s to 71 s at tt, but it moved the full-scale
+   pulse after code 1 from -0.84 to -1.43 pC, the sample pedestal from 170 to 112 uV and the
+   series-resistor check to 0.14 pC, past its 0.1 pC row. It is not used.
