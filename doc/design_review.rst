@@ -39,7 +39,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - During the delay the reset switch holds SNK and C_int at VREF; the window opens and closes on single
        switch edges; the trial code is set at the start of the delay.
      - channel bench, window_edge_mv (C_int step at each window edge of the five steps)
-     - Fixed. The C_int steps across the window edges are in the README (channel, config). The SAR ends at trim 0 at every corner (channel, config), and the code interpolated from the residual bench is -0.6 to -0.75 (residual, config), so the two lie within one code.
+     - Fixed. The C_int steps across the window edges are in the README (channel, config). The SAR ends at trim 0 at every corner, in the start-up calibration and in the one that met a sag (channel, config), and the code interpolated from the residual bench is -0.68, -0.69 and -0.73 at tt, ss and ff, and -0.61 to -0.75 in the 20 samples at ss (residual, config), so the two lie within one code at every corner.
    * - R4
      - Through SOURCE_TO_SINK, SNK carries about 0.7 pF instead of 2.5 pF, so the loop crosses over two to four
        times higher, with 24 to 39 degrees of margin.
@@ -72,8 +72,9 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - The charge budget was summed low and left out comparator offset and SRC and SNK node charge.
      - minor
      - The budget carries them; layout is to keep C_SRC under 0.3 pF and C_SNK under 0.5 pF.
-     - channel bench before-trim (residual bench) and after-trim figures
-     - Open in part. The before-trim and after-trim figures are in the README (residual and channel, config) and each term of the budget is measured (README, charge terms); the integrate step with source and sink off is not run yet (signoff/pending, r8_integrate_off).
+     - channel bench before-trim (residual bench) and after-trim figures; window bench, an integrate step
+       with source, sink and trim off (row window_redistribution)
+     - Fixed. The before-trim and after-trim figures are in the README (residual and channel, config) and each term of the budget is measured (README, charge terms). With source, sink and trim off, C_int moves 1.99, 2.12 and 2.32 mV over the window at tt, ss and ff, 0.04 to 0.05 pC on 20 pF (window, config); without the comparator it moved 0.05 mV at tt, so most of it comes from the comparator turning on as the reset switch opens.
    * - R9
      - The power budget was counted low (source dump to cycle 19, OTA on for 80 us).
      - minor
@@ -85,7 +86,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - minor
      - Faults aim at short benches; channel and residual run times are recorded.
      - README run times
-     - Open. See the README's run times and signoff/pending (simulation_time).
+     - Fixed. The configuration run of commit f1ae018 took 107.5 CPU-minutes and 18.2 minutes on 8 cores, and its longest run, a channel run, 16.9 CPU-minutes (README, run times).
    * - R11
      - Phase-1 headroom is 0.4 V, not 0.5 V.
      - minor
@@ -185,7 +186,8 @@ before it was built (E1 and E2). Figures name their run; ``config`` is the confi
      - Analog rows at block level through the real shifters (residual, codes, supply); the logic runs only
        in the channel bench, which also carries the forced-state cases.
      - the configuration run's CPU time
-     - See the README's run times.
+     - Fixed. The source and trim DACs' unit groups are single instances with m; the configuration run of
+       commit f1ae018 took 107.5 CPU-minutes and 18.2 minutes on 8 cores (README, run times).
    * - F7
      - A stopped clock left the source on the electrode.
      - minor
@@ -233,9 +235,9 @@ before it was built (E1 and E2). Figures name their run; ``config`` is the confi
      - FORCE is shifted down into the logic, caught asynchronously and synchronised; a forced pulse ends in
        the short state, a forced calibration starts again once the force has gone, and FAULT is set until
        the next CAL or reset.
-     - channel bench rows integrate_sag_trim, integrate_sag_calibrated, integrate_sag_fault,
-       phase1_sag_short, phase1_sag_no_phase2, phase1_sag_fault
-     - Fixed. See the README (channel rows, config).
+     - channel bench rows integrate_sag_trim, integrate_sag_restarted, integrate_sag_calibrated,
+       integrate_sag_fault; forced bench rows phase1_sag_short, phase1_sag_no_phase2, phase1_sag_fault
+     - Fixed. The calibration that met the sag ran again, ended at the start-up calibration's trim and left FAULT set at every corner (channel, config), and a sag in phase 1 ends the pulse in the short state (forced, config).
    * - A5
      - The shifters are hardest to switch at slow, 0 C and 5.5 V.
      - minor

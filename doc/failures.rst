@@ -212,9 +212,11 @@ Short-closing measure
 Channel bench past its time-out
    With the AMP-0 trigger, a second calibration that met the sag, the capped code-1 pulse and the
    phase-1 sag after its two periods, the channel bench ran 3.6 ms and had not finished after 45 minutes
-   at any corner in a configuration run, after 42 CPU-minutes each. The channel bench now runs 2.7 ms:
-   its start-up calibration meets the sag and runs again, and the other cases moved to the forced bench,
-   which loads a stored code through reset and runs 0.3 ms.
+   at any corner in a configuration run, after 42 CPU-minutes each. The channel bench was cut to 2.7 ms,
+   with its start-up calibration meeting the sag, and the other cases moved to the forced bench, which
+   loads a stored code through reset and runs 0.3 ms. Once the DACs had been made cheaper to simulate
+   (below), the calibration that meets the sag went back into the channel bench, inside its first
+   period, which keeps the bench at 2.6 ms.
 
 Patch of the planted stack fault
    The planted fault's patch carried the upper stack device's old width as context, and after the device
@@ -228,13 +230,14 @@ Series-resistor charge at a coarse time step
    The channel-level benches run at trtol 2, which keeps it within 0.09 pC.
 
 CI over its CPU budget
-   A configuration run of the channel took 223 CPU-minutes on its own (`signoff run`, 8 cores), against
+   A run of the channel's configuration took 223 CPU-minutes on its own (`signoff run`, 8 cores), against
    150 for the whole of CI. Most of each time point went into evaluating devices: the source DAC's 127
    units and the trim DAC's 30 were each a pair of kit instances, and every instance expands the kit's
    subcircuit with its own parameters (53 s of netlist expansion before a channel run started). Each
    group of equal units is now one instance with `m` and `mult`, which scales the kit's mismatch to the
-   group's area, and the logic's output buffers are the kit's buf_1. The phase-2 bench went from 65 s to
-   14 s of CPU at tt, and the channel bench, with a second calibration added, from about 31 to 21
+   group's area, and the logic's output buffers are the kit's buf_1. A phase2 run alone at tt went from
+   65 s to 14 s of CPU, and a channel run, with a second calibration added, from about 31 to 17
+   CPU-minutes (configuration runs of commits 9542091 and f1ae018); the whole of CI now takes 107.5
    CPU-minutes.
 
 Bypass of unchanged devices

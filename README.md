@@ -28,7 +28,7 @@ phase. A VDDL monitor and a phase time-out force a safe state that the logic als
 
 ## Results
 
-These figures come from the configuration run of commit 9542091, `bash .ci/run` on a clean clone with an
+These figures come from the configuration run of commit f1ae018, `bash .ci/run` on a clean clone with an
 empty HOME and a copy of shared/ beside it. tt is tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c. The
 core (hold OTA, sample switch, hold capacitor, sink) is simulated from its extracted layout in every
 bench that holds it; the other blocks are schematics with estimated wire loads (signoff prints such rows
@@ -38,63 +38,75 @@ open in signoff/pending, so the run ends in `SIGNOFF OPEN`; the core's own confi
 
 | row (bench) | limit | tt | ss | ff |
 |---|---|---|---|---|
-| unbalanced charge per full-scale pulse after calibration, two pulses (channel) | within 10 pC | -0.774 to -0.773 pC | -0.793 to -0.788 pC | -0.835 to -0.833 pC |
-| untrimmed charge, trim 0 (residual) | reported | -0.966 pC | -0.934 pC | -1.05 pC |
-| mean electrode current, second period (channel) | within 5 nA | 0.454 nA | 0.455 nA | 0.447 nA |
-| first-phase charge, full scale (channel) | 2.032 nC within 2 % (tt), 5 % | 2.05 nC | 2.04 to 2.04 nC | 2.05 nC |
+| unbalanced charge per full-scale pulse after calibration, two pulses (channel) | within 10 pC | -0.799 to -0.769 pC | -0.797 to -0.796 pC | -0.867 to -0.848 pC |
+| untrimmed charge, trim 0 (residual) | reported | -0.969 pC | -0.962 pC | -1.05 pC |
+| mean electrode current, second period (channel) | within 5 nA | 0.459 nA | 0.454 nA | 0.45 nA |
+| first-phase charge, full scale (channel) | 2.032 nC within 2 % (tt), 5 % | 2.05 nC | 2.04 nC | 2.05 nC |
 | power less stimulation current (channel) | at most 80 uW at tt | 28 uW | - | - |
-| untrimmed residual in the trim range (residual) | at most 80 %, 20 samples at ss | - | 3.01 to 6.05 % | - |
-| largest trim step, 20 mismatch samples (trim) | at most 2 pC | 1.41 to 1.66 pC | - | - |
+| untrimmed residual in the trim range (residual) | at most 80 %, 20 samples at ss | - | 3.33 to 5.23 % | - |
+| largest trim step, 20 mismatch samples (trim) | at most 2 pC | 1.4 to 1.63 pC | - | - |
 | sink plus trim less source, 16 us into phase 1, codes 1 and 127 (settling) | within 64 nA | -5.04 to -0.115 nA | -5.04 to -0.118 nA | -5.04 to -0.115 nA |
-| hold droop at 70 C (droop) | within 0.5 mV | 0.0303 mV | 0.0275 mV | 0.0342 mV |
+| hold droop at 70 C (droop) | within 0.5 mV | 0.0308 mV | 0.0275 mV | 0.0337 mV |
 | hold-loop phase margin, codes 1 and 127, both paths (loop) | at least 45 degrees | 52.1 to 60.2 degrees | 46.5 to 65.9 degrees | 51.1 to 56.1 degrees |
 | SNK less VREF at the loop's operating point (loop) | within 20 mV | -0.396 to -0.281 mV | -0.137 to -0.0658 mV | -1.33 to -1.05 mV |
 | source current against the code's nominal current (loop) | within 5 % | 0.779 to 0.9 % | 0.64 to 0.756 % | 0.918 to 1.05 % |
-| series-resistor charge against the double layer (channel) | within 0.1 pC | -0.0297 to -0.0267 pC | -0.0289 to -0.0278 pC | -0.0371 to -0.0368 pC |
-| C_int step at the calibration window edges (channel) | within 10 mV | 1.24 mV | 1 mV | 2.02 mV |
-| CAL_DONE at 600 us after a sag in the first integrate step (channel) | 0 | 0 | 0 | 0 |
-| CAL_DONE once the calibration has run again (channel) | 1 | 1 | 1 | 1 |
+| series-resistor charge against the double layer (channel) | within 0.1 pC | -0.0287 to -0.0274 pC | -0.0319 to -0.0312 pC | -0.038 to -0.0373 pC |
+| C_int step at the calibration window edges (channel) | within 10 mV | 4.75 mV | 4.15 mV | 5.61 mV |
+| C_int change over an integrate step with source, sink and trim off (window) | within 35 mV | 1.99 mV | 2.12 mV | 2.32 mV |
+| CAL_DONE once the start-up calibration is over (channel) | 1 | 1 | 1 | 1 |
+| trim after a calibration that met a sag in its first integrate step, less the start-up trim (channel) | 0 | 0 | 0 | 0 |
+| CAL_DONE where that calibration would have ended undisturbed (channel) | 0 | 0 | 0 | 0 |
+| CAL_DONE once it has run again (channel) | 1 | 1 | 1 | 1 |
+| FAULT before the sag (channel) | 0 | 0 | 0 | 0 |
 | FAULT after the sag (channel) | 1 | 1 | 1 | 1 |
 | pulses from a trigger at AMP 0 and one at code 1 (forced) | 1 | 1 | 1 | 1 |
-| code 1 with a stored -15, capped at -6, less its nominal share (forced) | within 10 pC | 0.0771 pC | -0.0111 pC | 0.231 pC |
+| code 1 with a stored -15, capped at -6, less its nominal share (forced) | within 10 pC | 0.0777 pC | -0.0097 pC | 0.231 pC |
 | FAULT before the phase-1 sag (forced) | 0 | 0 | 0 | 0 |
-| short closed after a 1 us sag to 1.3 V in phase 1 (forced) | at most 5 us | 0.214 us | 0.234 us | 0.206 us |
+| short closed after a 1 us sag to 1.3 V in phase 1 (forced) | at most 5 us | 0.215 us | 0.234 us | 0.206 us |
 | phase 2 after that sag (forced) | 0 | 0 | 0 | 0 |
 | FAULT after that sag (forced) | 1 | 1 | 1 | 1 |
-| code 1 after full scale (codes) | within 10 pC | 0.0564 pC | -0.0501 pC | 0.108 pC |
-| full scale right after code 1 (codes) | within 10 pC | -0.836 pC | -0.799 pC | -0.968 pC |
-| code 2 (codes) | within 10 pC | 0.065 pC | 0.329 pC | 0.0227 pC |
-| code 64 (codes) | within 10 pC | -0.402 pC | -0.395 pC | -0.627 pC |
-| code 1, remove 6, less its nominal share (codes) | within 10 pC | 0.226 pC | 0.0675 pC | 0.264 pC |
-| code 10, remove 8, less its nominal share (codes) | within 10 pC | 0.0196 pC | -0.0943 pC | 0.208 pC |
-| code 1, add 15, less its nominal share (codes) | within 10 pC | 0.0063 pC | 0.268 pC | -0.591 pC |
-| current out of EA in phase 2 less the sampled current, codes 1, 64, 127 (phase2) | within 50 nA | -1.08 to 13.6 nA | -0.168 to 11.8 nA | -1.91 to 13.2 nA |
-| SNK's largest distance from VREF in gap and phase 2 (phase2) | at most 200 mV | 61.6 to 77.5 mV | 47.2 to 74.9 mV | 72.2 to 84.8 mV |
+| code 1 after full scale (codes) | within 10 pC | 0.036 pC | -0.0737 pC | 0.105 pC |
+| full scale right after code 1 (codes) | within 10 pC | -0.837 pC | -0.824 pC | -0.972 pC |
+| code 2 (codes) | within 10 pC | 0.044 pC | 0.307 pC | 0.0109 pC |
+| code 64 (codes) | within 10 pC | -0.407 pC | -0.41 pC | -0.634 pC |
+| code 1, remove 6, less its nominal share (codes) | within 10 pC | 0.201 pC | 0.0386 pC | 0.235 pC |
+| code 10, remove 8, less its nominal share (codes) | within 10 pC | 0.00651 pC | -0.094 pC | 0.193 pC |
+| code 1, add 15, less its nominal share (codes) | within 10 pC | -0.026 pC | 0.242 pC | -0.622 pC |
+| current out of EA in phase 2 less the sampled current, codes 1, 64, 127 (phase2) | within 50 nA | -1.07 to 13.6 nA | -0.188 to 12.5 nA | -1.92 to 12.9 nA |
+| SNK's largest distance from VREF in gap and phase 2 (phase2) | at most 200 mV | 61.6 to 77.5 mV | 47.2 to 75 mV | 72.2 to 84.8 mV |
 | largest voltage across a device of the phase-2 path (phase2) | at most 2.5 V | 2.18 to 2.27 V | 2.26 to 2.33 V | 2.05 to 2.16 V |
-| first pulse from a discharged hold (residual) | within 10 pC | -0.533 pC | 0.084 pC | -0.79 pC |
-| first pulse from a discharged hold, 20 samples at ss (residual) | within 10 pC | - | -0.516 to 1.51 pC | - |
+| first pulse from a discharged hold (residual) | within 10 pC | -0.534 pC | 0.0676 pC | -0.794 pC |
+| first pulse from a discharged hold, 20 samples at ss (residual) | within 10 pC | - | -0.56 to 3.14 pC | - |
 | comparator offset, 20 samples (comparator) | within 30 mV | -5.25 to 5.75 mV | - | - |
 | trim full-scale add current after 1 us and 1 ms VDDA ramps (startup) | 600 to 900 nA | 663 nA | 655 nA | 680 nA |
 | trim full-scale remove current after those ramps (startup) | 600 to 900 nA | 664 nA | 656 nA | 677 nA |
-| VDDA rising with VDDL at 0: electrode current (supply) | within 10 nA | 0.126 nA | 0.039 nA | 1.53 nA |
-| VDDL lost in phase 1: short closed after (supply) | at most 5 us | 0.344 us | 0.278 us | 0.371 us |
-| VDDL lost: electrode current once drained (supply) | within 10 nA | -0.542 nA | -0.591 nA | -0.538 nA |
-| VDDL held at 1.0 or 1.1 V: short closed after (supply) | at most 5 us | 0.628 to 0.699 us | 0.486 to 0.562 us | 0.709 to 0.773 us |
-| 1 us sag to 1.3 V in phase 1: short closed after (supply) | at most 5 us | 0.178 us | 0.198 us | 0.163 us |
+| VDDA rising with VDDL at 0: electrode current (supply) | within 10 nA | 0.126 nA | 0.0375 nA | 1.53 nA |
+| VDDL lost in phase 1: short closed after (supply) | at most 5 us | 0.34 us | 0.278 us | 0.333 us |
+| VDDL lost: electrode current once drained (supply) | within 10 nA | -0.538 nA | -0.592 nA | -0.523 nA |
+| VDDL held at 1.0 or 1.1 V: short closed after (supply) | at most 5 us | 0.627 to 0.687 us | 0.48 to 0.562 us | 0.704 to 0.774 us |
+| 1 us sag to 1.3 V in phase 1: short closed after (supply) | at most 5 us | 0.179 us | 0.198 us | 0.165 us |
 | that sag: FORCED_L peak (supply) | at least 1.0 V | 1.31 V | 1.31 V | 1.3 V |
-| normal pulse: FORCED_L peak (supply) | within 0.1 V | 7e-05 V | 5.9e-05 V | 5.8e-05 V |
-| clock stopped in acquire, phase 1, gap, phase 2: short closed after (supply) | at most 150 us | 0 to 91.8 us | 0 to 110 us | 0 to 73.5 us |
+| normal pulse: FORCED_L peak (supply) | within 0.1 V | 6.97e-05 V | 5.95e-05 V | 5.8e-05 V |
+| clock stopped in acquire, phase 1, gap, phase 2: short closed after (supply) | at most 150 us | 0 to 91.7 us | 0 to 110 us | 0 to 73.5 us |
 | time-out after the short opens, clock stopped in phase 1 (supply) | 80 to 150 us | 110 us | 128 us | 91.5 us |
-| electrode current once drained, VDDL held low or clock stopped (supply) | within 10 nA | -3.6 to 1.33 nA | -4.59 to 2.12 nA | -2.95 to 0.711 nA |
+| electrode current once drained, VDDL held low or clock stopped (supply) | within 10 nA | -3.49 to 1.33 nA | -4.68 to 2.08 nA | -2.91 to 0.718 nA |
 | monitor falling threshold less the shifter's lowest VDDL, 4.5 and 5.5 V (monitor) | at least 0.03 V | 0.41 to 0.415 V | 0.325 to 0.331 V | 0.517 to 0.526 V |
 | monitor rising threshold, 4.5 and 5.5 V (monitor) | at most 1.6 V | 1.51 to 1.53 V | 1.52 to 1.54 V | 1.5 to 1.51 V |
 
-The calibration ends at trim 0 at every corner (channel), since what it sees of the residual is under one
-step, and the calibrated charge is the untrimmed one, about -0.8 pC. The code interpolated from the
-residual bench is -0.60 to -0.75 in the 20 samples at ss (residual). The drawn core's configuration gives
-0.027 to 0.034 mV of droop on the extracted core at 70 C, clean DRC in KLayout and Magic, an LVS match in
-netgen, and catches its planted layout fault; the channel configuration catches its planted stack fault
-through phase2_current.
+The start-up calibration ends at trim 0 at every corner (channel), since what it sees of the residual is
+under one step, and the calibrated charge is the untrimmed one, about -0.8 pC. The code interpolated from
+the residual bench is -0.68, -0.69 and -0.73 at tt, ss and ff, and -0.61 to -0.75 in the 20 samples at ss
+(residual), so the SAR's result lies within one code of it (design review R3). A second calibration,
+called by CAL after the first pulse, meets a 1 us sag of VDDL to 1.3 V in its first integrate step, runs
+again and ends at the same trim with FAULT set, and the second period runs on that trim. The drawn core's
+configuration gives 0.027 to 0.034 mV of droop on the extracted core at 70 C, clean DRC in KLayout and
+Magic, an LVS match in netgen, and catches its planted layout fault; the channel configuration catches its
+planted stack fault through phase2_current.
+
+![channel at typical](doc/channel_typical.png)
+
+The start-up calibration and the first full-scale pulse at tt, from the channel bench of the same run
+(`make channel` redraws it).
 
 ## Core layout
 
@@ -160,7 +172,7 @@ Verilator, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Python p
 `requirements.txt`.
 
     make channel    # the whole channel at typical; writes doc/channel_typical.png
-    make check      # the tests: charge-measurement and charge-term tests, then signoff run on the core and the channel
+    make check      # the tests: charge-measurement and charge-term tests, and signoff run on the core and the channel, side by side
 
 `.ci/run` installs what the project uses and calls `make check`. With rows still open, `signoff run` ends in
 `SIGNOFF OPEN`, and every open row stands in `signoff/pending` with its reason.
@@ -276,7 +288,13 @@ calibration ends at trim 0 and the calibrated charge is the untrimmed one, about
 |---|---|---|---|
 | `make corners` | studies/bucbal_crossings.toml | each block's shortest bench at the crossings of the ranges | doc/corners.rst |
 | `make terms` | studies/bucbal_terms.toml | the charge terms above | the table above |
-| `make mismatch` | studies/bucbal_mismatch.toml | the calibrated channel in five mismatch samples at ff | see below |
+| `make mismatch` | studies/bucbal_mismatch.toml | the calibrated channel in five mismatch samples at ff | every channel row met; see below |
+
+The mismatch study (`make mismatch` on commit f1ae018, six channel runs) ran the whole
+channel bench in five mismatch samples at ff. Every sample calibrated to trim 0, before and after the sag,
+and its calibrated charge was -0.80 to -0.89 pC per full-scale pulse (-0.85 and -0.87 pC without
+mismatch), with 0.445 to 0.468 nA of mean electrode current. The sampled sink cancels the source's and the
+sink's own mismatch, so what is left is the unseen terms of the charge table, which mismatch barely moves.
 
 ## Ports
 
@@ -312,17 +330,32 @@ ngspice (`make tables`) at the three corners; the reason for each size is writte
 
 ## Run times
 
-The configuration run of commit 9542091 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores; a
-niced study of six channel runs shared the machine for its first 10 minutes) took 35.0 minutes and
-218 CPU-minutes, against the 30 minutes and
-150 CPU-minutes aimed at. Each of the three channel runs (2.7 ms with the logic, trtol 2) took about 31
-CPU-minutes and set the wall time; the 23 residual runs, the 30 supply cases and the other block benches
-took the rest. Run alone, a channel run costs about half as much CPU time as with eight runs at once,
-because the runs then share the memory bus. The whole run stays well inside CI's 120 minutes on 8 cores,
-but 218 CPU-minutes over 2 cores is about 110 minutes, so the budget stays open in signoff/pending
-(simulation_time).
+The configuration run of commit f1ae018 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
+nothing else running) took 18.2 minutes and 107.5 CPU-minutes, within the 30 minutes and 150 CPU-minutes
+aimed at, so a 2-core machine needs about 54 of CI's 120 minutes. `make check` runs the tests and the
+core's configuration beside the channel's. The CPU time of each bench below was read from /proc for every
+ngspice process every 3 s during that run, by a sampling loop outside the project; a run shorter than 3 s
+is missed, so the short benches read low, and the rest of the 107.5 minutes went into the package
+installs, the logic build, DRC, LVS, extraction and the post scripts.
 
-Most of a channel-level run goes into restarting the time step after each 2 ns clock edge: 70 % of the
-time points fall within 100 ns of one. The block-level pulse benches run on the KLU solver, which took the
-residual bench from 125 to 83 CPU-seconds at tt; on the channel-level decks KLU needed four times the
-Newton iterations and is not used.
+| bench | runs seen | CPU-minutes | longest run, minutes |
+|---|---|---|---|
+| channel (2.6 ms with the logic) | 3 | 49.4 | 16.9 |
+| residual (20 samples at ss and three corners) | 23 | 23.5 | 1.1 |
+| supply (10 cases) | 30 | 8.3 | 0.6 |
+| forced (0.3 ms with the logic) | 3 | 8.0 | 2.9 |
+| codes | 3 | 5.2 | 2.0 |
+| phase2, and again under the planted stack fault | 18 | 3.6 | 0.4 |
+| monitor | 6 | 1.6 | 0.4 |
+| window | 3 | 1.0 | 0.4 |
+| droop, both configurations | 6 | 1.0 | 0.2 |
+| settling, loop, comparator, trim, startup | 26 | 0.9 | 0.1 |
+
+The three channel runs start first and set the wall time. Most of a channel run goes into restarting the
+time step after each 2 ns clock edge, about 20 time points an edge, and each time point costs a device
+evaluation of every transistor. The source and trim DACs therefore describe each group of equal units as
+one instance with `m` and `mult` (the latter scales the kit's mismatch to the group's area). With that,
+and with a second calibration added to it, a channel run went from about 31 to 17 CPU-minutes (the
+configuration runs of commits 9542091 and f1ae018), and a phase2 run alone at tt from 65 to 14 CPU-seconds. The
+block-level pulse benches run on the KLU solver, which took the residual bench from 125 to 83 CPU-seconds
+at tt; on the channel-level decks KLU needed four times the Newton iterations and is not used.
