@@ -16,16 +16,7 @@ Bucbal residual: four full-scale pulses at trim 0, 0, -15 and +15, block level
 .include circuit/bucbal_comparator.spice
 .include circuit/bucbal_level_up.spice
 .include bench/block_fixture.spice
-
-* integrate switch open, reset closed and comparator off, as in a pulse
-vintegrate integrate_h 0 0
-vintegrate_b integrate_hb 0 {vdd}
-vreset reset_h 0 {vdd}
-vreset_b reset_hb 0 0
-vcomparator_on comparator_on_h 0 0
-vcomparator_on_b comparator_on_hb 0 {vdd}
-vstrobe strobe_h 0 0
-vstrobe_b strobe_hb 0 {vdd}
+.include bench/integrator_idle.spice
 
 .param start=10u period=110u edge=2n
 .param third={start+2*period} fourth={start+3*period}

@@ -18,6 +18,7 @@ Bucbal window: one calibration integrate step with source, sink and trim off, bl
 
 .param start=2u edge=2n
 .param window={start+64u} window_end={start+96u}
+.csparam t_before={window-0.5u} t_open={window+0.5u} t_closing={window_end-0.5u} t_after={window_end+1u}
 
 * source, sink and trim off; the short stays closed as in a calibration
 vsource_on0 source_on0_drive 0 0
@@ -63,10 +64,10 @@ xup_strobe vddl vdda 0 strobe_l 0 strobe_h strobe_hb bucbal_level_up
 set num_threads=1
 save v(int) v(snk) v(vref)
 tran 20n 110u 0 0.2u
-meas tran int_before find v(int) at=65.5u
-meas tran int_open find v(int) at=66.5u
-meas tran int_closing find v(int) at=97.5u
-meas tran int_after find v(int) at=99u
+meas tran int_before find v(int) at=$&t_before
+meas tran int_open find v(int) at=$&t_open
+meas tran int_closing find v(int) at=$&t_closing
+meas tran int_after find v(int) at=$&t_after
 let reset_edge_mv = (int_open - int_before)*1000
 let integrate_edge_mv = (int_after - int_closing)*1000
 let window_off_mv = (int_after - int_before)*1000

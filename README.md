@@ -317,7 +317,7 @@ sink's own mismatch, so what is left is the unseen terms of the charge table, wh
 |---|---|
 | circuit/ | one block a file: leaf blocks, the core, the logic interface (bucbal_digital) and the channel |
 | rtl/ | the logic in SystemVerilog and the d_cosim wrapper |
-| bench/ | one ngspice deck a bench, and the channel fixture that the channel-level benches share |
+| bench/ | one ngspice deck a bench, and the fixtures and static controls that the benches share |
 | bucbal/ | gm/ID tables and their generator, the charge measurement, the charge terms, plots |
 | layout/ | the script that draws the core |
 | signoff/ | the configurations that CI runs, the locked limits and the pending list |
