@@ -86,7 +86,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - minor
      - Faults aim at short benches; channel and residual run times are recorded.
      - README run times
-     - Fixed. Three configuration runs of the same figures (commits f1ae018, b6e5199 and 8b83821) took 107.5 to 139.2 CPU-minutes and 18.2 to 24.7 minutes on 8 cores, and their longest runs, channel runs, 16.9 to over 20 CPU-minutes (README, run times).
+     - Fixed. Four configuration runs of the same figures (commits f1ae018, b6e5199, 8b83821 and 4783aeb) took 107.5 to 140.5 CPU-minutes and 18.2 to 25.6 minutes on 8 cores, and their longest runs, channel runs, 16.9 to over 20 CPU-minutes (README, run times).
    * - R11
      - Phase-1 headroom is 0.4 V, not 0.5 V.
      - minor
@@ -187,8 +187,8 @@ before it was built (E1 and E2). Figures name their run; ``config`` is the confi
        in the channel bench, which also carries the forced-state cases.
      - the configuration run's CPU time
      - Fixed. The source and trim DACs' unit groups are single instances with m; the configuration run of
-       commit f1ae018 took 107.5 CPU-minutes and 18.2 minutes on 8 cores, and two later runs of the same
-       figures 129.6 and 139.2 CPU-minutes and 23.4 and 24.7 minutes (README, run times).
+       commit f1ae018 took 107.5 CPU-minutes and 18.2 minutes on 8 cores, and three later runs of the same
+       figures 129.6 to 140.5 CPU-minutes and 23.4 to 25.6 minutes (README, run times).
    * - F7
      - A stopped clock left the source on the electrode.
      - minor

@@ -238,7 +238,7 @@ CI over its CPU budget
    group's area, and the logic's output buffers are the kit's buf_1. A phase2 run alone at tt went from
    65 s to 14 s of CPU, and a channel run, with a second calibration added, from about 31 to 17
    CPU-minutes (configuration runs of commits 9542091 and f1ae018). The whole of CI now takes 107.5 to
-   139.2 CPU-minutes (configuration runs of commits f1ae018, b6e5199 and 8b83821).
+   140.5 CPU-minutes (configuration runs of commits f1ae018, b6e5199, 8b83821 and 4783aeb).
 
 Bypass of unchanged devices
    ngspice's `bypass` option cut the codes bench from 115 s to 71 s at tt, but it moved the full-scale

@@ -332,10 +332,11 @@ ngspice (`make tables`) at the three corners; the reason for each size is writte
 
 The configuration run of commit f1ae018 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
 nothing else running) took 18.2 minutes and 107.5 CPU-minutes, within the 30 minutes and 150 CPU-minutes
-aimed at. The same run of commits b6e5199 and 8b83821, which change only documents, took 23.4 and 24.7
-minutes and 129.6 and 139.2 CPU-minutes for identical figures, with each channel run over 20 CPU-minutes,
-so the machine's speed varied by almost a third between runs and the budget's margin is thin. At 139.2
-CPU-minutes a 2-core machine needs about 70 of CI's 120 minutes. `make check` runs the tests and the core's configuration beside the channel's. The CPU time of
+aimed at. The same run of three later commits (b6e5199, 8b83821 and 4783aeb, which change documents and
+move bench lines into an include) took 23.4, 24.7 and 25.6 minutes and 129.6, 139.2 and 140.5
+CPU-minutes for identical figures, with each channel run over 20 CPU-minutes, so the machine's speed
+varied by almost a third between runs and the budget's margin is thin. At 140.5 CPU-minutes a 2-core
+machine needs about 70 of CI's 120 minutes. `make check` runs the tests and the core's configuration beside the channel's. The CPU time of
 each bench below was read from /proc for every
 ngspice process every 3 s during that run, by a sampling loop outside the project; a run shorter than 3 s
 is missed, so the short benches read low, and the rest of the 107.5 minutes went into the package
