@@ -4,7 +4,8 @@ TYPICAL := tt_5v00_27c
 LOGIC_LIBS := build/logic/bucbal_logic_cosim.so
 LOGIC_CORE := rtl/bucbal_logic.sv rtl/bucbal_sequencer.sv rtl/bucbal_sync.sv
 
-.PHONY: all logic tables test signoff signoff_core check channel layout layout_png mismatch corners terms clean
+.PHONY: all logic tables test signoff signoff_core check channel layout layout_png mismatch corners terms clean \
+	logic_bench reset_test flow model montecarlo pad_doubling datasheet_plots
 
 all: logic
 
@@ -57,6 +58,34 @@ corners: logic layout
 # outside CI: each term of the untrimmed full-scale charge, block level at the three corners
 terms: layout
 	$(PYTHON) -m bucbal.terms
+
+# the logic's own bench, its reset test and its flow
+logic_bench:
+	bash bench/logic/run_logic.sh
+
+reset_test:
+	bash bench/logic/run_reset.sh
+
+flow:
+	bash flow/run_flow.sh
+
+# the charge model at typical, with its comparison against a fixed-trim pulse on transistors
+model: layout
+	signoff sim $(CONFIG) model --corner $(TYPICAL)
+
+# outside CI: 1,000 model samples at 4.5 V, their distribution and histogram
+montecarlo: layout
+	signoff sim studies/bucbal_montecarlo.toml montecarlo --corner $(TYPICAL) --at vdd=4.5
+	cp build/signoff/bucbal_montecarlo.sim.montecarlo/spec/montecarlo/$(TYPICAL)_vdd_4.5/distribution.txt build/montecarlo.txt
+	$(PYTHON) -m bucbal.plots montecarlo build/montecarlo.txt doc/model_montecarlo.png --run "make montecarlo, commit $$(git rev-parse --short HEAD)"
+
+# outside CI: the model and the transistors with each pad at 2 pF (design review R7)
+pad_doubling: layout
+	signoff sim studies/bucbal_pad.toml pad_doubling --corner $(TYPICAL)
+
+# the datasheet's charge-against-code plot, from the values of the last `make check`
+datasheet_plots:
+	$(PYTHON) -m bucbal.plots codes build/signoff/bucbal/spec/values.csv doc/charge_vs_code.png --run "make check, commit $$(git rev-parse --short HEAD)"
 
 # vlnggen names its output after the first .v argument; with .sv alone it writes a hidden ".so",
 # so each wrapper is built in a folder of its own

@@ -76,13 +76,14 @@ xtrim vdda 0 itrim snk mag0_h mag1_h mag2_h mag3_h mag0_hb mag1_hb mag2_hb mag3_
 xintegrator vdda 0 vref snk int integrate_h integrate_hb reset_h reset_hb bucbal_integrator
 xcomparator vdda 0 int vref icomp comparator_on_h comparator_on_hb strobe_h strobe_hb comparator_h bucbal_comparator
 
-* Randles electrode, with the current sensed in its series resistor
+* Randles electrode, with the current sensed in its series resistor; pad is each contact's pad
+.param pad=1p
 vsense ea ea_series 0
 rseries ea_series dl 20k
 cdl dl eb 15n
 rfaradaic dl eb 10meg
-cpad_a ea 0 1p
-cpad_b eb 0 1p
+cpad_a ea 0 {pad}
+cpad_b eb 0 {pad}
 
 * estimated wire loads, as in the channel
 cwire_hold hold 0 20f

@@ -3,7 +3,8 @@ Bucbal residual: four full-scale pulses at trim 0, 0, -15 and +15, block level
 * pulse timing of the logic (4 us cycles): acquire 0 to 3, short open at 3.5, phase 1 4 to 11,
 * sample open at 11.5, gap 12, phase 2 13 to 20, short closed at 22. The first pulse starts from a
 * discharged hold capacitor and is reported apart; the untrimmed charge is the second pulse, and
-* bucbal.charge places it in the range that the two end codes span.
+* bucbal.charge places it in the range that the two end codes span. Pulses come every 94 us, which
+* leaves 6 us of short between a pulse and the next acquire.
 .include circuit/bucbal_bias.spice
 .include circuit/bucbal_sink.spice
 .include circuit/bucbal_hold_ota.spice
@@ -18,7 +19,7 @@ Bucbal residual: four full-scale pulses at trim 0, 0, -15 and +15, block level
 .include bench/block_fixture.spice
 .include bench/integrator_idle.spice
 
-.param start=10u period=110u edge=2n
+.param start=10u period=94u edge=2n
 .param third={start+2*period} fourth={start+3*period}
 
 * controls of every pulse
@@ -40,10 +41,10 @@ vdump dump_drive 0 pulse(0 {vddl} {start+48u} {edge} {edge} {4u-edge} {period})
 vphase2 phase2_drive 0 pulse(0 {vddl} {start+52u} {edge} {edge} {32u-edge} {period})
 
 * trim: magnitude 15 from the third pulse on, removing in the third and adding in the fourth
-vmag0 mag0_drive 0 pwl(0 0 {third-5u} 0 {third-5u+edge} {vddl})
-vmag1 mag1_drive 0 pwl(0 0 {third-5u} 0 {third-5u+edge} {vddl})
-vmag2 mag2_drive 0 pwl(0 0 {third-5u} 0 {third-5u+edge} {vddl})
-vmag3 mag3_drive 0 pwl(0 0 {third-5u} 0 {third-5u+edge} {vddl})
+vmag0 mag0_drive 0 pwl(0 0 {third-3u} 0 {third-3u+edge} {vddl})
+vmag1 mag1_drive 0 pwl(0 0 {third-3u} 0 {third-3u+edge} {vddl})
+vmag2 mag2_drive 0 pwl(0 0 {third-3u} 0 {third-3u+edge} {vddl})
+vmag3 mag3_drive 0 pwl(0 0 {third-3u} 0 {third-3u+edge} {vddl})
 vremove remove_drive 0 pwl(0 0 {third+48u} 0 {third+48u+edge} {vddl} {third+84u} {vddl} {third+84u+edge} 0)
 vadd add_drive 0 pwl(0 0 {fourth+48u} 0 {fourth+48u+edge} {vddl} {fourth+84u} {vddl} {fourth+84u+edge} 0)
 

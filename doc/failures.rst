@@ -244,3 +244,22 @@ Bypass of unchanged devices
    ngspice's `bypass` option cut the codes bench from 115 s to 71 s at tt, but it moved the full-scale
    pulse after code 1 from -0.84 to -1.43 pC, the sample pedestal from 170 to 112 uV and the
    series-resistor check to 0.14 pC, past its 0.1 pC row. It is not used.
+
+A CAL during a pulse
+   The logic bench found that a CAL raised while a pulse ran was lost: the pulse's branch of the
+   sequencer never took the request into its pending flag, so no calibration followed the pulse, although
+   the same request at idle or together with a trigger was kept. The pulse now keeps it, and the
+   calibration starts once the pulse is over (logic bench, case cal_in_pulse).
+
+Second operating point of the phase-2 path
+   The model's node run first let SNK float in its gap and phase-2 operating points. At ss, and at tt with
+   the planted break-delay fault, the solver found a second solution with SNK at 0.18 to 0.34 V and the
+   stack half off, which a pulse never reaches, and the phase-2 current came out 30 uA low. A nodeset
+   helped at tt and not at ss. The node run now holds SNK at the level that the stack reached in the gap
+   of the phase-1 block run, and adds the current that SNK's source supplies to what EA gives.
+
+Sampled noise read at HOLD
+   The first charge-noise estimate integrated the noise of HOLD itself, about 500 uV, most of it OTA and
+   zero-resistor noise above the loop's crossover, which the hold capacitor's plate behind the zero
+   resistor does not see. The sample freezes the plate's charge, so the estimate reads the plate (about
+   120 uV at every corner), which is four times less.

@@ -107,7 +107,9 @@ module bucbal_sequencer (
       end
 
       PULSE: begin
+        // A CAL during a pulse waits, and the calibration follows the pulse.
         if (trigger) missed_next = 1'b1;
+        pending_next = pending | calibrate;
         if (forced || cycle == PULSE_LAST) begin
           mode_next  = IDLE;
           cycle_next = '0;
