@@ -12,6 +12,7 @@ import numpy as np
 
 from bucbal.charge import C_DOUBLE_LAYER, WaveformError, crossings, integrate, need, pulse_charges, pulses, read_waveforms
 from bucbal.noise import NoiseError, estimate
+from bucbal.terms import TermError, at, edge_times
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
@@ -270,17 +271,11 @@ def simulate(name, folder, header, netlist, params=(), extra_lines=()):
     return log
 
 
-def at(time, value, moment):
-    if not time[0] <= moment <= time[-1]:
-        raise ModelError(f"{moment * 1e6:.3f} us lies outside the run")
-    return float(np.interp(moment, time, value))
-
-
 def one_edge(time, value, rising, what):
-    found = crossings(time, value, rising)
-    if len(found) != 1:
-        raise ModelError(f"{what}: {len(found)} {'rising' if rising else 'falling'} edges, not one")
-    return float(found[0])
+    try:
+        return float(edge_times(time, value, rising, 1)[0])
+    except TermError as error:
+        raise ModelError(f"{what}: {error}") from None
 
 
 def phase1_edges(wave):
@@ -707,7 +702,7 @@ def main(argv=None):
                   f"calibrated {results[:, 1].min() * 1e12:.3f} to {results[:, 1].max() * 1e12:.3f} pC, "
                   f"untrimmed {results[:, 0].min() * 1e12:.3f} to {results[:, 0].max() * 1e12:.3f} pC")
             print(f"yield_pct = {share:.6g}")
-    except (ModelError, WaveformError, NoiseError) as error:
+    except (ModelError, TermError, WaveformError, NoiseError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

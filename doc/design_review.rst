@@ -66,8 +66,8 @@ bench or run that covers it, and where it stands now. Figures in the status colu
        offset, so it missed the transistors by 2.3 to 2.8 pC.
      - serious
      - The model carries these terms, each with its parameter from a block run.
-     - model_agreement row; pad-capacitance doubling target
-     - not built yet (model), listed in signoff/pending
+     - model_agreement row; pad-capacitance doubling target (`make pad_doubling`)
+     - Fixed. The model carries the pedestal, droop, finite gain, phase-2 path, make loss, SRC node, source drift, EA pad, stack drain and edge skew, with the comparator offset and trim quantisation in its calibration, each from a block run of the same corner. It differs from a transistor pulse at trim -3 by -0.061 pC at tt (model, config). With 2 pF pads the transistors move by +0.21 pC and the model by +0.07 pC, so the error grows to -0.20 pC (`make pad_doubling`, commit ea86262).
    * - R8
      - The charge budget was summed low and left out comparator offset and SRC and SNK node charge.
      - minor
@@ -98,8 +98,8 @@ bench or run that covers it, and where it stands now. Figures in the status colu
        is driven to the end of the range (-15) or left uncorrected.
      - serious
      - For a negative sign the trial is kept when C_int ends below VREF.
-     - channel bench (calibrated charge); logic bench with both signs (not built yet)
-     - Fixed in the logic. The channel calibration ends at +0 at every corner, so it does not exercise a negative sign; the logic bench with both signs is not built yet.
+     - channel bench (calibrated charge); logic bench, SAR cases of both signs
+     - Fixed in the logic. The channel calibration ends at +0 at every corner, so it does not exercise a negative sign; the logic bench runs the search for every magnitude of both signs with no mismatch (logic, config), and the planted fault that keeps a trial whatever the sign is caught there.
    * - S2
      - Calibration after reset runs at whatever AMP shows, often 0, and measures only leakage.
      - serious

@@ -263,3 +263,8 @@ Sampled noise read at HOLD
    zero-resistor noise above the loop's crossover, which the hold capacitor's plate behind the zero
    resistor does not see. The sample freezes the plate's charge, so the estimate reads the plate (about
    120 uV at every corner), which is four times less.
+
+Flow under a parallel make
+   The flow passed when run alone and failed inside `make check`: the stock flow's Makefile inherited the
+   job server of `make -j3` through signoff and the script, and its steps then raced (no rule for
+   2_1_floorplan.sdc). The script now clears MAKEFLAGS before it calls the flow.

@@ -36,3 +36,8 @@ export BUCBAL_SDC = $(FLOW_DIR)/constraint.sdc
 export HOLD_SLACK_MARGIN = 0.1
 
 export NUM_CORES = 1
+
+# Routing
+# Global routing has found the pins' access points already and stores them in its database, so
+# detailed routing takes them from there; otherwise it spends as long again finding them afresh.
+export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5

@@ -1,0 +1,382 @@
+Bucbal stimulation channel
+==========================
+
+Bucbal is one charge-balanced biphasic current channel for a 16-channel cochlear-implant stimulator on
+SKY130. It drives a pulse of up to 63.5 uA (7 bits, 0.5 uA LSB) through an electrode pair and needs no
+blocking capacitor, because the second phase is drawn by the same NMOS sink that carried the first phase,
+with its gate held on a 5 pF MIM capacitor. A start-up calibration measures what charge injection and
+droop still leave and trims it with a small sink-phase DAC. After calibration a full-scale pulse leaves
+under 1 pC on the electrode at every corner.
+
+All figures in this sheet come from the configuration run of commit ea86262 (`bash .ci/run` on a clean clone) unless a row says otherwise. The source column tells
+whether a figure comes from the extracted layout of the core (hold OTA, sample switch, hold capacitor
+and sink, with the other blocks as schematics), from the schematic alone, or from the charge model.
+
+Block diagram
+-------------
+
+::
+
+    IREF IBIAS VREF                       VDDA
+      |    |    |                           |
+    [bias]-+----+--------------.     [source DAC 7b]--SRC--+--source_to_a-------EA---.
+      |                        |                           |                          |
+    [VDDL monitor]--.          |                     source_to_sink               electrode
+    [phase time-out]+ FORCE    |                           |                    20k + (15n || 10M)
+      |   [hold OTA]<--sense---+-----------SNK-------------+--b_to_sink-------EB   1 pF pads
+      |      |    ^ VREF       |            |              +--[phase-2 stack]--a_to_sink--EA
+      |   sample switch        |     [sink + cascode]      +--replica load        supply_to_b--VDDA
+      |      |                 |            |              +--[trim DAC +-15]     short: EA, EB to VREF
+      |   HOLD--Rz--C_hold-----'         R_deg             +--[integrator C_int]--[comparator]--.
+      |                                   VSS                                                    |
+    [level shifters] <=========== [logic: synchroniser, sequencer, SAR, trim register] <=========+
+                       FORCED ===>   CLK RST_N TRIG AMP CAL TRIM_LOAD TRIM   ===> FAULT
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Description
+   * - VDDA
+     - supply
+     - analog supply, 4.5 to 5.5 V
+   * - VDDL
+     - supply
+     - logic supply, 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground
+   * - EA, EB
+     - analog
+     - electrode contacts; EA carries the first phase out of the channel
+   * - IREF
+     - bias in
+     - 0.5 uA drawn out of the channel, sets the source LSB
+   * - IBIAS
+     - bias in
+     - 1 uA pushed into the channel from VDDA, sets every other bias
+   * - VREF
+     - bias in
+     - 1.6 V, for sink regulation, the short and the integrator; also the VDDL monitor's reference
+   * - CLK
+     - logic in
+     - 250 kHz clock
+   * - RST_N
+     - logic in
+     - asynchronous reset, active low
+   * - TRIG
+     - logic in
+     - pulse request, asynchronous; ignored with AMP at 0
+   * - AMP[6:0]
+     - logic in
+     - amplitude code, latched at the start of a pulse
+   * - CAL
+     - logic in
+     - calibration request, asynchronous
+   * - TRIM_LOAD, TRIM[4:0]
+     - logic in
+     - trim register write; TRIM[4] set adds sink current
+   * - BUSY
+     - logic out
+     - a pulse or a calibration is running
+   * - CAL_DONE
+     - logic out
+     - the last calibration finished
+   * - MISSED
+     - logic out
+     - a trigger was dropped
+   * - FAULT
+     - logic out
+     - the analog side forced its safe state since the last CAL or reset
+   * - TRIM_OUT[4:0]
+     - logic out
+     - trim register readback
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - VDDA
+     - 4.5 V
+     - 5.0 V
+     - 5.5 V
+   * - VDDL
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - CLK
+     -
+     - 250 kHz
+     -
+   * - Electrode (Randles)
+     -
+     - 20 kohm in series with 15 nF, 10 Mohm across the 15 nF, 1 pF from each contact to ground
+     -
+   * - Stimulation period
+     -
+     - 1 ms
+     -
+
+The three corners are typical (tt, 5.0 V, 27 C, 1.8 V logic), slow (ss, 4.5 V, 0 C, 1.62 V, high
+resistance and capacitance) and fast (ff, 5.5 V, 70 C, 1.98 V, low resistance and capacitance). Min and
+max below are over these three corners, and over the mismatch samples where a row names them.
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source (bench)
+   * - Phase-1 charge, full scale
+     - 2.04
+     - 2.05
+     - 2.05
+     - nC
+     - extracted core (channel)
+   * - Source current against the code's nominal, codes 1 and 127
+     - 0.64
+     - 0.779 to 0.9
+     - 1.05
+     - %
+     - schematic (loop)
+   * - Unbalanced charge per full-scale pulse after calibration
+     - -0.867
+     - -0.799 to -0.769
+     - -0.769
+     - pC
+     - extracted core (channel)
+   * - Untrimmed charge per full-scale pulse
+     - -1.05
+     - -0.929
+     - -0.929
+     - pC
+     - extracted core (residual)
+   * - Untrimmed charge in the trim range, 20 mismatch samples at ss
+     - 3.28
+     - 
+     - 5.4
+     - %
+     - extracted core (residual)
+   * - Net charge of a pulse at codes 1, 2, 64 and 127
+     - -0.972
+     - -0.837 to 0.044
+     - 0.307
+     - pC
+     - extracted core (codes)
+   * - Mean electrode current over the second period
+     - 0.45
+     - 0.459
+     - 0.459
+     - nA
+     - extracted core (channel)
+   * - Trim step, 20 mismatch samples at tt
+     - 1.4
+     - 1.4 to 1.63
+     - 1.63
+     - pC
+     - schematic (trim)
+   * - Sink plus trim less source 16 us into phase 1, codes 1 and 127
+     - -5.04
+     - -5.04 to -0.115
+     - -0.115
+     - nA
+     - extracted core (settling)
+   * - Phase-2 current out of EA less the sampled current, codes 1, 64, 127
+     - -1.92
+     - -1.07 to 13.6
+     - 13.6
+     - nA
+     - extracted core (phase2)
+   * - Hold droop at 70 C
+     - 0.0275
+     - 0.0308
+     - 0.0337
+     - mV
+     - extracted core (droop)
+   * - Hold-loop phase margin, codes 1 and 127, both paths
+     - 46.5
+     - 52.1 to 60.2
+     - 65.9
+     - degrees
+     - extracted core (loop)
+   * - Comparator offset, 20 mismatch samples at tt
+     - -5.25
+     - -5.25 to 5.75
+     - 5.75
+     - mV
+     - schematic (comparator)
+   * - Power less stimulation current, 5 V
+     - 28
+     - 28
+     - 28
+     - uW
+     - extracted core (channel)
+   * - Phase time-out with the clock stopped in phase 1
+     - 91.5
+     - 110
+     - 128
+     - us
+     - schematic (supply)
+   * - VDDL monitor, rising threshold at 4.5 and 5.5 V
+     - 1.5
+     - 1.51 to 1.53
+     - 1.54
+     - V
+     - schematic (monitor)
+   * - Charge noise per pulse, estimate from .noise
+     - 0.268
+     - 0.288
+     - 0.312
+     - pC rms
+     - model (model)
+   * - Unbalanced charge after calibration, model
+     - -1.06
+     - -1
+     - -0.897
+     - pC
+     - model (model)
+   * - Model less transistors, full-scale pulse at trim -3
+     - -0.0614
+     - -0.0614
+     - -0.0614
+     - pC
+     - model and extracted core (model)
+   * - Model Monte Carlo yield, 1,000 samples at 4.5 V
+     - 100
+     - 100
+     - 100
+     - %
+     - model (model)
+
+Timing
+------
+
+A pulse starts on the first clock edge after the synchronised trigger, and its code is latched then. A
+pulse takes 22 cycles of 4 us, and the contacts stay shorted to VREF from cycle 22 until the next pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles (4 us)
+     - State
+   * - 0 to 3
+     - acquire: the source feeds the sink directly, the hold OTA servoes SNK to VREF, contacts shorted
+   * - 3.5
+     - short opens
+   * - 4 to 11
+     - phase 1: source into EA, EB into the sink (32 us)
+   * - 11.5
+     - sample switch opens
+   * - 12
+     - gap: source off, sink through the phase-2 stack from VDDA, trim on
+   * - 13 to 20
+     - phase 2: EB to VDDA, EA into the held sink and the trim (32 us)
+   * - 21
+     - EB to VREF, EA's pad drains back through the electrode
+   * - 22 on
+     - short closed
+
+A calibration runs after reset and on every CAL, always at code 127, and takes five steps of 26 cycles
+(sample, hold, delay, integrate, compare, reset), about 0.54 ms. A CAL during a pulse waits for the pulse
+to end. The electrode stays shorted and disconnected throughout.
+
+Programming
+-----------
+
+AMP sets the current in 0.5 uA steps, from 0.5 uA at code 1 to 63.5 uA at code 127. A trigger with AMP
+at 0 does nothing, and a trigger during a pulse or a calibration is dropped and sets MISSED.
+
+The trim is sign and magnitude: TRIM[4] set adds sink current in phase 2 and clear removes it, and
+TRIM[3:0] gives the magnitude in steps of about 1.4 pC a pulse. Calibration finds the trim itself. A
+stored trim can be written with TRIM_LOAD at idle, and TRIM_LOAD held through the release of reset loads
+it in place of the start-up calibration (CAL_DONE then stays low until a calibration runs). TRIM_OUT reads
+the register back. At code 1 a remove magnitude above 6 is applied as 6, so that the phase-2 stack still
+carries at least 0.2 uA.
+
+Safety
+------
+
+The channel has two analog forces that open the bridge, close the short and turn the source and OTA off.
+
+* The VDDL monitor forces while VDDL is below 1.41 to 1.47 V and releases above 1.50 to 1.54 V (monitor
+  bench), so a VDDL that is lost or sags never leaves the bridge latched. With VDDL lost in phase 1 the
+  short closes within 0.34 us, and a VDDA power-up with VDDL at 0 puts at most 1.5 nA on the electrode
+  (supply bench).
+* The phase time-out forces once the short has been requested open for 91 to 128 us (a normal pulse
+  keeps it open for 74 us), so a clock that stops in any state of a pulse leaves the electrode shorted
+  (supply bench, clock stopped in acquire, phase 1, the gap and phase 2).
+
+Both forces reach the logic as FORCED. A forced pulse ends at once in the short state, a forced
+calibration starts again once the force has gone, and FAULT is set until the next CAL or reset. A 1 us
+sag of VDDL to 1.3 V in an integrate step leaves the calibration's result unchanged (channel bench), and
+the same sag in phase 1 ends the pulse without a phase 2 (forced bench). A reset in any state returns the
+logic to idle with the short closed (logic bench). Note that both forces need the bench bias: with VREF
+absent the monitor does not force, and with IBIAS absent the time-out never fires.
+
+Power
+-----
+
+Averaged over a 1 ms period with one full-scale pulse at typical and 5 V, the channel draws 28.0 uW
+from its supplies, less the stimulation current (channel bench), against 80 uW allowed. The trim DAC's
+bias draws about 0.8 uA from VDDA while idle, about 4 uW of that.
+
+Sixteen channels on one bias network
+------------------------------------
+
+Each channel takes 0.5 uA on IREF, 1 uA on IBIAS and VREF through its own pin, so a shared bias network
+must provide sixteen copies of each.
+
+* IREF sets the amplitude, not the balance: the sampled sink cancels the source's error, so copies that
+  differ by a few percent change only the pulse's size. IREF's noise does matter, because the source
+  DAC's reference device gives 81 to 88 % of the charge noise (model bench), and a shared reference's
+  noise would reach every channel alike. Each copy should be a current, mirrored near its channel, and
+  not a gate voltage run across the die.
+* VREF is the node that every contact is shorted to. Each pulse returns EB's pad and wiring (about 1 pF
+  from VDDA to VREF, some 3.4 pC) into it in cycle 21, and each calibration step resets C_int into it. A
+  VREF buffer for sixteen channels must hold those steps well under the 20 mV that the loop bench allows
+  between SNK and VREF, which calls for a low-impedance buffer with local decoupling rather than the
+  bench's 10 kohm source.
+* The safety of every channel rests on the shared bias: its VDDL monitor is referenced to VREF and its
+  time-out is fed from IBIAS. A shared network needs a check of its own that forces every channel when
+  VREF or IBIAS is lost.
+
+Curves
+------
+
+.. figure:: channel_typical.png
+
+   The start-up calibration and the first full-scale pulse at typical (`make channel`, commit
+   f1ae018).
+
+.. figure:: charge_vs_code.png
+
+   Net charge of a pulse against its code at the three corners, from the codes and channel benches of
+   the configuration run of commit ea86262 (`make datasheet_plots`).
+
+.. figure:: model_montecarlo.png
+
+   Untrimmed and calibrated charge of 1,000 model samples at 4.5 V (`make montecarlo`, commit ea86262).
+
+.. figure:: core_layout.png
+
+   The drawn core, 163.2 x 70.6 um (`make layout_png`).

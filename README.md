@@ -28,22 +28,21 @@ phase. A VDDL monitor and a phase time-out force a safe state that the logic als
 
 ## Results
 
-These figures come from the configuration run of commit f1ae018, `bash .ci/run` on a clean clone with an
+These figures come from the configuration run of commit ea86262, `bash .ci/run` on a clean clone with an
 empty HOME and a copy of shared/ beside it. tt is tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c. The
 core (hold OTA, sample switch, hold capacitor, sink) is simulated from its extracted layout in every
 bench that holds it; the other blocks are schematics with estimated wire loads (signoff prints such rows
-as met on the schematic). Rows of the parts not built yet (model, logic bench, reset test, flow) stand
-open in signoff/pending, so the run ends in `SIGNOFF OPEN`; the core's own configuration ends in
-`SIGNOFF PASS`.
+as met on the schematic). Every row is met, the channel's configuration ends in `SIGNOFF PASS` with its
+three planted faults caught, and so does the core's own configuration.
 
 | row (bench) | limit | tt | ss | ff |
 |---|---|---|---|---|
 | unbalanced charge per full-scale pulse after calibration, two pulses (channel) | within 10 pC | -0.799 to -0.769 pC | -0.797 to -0.796 pC | -0.867 to -0.848 pC |
-| untrimmed charge, trim 0 (residual) | reported | -0.969 pC | -0.962 pC | -1.05 pC |
+| untrimmed charge, trim 0 (residual) | reported | -0.929 pC | -0.962 pC | -1.05 pC |
 | mean electrode current, second period (channel) | within 5 nA | 0.459 nA | 0.454 nA | 0.45 nA |
 | first-phase charge, full scale (channel) | 2.032 nC within 2 % (tt), 5 % | 2.05 nC | 2.04 nC | 2.05 nC |
 | power less stimulation current (channel) | at most 80 uW at tt | 28 uW | - | - |
-| untrimmed residual in the trim range (residual) | at most 80 %, 20 samples at ss | - | 3.33 to 5.23 % | - |
+| untrimmed residual in the trim range (residual) | at most 80 %, 20 samples at ss | - | 3.28 to 5.4 % | - |
 | largest trim step, 20 mismatch samples (trim) | at most 2 pC | 1.4 to 1.63 pC | - | - |
 | sink plus trim less source, 16 us into phase 1, codes 1 and 127 (settling) | within 64 nA | -5.04 to -0.115 nA | -5.04 to -0.118 nA | -5.04 to -0.115 nA |
 | hold droop at 70 C (droop) | within 0.5 mV | 0.0308 mV | 0.0275 mV | 0.0337 mV |
@@ -92,16 +91,27 @@ open in signoff/pending, so the run ends in `SIGNOFF OPEN`; the core's own confi
 | electrode current once drained, VDDL held low or clock stopped (supply) | within 10 nA | -3.49 to 1.33 nA | -4.68 to 2.08 nA | -2.91 to 0.718 nA |
 | monitor falling threshold less the shifter's lowest VDDL, 4.5 and 5.5 V (monitor) | at least 0.03 V | 0.41 to 0.415 V | 0.325 to 0.331 V | 0.517 to 0.526 V |
 | monitor rising threshold, 4.5 and 5.5 V (monitor) | at most 1.6 V | 1.51 to 1.53 V | 1.52 to 1.54 V | 1.5 to 1.51 V |
+| model less transistors, full-scale pulse at trim -3 (model) | within 2 pC at tt | -0.0614 pC | - | - |
+| the model's unbalanced charge after its calibration (model) | within 10 pC | -1 pC | -0.897 pC | -1.06 pC |
+| the model's untrimmed charge in the trim range (model) | at most 80 % at tt | 4.66 % | - | - |
+| charge noise per pulse, estimate from .noise (model) | at most 1 pC rms, stretch | 0.288 pC | 0.268 pC | 0.312 pC |
+| model Monte Carlo yield, 1,000 samples at 4.5 V (model) | at least 99 %, stretch | 100 % | - | - |
+| logic bench failures (logic) | 0 | 0 | - | - |
+| unknown outputs in the reset test (reset) | 0 | 0 | - | - |
+| routing violations (flow) | 0 | 0 | - | - |
+| setup slack, slow and fast corners with 5 % derate (flow) | at least 0 ns | 15.2 ns | - | - |
+| hold slack, slow and fast corners with 5 % derate (flow) | at least 0 ns | 0.121 ns | - | - |
 
 The start-up calibration ends at trim 0 at every corner (channel), since what it sees of the residual is
 under one step, and the calibrated charge is the untrimmed one, about -0.8 pC. The code interpolated from
-the residual bench is -0.68, -0.69 and -0.73 at tt, ss and ff, and -0.61 to -0.75 in the 20 samples at ss
+the residual bench is -0.66, -0.69 and -0.73 at tt, ss and ff, and -0.61 to -0.70 in the 20 samples at ss
 (residual), so the SAR's result lies within one code of it (design review R3). A second calibration,
 called by CAL after the first pulse, meets a 1 us sag of VDDL to 1.3 V in its first integrate step, runs
 again and ends at the same trim with FAULT set, and the second period runs on that trim. The drawn core's
 configuration gives 0.027 to 0.034 mV of droop on the extracted core at 70 C, clean DRC in KLayout and
-Magic, an LVS match in netgen, and catches its planted layout fault; the channel configuration catches its
-planted stack fault through phase2_current.
+Magic, an LVS match in netgen, and catches its planted layout fault. The channel configuration catches
+its planted stack fault through phase2_current, the break-delay fault through model_untrimmed_range and
+the SAR fault through logic_bench. The datasheet is doc/datasheet.rst.
 
 ![channel at typical](doc/channel_typical.png)
 
@@ -168,14 +178,15 @@ bridge, the integrator and the trim DAC.
 
 `signoff` is a required tool: it is the project's tested sign-off command, and only a run whose last line
 is `SIGNOFF PASS` is signed off. The other tools are ngspice 45 (with d_cosim and `ngspice vlnggen`),
-Verilator, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Python packages are in
+Verilator, Icarus Verilog, Yosys with its built-in read_slang, the OpenROAD flow scripts under
+`$FLOW_HOME`, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Python packages are in
 `requirements.txt`.
 
     make channel    # the whole channel at typical; writes doc/channel_typical.png
-    make check      # the tests: charge-measurement and charge-term tests, and signoff run on the core and the channel, side by side
+    make check      # the tests (charge measurement, charge terms, model, noise), and signoff run on the core and the channel, side by side
 
-`.ci/run` installs what the project uses and calls `make check`. With rows still open, `signoff run` ends in
-`SIGNOFF OPEN`, and every open row stands in `signoff/pending` with its reason.
+`.ci/run` installs what the project uses and calls `make check`. The channel's configuration also runs the
+model bench, the logic bench, the reset test and the flow, and plants its three faults.
 
 ## Operation
 
@@ -282,6 +293,129 @@ that SOURCE_TO_SINK stays closed after the phase-1 make; a shorter break delay w
 the only large term the calibration sees, and what is left unseen is under one trim step, so the
 calibration ends at trim 0 and the calibrated charge is the untrimmed one, about -1 pC.
 
+## Charge model
+
+`bucbal/model.py` computes the net charge of a full-scale pulse as the sum of the charge table's terms,
+each a short function with its equation in its docstring. The model bench (`python3 -m bucbal.model`,
+run by signoff at every corner) simulates the blocks it needs through the run's own models and netlists,
+so the core is the extracted one, and takes every parameter from those runs:
+
+| block run (bench/model/) | what it gives |
+|---|---|
+| phase1: acquire, phase 1 and the gap of a full-scale pulse on the block fixture, trim off | sampled current, HOLD and its pedestal, SNK at the sample edge and in the gap, SRC's levels and ramp, the charge lost into SNK at the make |
+| nodes: operating points and 100 kHz small-signal runs with HOLD, SNK, SRC, EA and INT driven | gm_eff, the sink at VREF and at its sampling level, the source's output conductance, C_SRC, C_HOLD, C_EA, C_DRAIN, C_int, the phase-2 current out of EA, the stack's drain in the gap and in phase 2, the trim current of all 31 codes in phase 2 |
+| leak: the held core at gmin 1e-15 | leakage of HOLD |
+| edges: the phase-1 and phase-2 shifters into the bridge's switch gates | the two phases' switch times |
+| the comparator bench | comparator offset |
+
+The terms are the sample pedestal (-gm_eff dV T), droop from the leakage, the sink at its sampling level
+against VREF (the OTA's finite gain), the phase-2 path against the sink at VREF (output conductance and
+the stack's drain current), the make loss, SRC's node charge, the source's drift as SRC ramps, EA's pad
+after the cycle-21 return, the stack's drain node, and the edge skew. The model of the calibration takes
+the pedestal and droop that the integrate window sees, turns the comparator's offset into charge on C_int
+(C_int V_off), and runs the SAR of the logic on it; the trim it finds is applied with the trim DAC's own
+current at that code, which gives the quantisation. kT/C on the hold capacitor is printed beside them.
+
+The model's terms, in pC per full-scale pulse at trim 0 (model bench, commit ea86262):
+
+| term | tt | ss | ff |
+|---|---|---|---|
+| sample pedestal | -0.391 | -0.315 | -0.480 |
+| droop from leakage | 0.000 | 0.000 | 0.002 |
+| sink at its sampling level against VREF | -0.010 | -0.010 | -0.003 |
+| phase-2 path against the sink at VREF | -0.019 | -0.017 | -0.023 |
+| make loss | -0.342 | -0.342 | -0.305 |
+| SRC node over phase 1 | -0.506 | -0.544 | -0.501 |
+| source drift in phase 1 | +0.042 | +0.063 | +0.032 |
+| EA pad after the return | 0.000 | 0.000 | 0.000 |
+| stack drain onto EA | +0.122 | +0.148 | +0.130 |
+| edge skew | +0.100 | +0.119 | +0.090 |
+| untrimmed, sum of the terms | -1.004 | -0.897 | -1.058 |
+
+The bench then runs one full-scale pulse on transistors with the trim register at -3, from the block
+fixture's acquire state, and prints the model less the transistors: -0.061 pC at typical (3.243 pC
+against 3.304 pC), against the specification's 2 pC. With each contact's pad doubled to 2 pF (`make
+pad_doubling`, commit ea86262) the transistors move by +0.21 pC to 3.514 pC and the model by +0.07 pC to
+3.313 pC, so the model follows the pad in sign and the error grows to -0.20 pC. The cycle-21 return
+takes EA's pad charge back through the electrode, so doubling the pad barely moves either; the part the
+model misses comes with the pad's charging at the edges of the two phases.
+
+The planted fault `tests/faults/break_delay_capacitor.patch` draws the source-to-sink switch's break-delay
+capacitor 70 by 70 um instead of 7 by 7 um. The switch then stays closed for about 1 us after the
+phase-1 make, and the model's make term goes to -39.4 pC and its untrimmed charge to -40.1 pC, 189 % of
+the trim range, so the model row model_untrimmed_range fails. The transistor pulse follows it
+(-35.76 pC at trim -3, model -35.89 pC).
+
+### Charge noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the charge noise is an
+estimate from .noise (`bucbal/noise.py`, called by the model bench). The first run takes the hold loop at
+the sample instant of a full-scale pulse and integrates the noise on the hold capacitor's plate from
+0.1 Hz to 1 GHz, which times gm_eff and 32 us is the sampled charge. The second takes the held sink with
+the sample switch open and weights its output current noise by the 32 us window of phase 2. The two are
+added as if independent. A pulse cancels much of the slow source and sink noise that both count in full,
+so the result is an upper estimate. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so the
+sample switch is replaced in these runs by its on-resistance at the same operating point, and the estimate
+is refused if the remaining switches' negative contributions would cancel more than 1 % of a run. The run
+also checks that every res_high_po contributes noise.
+
+| corner | sampled (pC) | phase 2 (pC) | total rms (pC) | gm_eff (uS) |
+|---|---|---|---|---|
+| tt | 0.284 | 0.044 | 0.288 | 73.9 |
+| ss | 0.265 | 0.040 | 0.268 | 68.2 |
+| ff | 0.308 | 0.051 | 0.312 | 80.5 |
+
+The source DAC's reference device gives 81 to 88 % of the variance and the res_high_po resistors 5 to
+8 % (model bench, commit ea86262). Three sigma is 0.80 to 0.94 pC.
+
+### Model Monte Carlo
+
+At 4.5 V and typical the model bench draws the spread of its mismatch-sensitive parameters from block
+runs of ten copies with the kit's mismatch switched on: the source DAC's full-scale current, the trim DAC's
+current at each code (from its bits), the comparator's offset and the sample pedestal of a hold loop. It
+then draws 1,000 samples together from the normal distribution that the ten copies span (seed 1), adds
+the .noise estimate as a random charge, and counts the samples whose calibrated charge is within 10 pC
+and whose untrimmed charge lies within 80 % of the trim range. `make montecarlo` (commit ea86262) gave a
+yield of 100 %: untrimmed -0.922 to -0.863 pC, calibrated -1.750 to -0.010 pC (the spread is the noise
+estimate), and trim 0 in every sample. The copies' pedestals lie between 0.147 and 0.152 mV, so mismatch
+moves the model's untrimmed charge by a few hundredths of a pC, while the residual bench's 20 transistor
+samples at ss spread by about 0.4 pC. The model's mismatch covers the terms named above and no others
+(listed in signoff/pending).
+
+![model Monte Carlo](doc/model_montecarlo.png)
+
+## Logic verification and flow
+
+The logic's own bench (`bench/logic/bucbal_logic_tb.sv`, Verilator, `make logic_bench`) drives
+bucbal_logic cycle by cycle against a cycle model written from the pulse and calibration tables, with a
+model of the integrated residual driving the comparator from the trim that the logic applies. It covers
+the pulse's switch timing, make before break in every handover, a trigger at AMP 0, triggers during a
+pulse and a calibration, the SAR for residuals of both signs and every magnitude, TRIM_LOAD through reset
+and at idle, TRIM_OUT, CAL at idle, in a pulse and in a calibration, the force arriving in every state of a
+pulse and a calibration and at idle, the remove cap at codes 1 to 4, 8, 64 and 127 against all 32 trims,
+and reset in every state. It prints failures = 0. The reset test (`bench/logic/reset_tb.sv`, Icarus,
+`make reset_test`) reads all 24 outputs in both halves of every cycle through reset, its release, a
+start-up calibration, a pulse, CAL, TRIM_LOAD and a force, and prints unknown_outputs = 0. The planted
+fault `tests/faults/sar_sign_ignored.patch` makes the SAR keep a trial whenever the comparator reads high,
+whatever the sign, and the bench then counts 26,044 mismatches.
+
+`flow/run_flow.sh` (`make flow`) takes the logic through the kit's stock OpenROAD flow scripts on
+sky130_fd_sc_hd, with Yosys reading the SystemVerilog through its built-in read_slang, and times the
+routed design with both corners' Liberty and a 5 % derate:
+
+| figure | result |
+|---|---|
+| cells | 417 (66 flops) and 99 taps |
+| cell area | 3930 um2 in a 7253 um2 core |
+| routing violations | 0 |
+| setup slack, ss_n40C_1v60 / ff_n40C_1v95 | 15.2 / 18.6 ns |
+| hold slack, ss_n40C_1v60 / ff_n40C_1v95 | 0.40 / 0.12 ns |
+
+The slow corner is the kit's 1.60 V view at -40 C, because at this supply the cells are slower cold than
+hot, and the fast one its 1.95 V view at -40 C, the fastest there is. Setup is limited by the 20 ns bound
+on the asynchronous and quasi-static inputs, and hold by RST_N's synchroniser at the fast corner. These
+figures come from `make flow` on commit ea86262 (5.5 CPU-minutes on one thread).
+
 ## Studies outside CI
 
 | command | configuration | what it runs | result |
@@ -289,6 +423,8 @@ calibration ends at trim 0 and the calibrated charge is the untrimmed one, about
 | `make corners` | studies/bucbal_crossings.toml | each block's shortest bench at the crossings of the ranges | doc/corners.rst |
 | `make terms` | studies/bucbal_terms.toml | the charge terms above | the table above |
 | `make mismatch` | studies/bucbal_mismatch.toml | the calibrated channel in five mismatch samples at ff | every channel row met; see below |
+| `make montecarlo` | studies/bucbal_montecarlo.toml | 1,000 model samples at 4.5 V and their histogram | yield 100 %; see Model Monte Carlo |
+| `make pad_doubling` | studies/bucbal_pad.toml | the model and a transistor pulse with 2 pF pads | model +0.07 pC, transistors +0.21 pC; see Charge model |
 
 The mismatch study (`make mismatch` on commit f1ae018, six channel runs) ran the whole
 channel bench in five mismatch samples at ff. Every sample calibrated to trim 0, before and after the sag,
@@ -330,36 +466,39 @@ ngspice (`make tables`) at the three corners; the reason for each size is writte
 
 ## Run times
 
-The configuration run of commit f1ae018 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
-nothing else running) took 18.2 minutes and 107.5 CPU-minutes, within the 30 minutes and 150 CPU-minutes
-aimed at. The same run of three later commits (b6e5199, 8b83821 and 4783aeb, which change documents and
-move bench lines into an include) took 23.4, 24.7 and 25.6 minutes and 129.6, 139.2 and 140.5
-CPU-minutes for identical figures, with each channel run over 20 CPU-minutes, so the machine's speed
-varied by almost a third between runs and the budget's margin is thin. At 140.5 CPU-minutes a 2-core
-machine needs about 70 of CI's 120 minutes. `make check` runs the tests and the core's configuration beside the channel's. The CPU time of
-each bench below was read from /proc for every
-ngspice process every 3 s during that run, by a sampling loop outside the project; a run shorter than 3 s
-is missed, so the short benches read low, and the rest of the 107.5 minutes went into the package
-installs, the logic build, DRC, LVS, extraction and the post scripts.
+The configuration run of commit ea86262 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
+nothing else running) took 27.3 minutes and 149.4 CPU-minutes (8868 s user and 94 s system), against the
+30 minutes aimed at and the 150 CPU-minutes allowed, so the margin is under 1 %. Its flow still found the
+pins' access points twice, in global and in detailed routing; detailed routing now takes them from the
+global router's database (`make flow` on the same design: 3.5 CPU-minutes against 5.5, with the same
+cells, slacks and violations), which brings the run to about 147.4 CPU-minutes. The same work took 107.5
+to 140.5 CPU-minutes in four runs of earlier commits (f1ae018 to 4783aeb) before the model, the logic's
+benches and the flow were added, so the machine's speed varies by about a third between runs. At 150
+CPU-minutes a 2-core machine needs about 75 of CI's 120 minutes.
+
+The CPU time of each bench below was read from /proc for every ngspice process every 3 s during the run
+of commit ea86262, by a sampling loop outside the project. A run shorter than 3 s is missed, so the
+short benches read low; the flow (5.5 CPU-minutes in that run), the Verilator and Icarus runs, DRC, LVS,
+extraction, the logic build and the Python parts of the model and the posts make up the rest.
 
 | bench | runs seen | CPU-minutes | longest run, minutes |
 |---|---|---|---|
-| channel (2.6 ms with the logic) | 3 | 49.4 | 16.9 |
-| residual (20 samples at ss and three corners) | 23 | 23.5 | 1.1 |
-| supply (10 cases) | 30 | 8.3 | 0.6 |
-| forced (0.3 ms with the logic) | 3 | 8.0 | 2.9 |
-| codes | 3 | 5.2 | 2.0 |
-| phase2, and again under the planted stack fault | 18 | 3.6 | 0.4 |
-| monitor | 6 | 1.6 | 0.4 |
-| window | 3 | 1.0 | 0.4 |
-| droop, both configurations | 6 | 1.0 | 0.2 |
-| settling, loop, comparator, trim, startup | 26 | 0.9 | 0.1 |
+| channel (2.6 ms with the logic) | 3 | 68.4 | 23.0 |
+| residual (20 samples at ss and three corners) | 23 | 24.3 | 1.2 |
+| supply (10 cases) | 30 | 12.0 | 0.7 |
+| forced (0.3 ms with the logic) | 3 | 10.5 | 3.6 |
+| codes | 3 | 6.4 | 2.3 |
+| phase2, and again under the planted stack fault | 18 | 4.8 | 0.4 |
+| model: block runs, transistor pulse, noise, mismatch copies, and again under its fault | 30 | 4.3 | 0.5 |
+| monitor | 6 | 2.5 | 0.5 |
+| window, droop (both configurations), settling, loop, comparator, trim, startup | 43 | 3.1 | 0.4 |
 
-The three channel runs start first and set the wall time. Most of a channel run goes into restarting the
-time step after each 2 ns clock edge, about 20 time points an edge, and each time point costs a device
-evaluation of every transistor. The source and trim DACs therefore describe each group of equal units as
-one instance with `m` and `mult` (the latter scales the kit's mismatch to the group's area). With that,
-and with a second calibration added to it, a channel run went from about 31 to 17 CPU-minutes (the
-configuration runs of commits 9542091 and f1ae018), and a phase2 run alone at tt from 65 to 14 CPU-seconds. The
-block-level pulse benches run on the KLU solver, which took the residual bench from 125 to 83 CPU-seconds
-at tt; on the channel-level decks KLU needed four times the Newton iterations and is not used.
+The channel runs start first and set the wall time. About three quarters of a channel run's time points
+fall at the 250 kHz clock's edges, about 21 for each edge, even with the rest of the circuit idle, and each
+time point costs a device evaluation of every transistor, so the run's cost is set by its 2.6 ms and the
+clock. The source and trim DACs describe each group of equal units as one instance with `m` and `mult`
+(the latter scales the kit's mismatch to the group's area), which took a channel run from about 31 to 17
+CPU-minutes (the configuration runs of commits 9542091 and f1ae018). The block-level pulse benches run on
+the KLU solver, which took the residual bench from 125 to 83 CPU-seconds at tt; on the channel-level
+decks KLU needed four times the Newton iterations and is not used. The residual bench pulses every 94 us
+rather than 110 us.
