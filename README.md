@@ -29,10 +29,10 @@ phase. A VDDL monitor and a phase time-out force a safe state that the logic als
 ## Results
 
 These figures come from the configuration run of commit ea86262, `bash .ci/run` on a clean clone with an
-empty HOME and a copy of shared/ beside it. tt is tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c. The
-core (hold OTA, sample switch, hold capacitor, sink) is simulated from its extracted layout in every
-bench that holds it; the other blocks are schematics with estimated wire loads (signoff prints such rows
-as met on the schematic). Every row is met, the channel's configuration ends in `SIGNOFF PASS` with its
+empty HOME and a copy of shared/ beside it; the run of commit a8bf3e2 gave the same figures row by row.
+tt is tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c. The core (hold OTA, sample switch, hold
+capacitor, sink) is simulated from its extracted layout in every bench that holds it; the other blocks
+are schematics with estimated wire loads (signoff prints such rows as met on the schematic). Every row is met, the channel's configuration ends in `SIGNOFF PASS` with its
 three planted faults caught, and so does the core's own configuration.
 
 | row (bench) | limit | tt | ss | ff |
@@ -466,32 +466,33 @@ ngspice (`make tables`) at the three corners; the reason for each size is writte
 
 ## Run times
 
-The configuration run of commit ea86262 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
-nothing else running) took 27.3 minutes and 149.4 CPU-minutes (8868 s user and 94 s system), against the
-30 minutes aimed at and the 150 CPU-minutes allowed, so the margin is under 1 %. Its flow still found the
-pins' access points twice, in global and in detailed routing; detailed routing now takes them from the
-global router's database (`make flow` on the same design: 3.5 CPU-minutes against 5.5, with the same
-cells, slacks and violations), which brings the run to about 147.4 CPU-minutes. The same work took 107.5
-to 140.5 CPU-minutes in four runs of earlier commits (f1ae018 to 4783aeb) before the model, the logic's
-benches and the flow were added, so the machine's speed varies by about a third between runs. At 150
-CPU-minutes a 2-core machine needs about 75 of CI's 120 minutes.
+The configuration run of commit a8bf3e2 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
+nothing else running) took 23.4 minutes and 135.4 CPU-minutes (8031 s user and 91 s system), within the
+30 minutes aimed at and the 150 CPU-minutes allowed, and gave figures identical to those of commit ea86262
+(values.csv compared row by row). The run of commit ea86262 had taken 27.3 minutes and 149.4 CPU-minutes;
+its flow still found the pins' access points twice, in global and in detailed routing, and detailed
+routing now takes them from the global router's database (`make flow`: 3.5 CPU-minutes against 5.5, with
+the same cells, slacks and violations). The same work as before the model, the logic's benches and the
+flow took 107.5 to 140.5 CPU-minutes in four runs of earlier commits (f1ae018 to 4783aeb), so the
+machine's speed varies by about a third between runs and the margin is thin. At 150 CPU-minutes a 2-core
+machine needs about 75 of CI's 120 minutes.
 
 The CPU time of each bench below was read from /proc for every ngspice process every 3 s during the run
-of commit ea86262, by a sampling loop outside the project. A run shorter than 3 s is missed, so the
-short benches read low; the flow (5.5 CPU-minutes in that run), the Verilator and Icarus runs, DRC, LVS,
-extraction, the logic build and the Python parts of the model and the posts make up the rest.
+of commit a8bf3e2, by a sampling loop outside the project. A run shorter than 3 s is missed, so the
+short benches read low; the flow, the Verilator and Icarus runs, DRC, LVS, extraction, the logic build
+and the Python parts of the model and the posts make up the rest.
 
 | bench | runs seen | CPU-minutes | longest run, minutes |
 |---|---|---|---|
-| channel (2.6 ms with the logic) | 3 | 68.4 | 23.0 |
-| residual (20 samples at ss and three corners) | 23 | 24.3 | 1.2 |
-| supply (10 cases) | 30 | 12.0 | 0.7 |
-| forced (0.3 ms with the logic) | 3 | 10.5 | 3.6 |
-| codes | 3 | 6.4 | 2.3 |
-| phase2, and again under the planted stack fault | 18 | 4.8 | 0.4 |
-| model: block runs, transistor pulse, noise, mismatch copies, and again under its fault | 30 | 4.3 | 0.5 |
-| monitor | 6 | 2.5 | 0.5 |
-| window, droop (both configurations), settling, loop, comparator, trim, startup | 43 | 3.1 | 0.4 |
+| channel (2.6 ms with the logic) | 3 | 61.3 | 21.1 |
+| residual (20 samples at ss and three corners) | 23 | 24.7 | 1.2 |
+| supply (10 cases) | 30 | 9.6 | 0.5 |
+| forced (0.3 ms with the logic) | 3 | 9.0 | 3.1 |
+| codes | 3 | 5.7 | 2.0 |
+| phase2, and again under the planted stack fault | 18 | 4.2 | 0.3 |
+| model: block runs, transistor pulse, noise, mismatch copies, and again under its fault | 29 | 4.2 | 0.5 |
+| monitor | 6 | 2.1 | 0.5 |
+| droop (both configurations), window, settling, loop, comparator, trim | 41 | 3.3 | 0.4 |
 
 The channel runs start first and set the wall time. About three quarters of a channel run's time points
 fall at the 250 kHz clock's edges, about 21 for each edge, even with the rest of the circuit idle, and each
