@@ -29,14 +29,14 @@ VREF = 1.6
 
 # Electrode of the specification
 R_SERIES = 20e3
-# The supply switch's drop in phase 2 at full scale; SNK is held by the stack, so EA's exact level barely matters
-SUPPLY_SWITCH_DROP = 0.1
 
 # Phase-1 run: points taken just before an edge, and the make's end
 BEFORE = 20e-9
 SETTLED = 1e-6
 PEDESTAL_SETTLED = 0.5e-6
 GAP_SETTLED = 3.5e-6
+# EA is read this long after the phase-2 make, once its pad has settled
+PHASE2_SETTLED = 2.5e-6
 
 TRIM_CODES = list(range(-15, 16))
 MONTECARLO_COPIES = 10
@@ -61,6 +61,7 @@ class Parameters:
     make: float  # source charge lost into SNK while SOURCE_TO_SINK opens, C (negative)
     ea_phase1: float  # EA at the sample edge, V
     snk_gap: float  # SNK in the gap, V
+    ea_phase2: float  # EA averaged over phase 2, V
     # node block run
     gm: float  # sink gm_eff at the sampled current, S
     sink_vref: float  # sink current with SNK at VREF, A
@@ -136,8 +137,9 @@ def make_loss(p):
 
 def pad(p):
     """EA's pad charge left after cycle 21, in which EB goes to VREF and EA drains back through R_s:
-    Q = -C_EA * (V_EA,2 - VREF) * exp(-t_21 / (R_s C_EA))."""
-    return -p.c_ea * (phase2_ea(p) - VREF) * np.exp(-RETURN / (R_SERIES * p.c_ea))
+    Q = -C_EA * (V_EA,end - VREF) * exp(-t_21 / (R_s C_EA)), with EA at the end of phase 2."""
+    end = p.ea_phase2 - p.sampled * PHASE / (2 * C_DOUBLE_LAYER)
+    return -p.c_ea * (end - VREF) * np.exp(-RETURN / (R_SERIES * p.c_ea))
 
 
 def drain(p):
@@ -161,11 +163,6 @@ def trim_charge(p, code):
 def comparator_charge(p):
     """The comparator's offset as a charge on C_int: Q = C_int * V_off."""
     return p.c_int * p.offset
-
-
-def phase2_ea(p):
-    """EA in phase 2: VDDA less the supply switch, the series resistor and half the double layer's swing."""
-    return p.vdd - SUPPLY_SWITCH_DROP - p.sampled * R_SERIES + p.sampled * PHASE / (2 * C_DOUBLE_LAYER)
 
 
 TERMS = [
@@ -279,25 +276,31 @@ def one_edge(time, value, rising, what):
 
 
 def phase1_edges(wave):
-    need(wave, "time", "i_el", "v_ea", "v_src", "v_snk", "v_hold", "m_p1", "m_sample")
+    need(wave, "time", "i_el", "v_ea", "v_src", "v_snk", "v_hold", "m_p1", "m_sample", "m_p2")
     time = wave["time"]
     make = one_edge(time, wave["m_p1"], True, "SOURCE_TO_A")
     sample = one_edge(time, wave["m_sample"], False, "SAMPLE")
     end = one_edge(time, wave["m_p1"], False, "SOURCE_TO_A")
-    if not make + SETTLED < sample - BEFORE < end:
-        raise ModelError("the make, sample and phase-1 edges are out of order")
-    if time[-1] < end + GAP_SETTLED:
-        raise ModelError("the run stops before SNK has settled in the gap")
-    return make, sample, end
+    phase2 = one_edge(time, wave["m_p2"], True, "SUPPLY_TO_B")
+    if not make + SETTLED < sample - BEFORE < end < end + GAP_SETTLED < phase2:
+        raise ModelError("the make, sample, phase-1 and phase-2 edges are out of order")
+    if time[-1] < phase2 + PHASE2_SETTLED:
+        raise ModelError("the run stops before EA has settled in phase 2")
+    return make, sample, end, phase2
 
 
 def phase1_levels(wave):
-    """Sampled current and the HOLD, SNK and SRC levels at the sample edge, which the node run is set to."""
-    make, sample, end = phase1_edges(wave)
+    """Sampled current, the HOLD, SNK and SRC levels at the sample edge, SNK in the gap and EA in phase 2,
+    which the node run is set to."""
+    make, sample, end, phase2 = phase1_edges(wave)
     time, before = wave["time"], sample - BEFORE
+    sampled = at(time, wave["i_el"], before)
+    # EA falls with the double layer through phase 2; its mean lies at the phase's middle
+    ea_read = at(time, wave["v_ea"], phase2 + PHASE2_SETTLED)
     return {
         "snk_gap": at(time, wave["v_snk"], end + GAP_SETTLED),
-        "sampled": at(time, wave["i_el"], before),
+        "ea_phase2": ea_read + sampled * (PHASE2_SETTLED - PHASE / 2) / C_DOUBLE_LAYER,
+        "sampled": sampled,
         "hold": at(time, wave["v_hold"], before),
         "snk_sampled": at(time, wave["v_snk"], before),
         "src_sampled": at(time, wave["v_src"], before),
@@ -306,7 +309,7 @@ def phase1_levels(wave):
 
 def phase1_figures(wave, c_src, c_ea, source_conductance):
     """Pedestal, SRC's ramp and the charge lost at the phase-1 make, from the phase-1 block run."""
-    make, sample, _ = phase1_edges(wave)
+    make, sample, _, _ = phase1_edges(wave)
     time, src, ea = wave["time"], wave["v_src"], wave["v_ea"]
     figures = phase1_levels(wave)
     steady, before = make + SETTLED, sample - BEFORE
@@ -433,9 +436,8 @@ def block_parameters(folder, header, netlist, temperature, vdd, pad_capacitance=
     offset = offset_figure(simulate("bench/comparator.spice", folder, header, netlist))
     wave = read_run("bench/model/phase1.spice", folder, header, netlist, "phase1.txt", pad)
     levels = phase1_levels(wave)
-    ea = vdd - SUPPLY_SWITCH_DROP - levels["sampled"] * R_SERIES + levels["sampled"] * PHASE / (2 * C_DOUBLE_LAYER)
     settings = (("v_hold", levels["hold"]), ("v_snk", levels["snk_sampled"]), ("v_snk_gap", levels["snk_gap"]),
-                ("v_src", levels["src_sampled"]), ("v_ea2", ea))
+                ("v_src", levels["src_sampled"]), ("v_ea2", levels["ea_phase2"]))
     nodes = node_figures(simulate("bench/model/nodes.spice", folder, header, netlist,
                                   pad + tuple((name, f"{value:.9g}") for name, value in settings)))
     held = (("v_hold", f"{levels['hold']:.9g}"), ("v_snk_gap", f"{levels['snk_gap']:.9g}"))

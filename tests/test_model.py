@@ -17,7 +17,7 @@ def parameters(**changes):
     """A full-scale pulse with round figures; every term is zero unless a test sets its parameter."""
     base = dict(
         temperature=300.0, vdd=5.0, sampled=I_FULL, hold=1.75, pedestal=0.0, snk_sampled=1.6, src_acquire=1.66,
-        src_sampled=1.66, src_slope=0.0, make=0.0, ea_phase1=3.0, gm=GM, sink_vref=I_FULL, sink_sampled=I_FULL,
+        src_sampled=1.66, src_slope=0.0, make=0.0, ea_phase1=3.0, ea_phase2=3.7, gm=GM, sink_vref=I_FULL, sink_sampled=I_FULL,
         source_conductance=0.0, c_src=0.1e-12, c_hold=5e-12, c_int=20e-12, c_ea=1e-12, c_drain=0.03e-12,
         phase2_current=I_FULL, snk_gap=1.65, drain_gap=4.8, drain_phase2=4.8, leak=0.0,
         trim={code: code * STEP for code in model.TRIM_CODES}, length1=0.0, length2=0.0, offset=0.0,
@@ -58,7 +58,8 @@ def test_pad_drains_back_in_cycle_21():
     # 20 kohm on 1 pF is 20 ns, so 4 us leaves nothing; a 200 nF pad would keep exp(-1)
     assert abs(model.pad(parameters())) < 1e-20
     slow = parameters(c_ea=0.2e-9)
-    assert model.pad(slow) == pytest.approx(-0.2e-9 * (model.phase2_ea(slow) - 1.6) * np.exp(-1), rel=1e-6)
+    end = 3.7 - I_FULL * 32e-6 / (2 * 15e-9)
+    assert model.pad(slow) == pytest.approx(-0.2e-9 * (end - 1.6) * np.exp(-1), rel=1e-6)
 
 
 # signs
@@ -135,17 +136,18 @@ def test_range_share():
 # block-run outputs
 
 def phase1_wave(deficit=10e-9, pedestal=0.2e-3):
-    """Acquire, a make at 4 us after which the electrode gets nothing for `deficit`, a sample edge at 34 us and
-    the end of phase 1 at 36 us."""
-    time = np.linspace(0, 40e-6, 40001)
+    """Acquire, a make at 4 us after which the electrode gets nothing for `deficit`, a sample edge at 34 us,
+    the end of phase 1 at 36 us and phase 2 from 40 us, with EA at 3.6 V there."""
+    time = np.linspace(0, 43e-6, 43001)
     make, sample = 4e-6, 34e-6
     current = np.where(time >= make + deficit, I_FULL, 0.0)
     hold = 1.75 + np.where(time > sample + 50e-9, pedestal, 0.0)
     control = np.where((time > make) & (time < 36e-6), 5.0, 0.0)
     sampling = np.where(time > sample, 0.0, 5.0)
-    flat = np.full_like(time, 3.0)
-    return {"time": time, "i_el": current, "v_ea": flat, "v_src": flat, "v_snk": np.full_like(time, 1.6),
-            "v_hold": hold, "m_p1": control, "m_sample": sampling}
+    phase2 = np.where(time > 40e-6, 5.0, 0.0)
+    ea = np.where(time > 40e-6, 3.6, 3.0)
+    return {"time": time, "i_el": current, "v_ea": ea, "v_src": np.full_like(time, 3.0), "v_snk": np.full_like(time, 1.6),
+            "v_hold": hold, "m_p1": control, "m_sample": sampling, "m_p2": phase2}
 
 
 def test_phase1_make_and_pedestal():
@@ -153,6 +155,8 @@ def test_phase1_make_and_pedestal():
     assert found["make"] == pytest.approx(-I_FULL * 10e-9, rel=0.02)
     assert found["pedestal"] == pytest.approx(0.2e-3)
     assert found["sampled"] == pytest.approx(I_FULL)
+    # EA read 2.5 us into phase 2, moved to the phase's middle along the double layer's ramp
+    assert found["ea_phase2"] == pytest.approx(3.6 + I_FULL * (2.5e-6 - 16e-6) / 15e-9)
     doubled = model.phase1_figures(phase1_wave(deficit=20e-9), c_src=0.3e-12, c_ea=1e-12, source_conductance=0.0)
     assert doubled["make"] == pytest.approx(2 * found["make"], rel=0.02)
 
@@ -160,6 +164,10 @@ def test_phase1_make_and_pedestal():
 def test_phase1_needs_its_edges():
     wave = phase1_wave()
     wave["m_sample"] = 5.0 - wave["m_sample"]  # sample rises instead of falling
+    with pytest.raises(ModelError):
+        model.phase1_figures(wave, 0.3e-12, 1e-12, 0.0)
+    wave = phase1_wave()
+    wave["m_p2"] = np.zeros_like(wave["time"])  # no phase 2
     with pytest.raises(ModelError):
         model.phase1_figures(wave, 0.3e-12, 1e-12, 0.0)
     wave = phase1_wave()
