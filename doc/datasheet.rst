@@ -375,7 +375,7 @@ Curves
 
 .. figure:: model_montecarlo.png
 
-   Untrimmed and calibrated charge of 1,000 model samples at 4.5 V (`make montecarlo`, commit ea86262).
+   Untrimmed and calibrated charge of 1,000 model samples at 4.5 V (`make montecarlo`, commit 3c5cac9).
 
 .. figure:: core_layout.png
 

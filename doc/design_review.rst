@@ -67,7 +67,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - serious
      - The model carries these terms, each with its parameter from a block run.
      - model_agreement row; pad-capacitance doubling target (`make pad_doubling`)
-     - Fixed. The model carries the pedestal, droop, finite gain, phase-2 path, make loss, SRC node, source drift, EA pad, stack drain and edge skew, with the comparator offset and trim quantisation in its calibration, each from a block run of the same corner. It differs from a transistor pulse at trim -3 by -0.061 pC at tt (model, config). With 2 pF pads the transistors move by +0.21 pC and the model by +0.07 pC, so the error grows to -0.20 pC (`make pad_doubling`, commit ea86262).
+     - Fixed. The model carries the pedestal, droop, finite gain, phase-2 path, make loss, SRC node, source drift, EA pad, stack drain and edge skew, with the comparator offset and trim quantisation in its calibration, each from a block run of the same corner. It differs from a transistor pulse at trim -3 by -0.064 pC at tt (model, config). With 2 pF pads the transistors move by +0.21 pC and the model by +0.07 pC, so the error grows to -0.20 pC (`make pad_doubling`, commit 3c5cac9).
    * - R8
      - The charge budget was summed low and left out comparator offset and SRC and SNK node charge.
      - minor

@@ -316,27 +316,27 @@ the pedestal and droop that the integrate window sees, turns the comparator's of
 (C_int V_off), and runs the SAR of the logic on it; the trim it finds is applied with the trim DAC's own
 current at that code, which gives the quantisation. kT/C on the hold capacitor is printed beside them.
 
-The model's terms, in pC per full-scale pulse at trim 0 (model bench, commit ea86262):
+The model's terms, in pC per full-scale pulse at trim 0 (model bench, commit 3c5cac9):
 
 | term | tt | ss | ff |
 |---|---|---|---|
 | sample pedestal | -0.391 | -0.315 | -0.480 |
 | droop from leakage | 0.000 | 0.000 | 0.002 |
 | sink at its sampling level against VREF | -0.010 | -0.010 | -0.003 |
-| phase-2 path against the sink at VREF | -0.019 | -0.017 | -0.023 |
+| phase-2 path against the sink at VREF | -0.019 | -0.017 | -0.024 |
 | make loss | -0.342 | -0.342 | -0.305 |
 | SRC node over phase 1 | -0.506 | -0.544 | -0.501 |
 | source drift in phase 1 | +0.042 | +0.063 | +0.032 |
 | EA pad after the return | 0.000 | 0.000 | 0.000 |
-| stack drain onto EA | +0.122 | +0.148 | +0.130 |
+| stack drain onto EA | +0.120 | +0.146 | +0.127 |
 | edge skew | +0.100 | +0.119 | +0.090 |
-| untrimmed, sum of the terms | -1.004 | -0.897 | -1.058 |
+| untrimmed, sum of the terms | -1.006 | -0.899 | -1.061 |
 
 The bench then runs one full-scale pulse on transistors with the trim register at -3, from the block
-fixture's acquire state, and prints the model less the transistors: -0.061 pC at typical (3.243 pC
+fixture's acquire state, and prints the model less the transistors: -0.064 pC at typical (3.240 pC
 against 3.304 pC), against the specification's 2 pC. With each contact's pad doubled to 2 pF (`make
-pad_doubling`, commit ea86262) the transistors move by +0.21 pC to 3.514 pC and the model by +0.07 pC to
-3.313 pC, so the model follows the pad in sign and the error grows to -0.20 pC. The cycle-21 return
+pad_doubling`, commit 3c5cac9) the transistors move by +0.21 pC to 3.514 pC and the model by +0.07 pC to
+3.310 pC, so the model follows the pad in sign and the error grows to -0.20 pC. The cycle-21 return
 takes EA's pad charge back through the electrode, so doubling the pad barely moves either; the part the
 model misses comes with the pad's charging at the edges of the two phases.
 
@@ -366,7 +366,7 @@ also checks that every res_high_po contributes noise.
 | ff | 0.308 | 0.051 | 0.312 | 80.5 |
 
 The source DAC's reference device gives 81 to 88 % of the variance and the res_high_po resistors 5 to
-8 % (model bench, commit ea86262). Three sigma is 0.80 to 0.94 pC.
+8 % (model bench, commit 3c5cac9). Three sigma is 0.80 to 0.94 pC.
 
 ### Model Monte Carlo
 
@@ -375,8 +375,8 @@ runs of ten copies with the kit's mismatch switched on: the source DAC's full-sc
 current at each code (from its bits), the comparator's offset and the sample pedestal of a hold loop. It
 then draws 1,000 samples together from the normal distribution that the ten copies span (seed 1), adds
 the .noise estimate as a random charge, and counts the samples whose calibrated charge is within 10 pC
-and whose untrimmed charge lies within 80 % of the trim range. `make montecarlo` (commit ea86262) gave a
-yield of 100 %: untrimmed -0.922 to -0.863 pC, calibrated -1.750 to -0.010 pC (the spread is the noise
+and whose untrimmed charge lies within 80 % of the trim range. `make montecarlo` (commit 3c5cac9) gave a
+yield of 100 %: untrimmed -0.925 to -0.867 pC, calibrated -1.753 to -0.013 pC (the spread is the noise
 estimate), and trim 0 in every sample. The copies' pedestals lie between 0.147 and 0.152 mV, so mismatch
 moves the model's untrimmed charge by a few hundredths of a pC, while the residual bench's 20 transistor
 samples at ss spread by about 0.4 pC. The model's mismatch covers the terms named above and no others
@@ -414,7 +414,7 @@ routed design with both corners' Liberty and a 5 % derate:
 The slow corner is the kit's 1.60 V view at -40 C, because at this supply the cells are slower cold than
 hot, and the fast one its 1.95 V view at -40 C, the fastest there is. Setup is limited by the 20 ns bound
 on the asynchronous and quasi-static inputs, and hold by RST_N's synchroniser at the fast corner. These
-figures come from `make flow` on commit ea86262 (5.5 CPU-minutes on one thread).
+figures come from `make flow` on commit a8bf3e2 (3.5 CPU-minutes on one thread).
 
 ## Studies outside CI
 
