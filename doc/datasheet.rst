@@ -8,8 +8,8 @@ with its gate held on a 5 pF MIM capacitor. A start-up calibration measures what
 droop still leave and trims it with a small sink-phase DAC. After calibration a full-scale pulse leaves
 under 1 pC on the electrode at every corner.
 
-All figures in this sheet come from the configuration run of commit ea86262 (`bash .ci/run` on a clean clone) unless a row says otherwise. The source column tells
-whether a figure comes from the extracted layout of the core (hold OTA, sample switch, hold capacitor
+All figures in this sheet come from the configuration run of commit 74fdc6f (`bash .ci/run` on a clean
+clone) unless a row says otherwise. The source column tells whether a figure comes from the extracted layout of the core (hold OTA, sample switch, hold capacitor
 and sink, with the other blocks as schematics), from the schematic alone, or from the charge model.
 
 Block diagram
@@ -251,14 +251,14 @@ Electrical characteristics
      - model (model)
    * - Unbalanced charge after calibration, model
      - -1.06
-     - -1
-     - -0.897
+     - -1.01
+     - -0.899
      - pC
      - model (model)
    * - Model less transistors, full-scale pulse at trim -3
-     - -0.0614
-     - -0.0614
-     - -0.0614
+     - -0.0639
+     - -0.0639
+     - -0.0639
      - pC
      - model and extracted core (model)
    * - Model Monte Carlo yield, 1,000 samples at 4.5 V
@@ -371,7 +371,7 @@ Curves
 .. figure:: charge_vs_code.png
 
    Net charge of a pulse against its code at the three corners, from the codes and channel benches of
-   the configuration run of commit ea86262 (`make datasheet_plots`).
+   the configuration run of commit 74fdc6f (`make datasheet_plots`).
 
 .. figure:: model_montecarlo.png
 

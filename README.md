@@ -28,8 +28,8 @@ phase. A VDDL monitor and a phase time-out force a safe state that the logic als
 
 ## Results
 
-These figures come from the configuration run of commit ea86262, `bash .ci/run` on a clean clone with an
-empty HOME and a copy of shared/ beside it; the run of commit a8bf3e2 gave the same figures row by row.
+These figures come from the configuration run of commit 74fdc6f, `bash .ci/run` on a clean clone with an
+empty HOME and a copy of shared/ beside it.
 tt is tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c. The core (hold OTA, sample switch, hold
 capacitor, sink) is simulated from its extracted layout in every bench that holds it; the other blocks
 are schematics with estimated wire loads (signoff prints such rows as met on the schematic). Every row is met, the channel's configuration ends in `SIGNOFF PASS` with its
@@ -91,9 +91,9 @@ three planted faults caught, and so does the core's own configuration.
 | electrode current once drained, VDDL held low or clock stopped (supply) | within 10 nA | -3.49 to 1.33 nA | -4.68 to 2.08 nA | -2.91 to 0.718 nA |
 | monitor falling threshold less the shifter's lowest VDDL, 4.5 and 5.5 V (monitor) | at least 0.03 V | 0.41 to 0.415 V | 0.325 to 0.331 V | 0.517 to 0.526 V |
 | monitor rising threshold, 4.5 and 5.5 V (monitor) | at most 1.6 V | 1.51 to 1.53 V | 1.52 to 1.54 V | 1.5 to 1.51 V |
-| model less transistors, full-scale pulse at trim -3 (model) | within 2 pC at tt | -0.0614 pC | - | - |
-| the model's unbalanced charge after its calibration (model) | within 10 pC | -1 pC | -0.897 pC | -1.06 pC |
-| the model's untrimmed charge in the trim range (model) | at most 80 % at tt | 4.66 % | - | - |
+| model less transistors, full-scale pulse at trim -3 (model) | within 2 pC at tt | -0.0639 pC | - | - |
+| the model's unbalanced charge after its calibration (model) | within 10 pC | -1.01 pC | -0.899 pC | -1.06 pC |
+| the model's untrimmed charge in the trim range (model) | at most 80 % at tt | 4.68 % | - | - |
 | charge noise per pulse, estimate from .noise (model) | at most 1 pC rms, stretch | 0.288 pC | 0.268 pC | 0.312 pC |
 | model Monte Carlo yield, 1,000 samples at 4.5 V (model) | at least 99 %, stretch | 100 % | - | - |
 | logic bench failures (logic) | 0 | 0 | - | - |
@@ -302,7 +302,7 @@ so the core is the extracted one, and takes every parameter from those runs:
 
 | block run (bench/model/) | what it gives |
 |---|---|
-| phase1: acquire, phase 1 and the gap of a full-scale pulse on the block fixture, trim off | sampled current, HOLD and its pedestal, SNK at the sample edge and in the gap, SRC's levels and ramp, the charge lost into SNK at the make |
+| phase1: acquire, phase 1, the gap and the first 3 us of phase 2 of a full-scale pulse on the block fixture, trim off | sampled current, HOLD and its pedestal, SNK at the sample edge and in the gap, EA in phase 2, SRC's levels and ramp, the charge lost into SNK at the make |
 | nodes: operating points and 100 kHz small-signal runs with HOLD, SNK, SRC, EA and INT driven | gm_eff, the sink at VREF and at its sampling level, the source's output conductance, C_SRC, C_HOLD, C_EA, C_DRAIN, C_int, the phase-2 current out of EA, the stack's drain in the gap and in phase 2, the trim current of all 31 codes in phase 2 |
 | leak: the held core at gmin 1e-15 | leakage of HOLD |
 | edges: the phase-1 and phase-2 shifters into the bridge's switch gates | the two phases' switch times |
@@ -453,46 +453,48 @@ sink's own mismatch, so what is left is the unseen terms of the charge table, wh
 |---|---|
 | circuit/ | one block a file: leaf blocks, the core, the logic interface (bucbal_digital) and the channel |
 | rtl/ | the logic in SystemVerilog and the d_cosim wrapper |
-| bench/ | one ngspice deck a bench, and the fixtures and static controls that the benches share |
-| bucbal/ | gm/ID tables and their generator, the charge measurement, the charge terms, plots |
+| bench/ | one ngspice deck a bench, and the fixtures and static controls that the benches share; bench/model/ holds the model's block runs and bench/logic/ the logic bench and the reset test |
+| bucbal/ | gm/ID tables and their generator, the charge measurement, the charge terms, the charge model and its .noise estimate, plots |
 | layout/ | the script that draws the core |
+| flow/ | the logic's run through the stock OpenROAD flow and its final timing |
 | signoff/ | the configurations that CI runs, the locked limits and the pending list |
-| studies/ | configurations run outside CI: corner crossings, charge terms, channel mismatch |
-| tests/ | tests of the charge measurement and the charge terms; planted faults |
-| doc/ | design review, design failures, plots |
+| studies/ | configurations run outside CI: corner crossings, charge terms, channel mismatch, model Monte Carlo, pad doubling |
+| tests/ | tests of the charge measurement, the charge terms, the model and the noise estimate; planted faults |
+| doc/ | datasheet, design review, design failures, corner crossings, plots |
 
 Every device is sized from the gm/ID tables in `bucbal/tables/`, which `bucbal/gmid.py` generates with
 ngspice (`make tables`) at the three corners; the reason for each size is written beside the device.
 
 ## Run times
 
-The configuration run of commit a8bf3e2 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
-nothing else running) took 23.4 minutes and 135.4 CPU-minutes (8031 s user and 91 s system), within the
-30 minutes aimed at and the 150 CPU-minutes allowed, and gave figures identical to those of commit ea86262
-(values.csv compared row by row). The run of commit ea86262 had taken 27.3 minutes and 149.4 CPU-minutes;
-its flow still found the pins' access points twice, in global and in detailed routing, and detailed
-routing now takes them from the global router's database (`make flow`: 3.5 CPU-minutes against 5.5, with
-the same cells, slacks and violations). The same work as before the model, the logic's benches and the
-flow took 107.5 to 140.5 CPU-minutes in four runs of earlier commits (f1ae018 to 4783aeb), so the
-machine's speed varies by about a third between runs and the margin is thin. At 150 CPU-minutes a 2-core
-machine needs about 75 of CI's 120 minutes.
+The configuration run of commit 74fdc6f (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
+nothing else running) took 25.2 minutes and 139.7 CPU-minutes (8288 s user and 91 s system), within the
+30 minutes aimed at and the 150 CPU-minutes allowed. Two earlier runs of this work took 23.4 minutes and
+135.4 CPU-minutes (commit a8bf3e2, the same figures but the model's, which then took EA's phase-2 level
+from a typed switch drop) and 27.3 minutes and 149.4 CPU-minutes (commit ea86262, whose flow still found
+the pins' access points twice, in global and in detailed routing; detailed routing now takes them from
+the global router's database, and `make flow` went from 5.5 to 3.5 CPU-minutes with the same cells,
+slacks and violations). The same work as before the model, the logic's benches and the flow took 107.5
+to 140.5 CPU-minutes in four runs of earlier commits (f1ae018 to 4783aeb), so the machine's speed varies
+by about a third between runs and the margin is thin. At 150 CPU-minutes a 2-core machine needs about 75
+of CI's 120 minutes.
 
 The CPU time of each bench below was read from /proc for every ngspice process every 3 s during the run
-of commit a8bf3e2, by a sampling loop outside the project. A run shorter than 3 s is missed, so the
+of commit 74fdc6f, by a sampling loop outside the project. A run shorter than 3 s is missed, so the
 short benches read low; the flow, the Verilator and Icarus runs, DRC, LVS, extraction, the logic build
 and the Python parts of the model and the posts make up the rest.
 
 | bench | runs seen | CPU-minutes | longest run, minutes |
 |---|---|---|---|
-| channel (2.6 ms with the logic) | 3 | 61.3 | 21.1 |
-| residual (20 samples at ss and three corners) | 23 | 24.7 | 1.2 |
-| supply (10 cases) | 30 | 9.6 | 0.5 |
-| forced (0.3 ms with the logic) | 3 | 9.0 | 3.1 |
-| codes | 3 | 5.7 | 2.0 |
-| phase2, and again under the planted stack fault | 18 | 4.2 | 0.3 |
-| model: block runs, transistor pulse, noise, mismatch copies, and again under its fault | 29 | 4.2 | 0.5 |
-| monitor | 6 | 2.1 | 0.5 |
-| droop (both configurations), window, settling, loop, comparator, trim | 41 | 3.3 | 0.4 |
+| channel (2.6 ms with the logic) | 3 | 63.7 | 21.5 |
+| residual (20 samples at ss and three corners) | 23 | 26.5 | 1.3 |
+| supply (10 cases) | 30 | 10.1 | 0.6 |
+| forced (0.3 ms with the logic) | 3 | 8.4 | 3.0 |
+| codes | 3 | 5.8 | 2.1 |
+| phase2, and again under the planted stack fault | 18 | 4.3 | 0.3 |
+| model: block runs, transistor pulse, noise, mismatch copies, and again under its fault | 30 | 3.7 | 0.4 |
+| monitor | 6 | 2.6 | 0.5 |
+| droop (both configurations), window, settling, comparator, loop, trim, startup | 46 | 3.2 | 0.3 |
 
 The channel runs start first and set the wall time. About three quarters of a channel run's time points
 fall at the 250 kHz clock's edges, about 21 for each edge, even with the rest of the circuit idle, and each
