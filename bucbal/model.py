@@ -249,23 +249,27 @@ def deck_text(name, header, netlist, params=()):
     return "\n".join([f"model run of {name}", f".include {header}", f".include {netlist}", *body[:end], *extra, ".end", ""])
 
 
-def simulate(name, folder, header, netlist, params=(), extra_lines=()):
-    """Run one deck in folder; the log is returned. A failed run raises."""
-    folder.mkdir(parents=True, exist_ok=True)
-    stem = Path(name).stem
-    text = deck_text(name, header, netlist, params)
-    if extra_lines:
-        text = text.replace(f".include {netlist}\n", f".include {netlist}\n" + "\n".join(extra_lines) + "\n", 1)
-    deck = folder / f"{stem}.spice"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+def run_deck(deck):
+    """Run a deck that is written already, in its own folder; the log is returned. A failed run raises."""
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, timeout=1800)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{deck}: ngspice took more than 30 minutes") from None
     log = done.stdout + done.stderr
-    (folder / f"{stem}.log").write_text(log)
+    deck.with_suffix(".log").write_text(log)
     if done.returncode != 0:
         raise ModelError(f"{deck}: ngspice ended with code {done.returncode}")
     if found := ERROR.search(log):
-        raise ModelError(f"{deck}: ngspice printed {found[0]!r}; see {stem}.log")
+        raise ModelError(f"{deck}: ngspice printed {found[0]!r}; see {deck.with_suffix('.log').name}")
     return log
+
+
+def simulate(name, folder, header, netlist, params=()):
+    """Run one of the project's decks in folder with the run's models and cells; the log is returned."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{Path(name).stem}.spice"
+    deck.write_text(deck_text(name, header, netlist, params))
+    return run_deck(deck)
 
 
 def one_edge(time, value, rising, what):
@@ -617,12 +621,7 @@ def run_mismatch(folder, header, netlist, copies, base):
         deck = folder / f"{name}.spice"
         deck.write_text("\n".join([title, f".include {header}", ".param MC_MM_SWITCH=1", f".include {netlist}", rest, levels,
                                    ".end", ""]))
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-        text = done.stdout + done.stderr
-        (folder / f"{name}.log").write_text(text)
-        if done.returncode != 0 or ERROR.search(text):
-            raise ModelError(f"{deck}: the mismatch run failed; see {name}.log")
-        log += text
+        log += run_deck(deck)
     return mismatch_samples(log, copies)
 
 

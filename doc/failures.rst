@@ -251,12 +251,16 @@ A CAL during a pulse
    the same request at idle or together with a trigger was kept. The pulse now keeps it, and the
    calibration starts once the pulse is over (logic bench, case cal_in_pulse).
 
-Second operating point of the phase-2 path
-   The model's node run first let SNK float in its gap and phase-2 operating points. At ss, and at tt with
-   the planted break-delay fault, the solver found a second solution with SNK at 0.18 to 0.34 V and the
-   stack half off, which a pulse never reaches, and the phase-2 current came out 30 uA low. A nodeset
-   helped at tt and not at ss. The node run now holds SNK at the level that the stack reached in the gap
-   of the phase-1 block run, and adds the current that SNK's source supplies to what EA gives.
+Wrong phase-2 operating point in the model's node run
+   The model's node run first let SNK float in its phase-2 operating point, solved at a gmin of 1e-15 so
+   that HOLD's leakage could be read in the same run. At ss, and at tt with the planted break-delay fault,
+   the solver returned SNK at 0.18 to 0.34 V with LOWER near 1.2 V and the stack off, a state that a
+   pulse never reaches, and the phase-2 current came out 30 uA low. A nodeset on SNK helped at tt and not
+   at ss, and holding SNK at the level that the stack reached in the gap of the phase-1 block run did not
+   help either while gmin stayed at 1e-15. At the default gmin the same run gave the stack's own state.
+   The leakage now has a deck of its own (the held core alone, at 1e-15), and the node run stays at the
+   default gmin. It still holds SNK at its gap level and adds the current that SNK's source supplies to
+   what EA gives; whether SNK left free would now solve right at every corner was not tried.
 
 Sampled noise read at HOLD
    The first charge-noise estimate integrated the noise of HOLD itself, about 500 uV, most of it OTA and

@@ -342,9 +342,11 @@ model misses comes with the pad's charging at the edges of the two phases.
 
 The planted fault `tests/faults/break_delay_capacitor.patch` draws the source-to-sink switch's break-delay
 capacitor 70 by 70 um instead of 7 by 7 um. The switch then stays closed for about 1 us after the
-phase-1 make, and the model's make term goes to -39.4 pC and its untrimmed charge to -40.1 pC, 189 % of
-the trim range, so the model row model_untrimmed_range fails. The transistor pulse follows it
-(-35.76 pC at trim -3, model -35.89 pC).
+phase-1 make, the model's untrimmed charge goes to 188.7 % of the trim range, and the model row
+model_untrimmed_range fails (fault check of the configuration run of commit 20c81b2). In a model run at
+tt on a copy with the patch, made while the model was being built (before commit ea86262), the make term
+went to -39.4 pC and the untrimmed charge to -40.1 pC, and the transistor pulse followed it (-35.76 pC at
+trim -3, model -35.89 pC).
 
 ### Charge noise
 
@@ -397,7 +399,8 @@ and reset in every state. It prints failures = 0. The reset test (`bench/logic/r
 `make reset_test`) reads all 24 outputs in both halves of every cycle through reset, its release, a
 start-up calibration, a pulse, CAL, TRIM_LOAD and a force, and prints unknown_outputs = 0. The planted
 fault `tests/faults/sar_sign_ignored.patch` makes the SAR keep a trial whenever the comparator reads high,
-whatever the sign, and the bench then counts 26,044 mismatches.
+whatever the sign, and the bench then counts 26,628 mismatches (fault check of the configuration run of
+commit 20c81b2).
 
 `flow/run_flow.sh` (`make flow`) takes the logic through the kit's stock OpenROAD flow scripts on
 sky130_fd_sc_hd, with Yosys reading the SystemVerilog through its built-in read_slang, and times the
