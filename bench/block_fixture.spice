@@ -86,7 +86,6 @@ cpad_a ea 0 {pad}
 cpad_b eb 0 {pad}
 
 * estimated wire loads, as in the channel
-cwire_hold hold 0 20f
 cwire_snk snk 0 60f
 cwire_src src 0 60f
 cwire_ea ea 0 80f

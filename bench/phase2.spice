@@ -128,7 +128,6 @@ cpad_a ea 0 1p
 cpad_b eb 0 1p
 
 * estimated wire loads
-cwire_hold hold 0 20f
 cwire_snk snk 0 60f
 cwire_src src 0 60f
 cwire_ea ea 0 80f

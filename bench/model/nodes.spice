@@ -74,7 +74,6 @@ xintegrator vdda 0 vref snk int 0 high 0 high bucbal_integrator
 * electrode pads and the wire loads of the block fixture
 veb eb 0 {vdd}
 cpad_a ea 0 {pad}
-cwire_hold hold 0 20f
 cwire_snk snk 0 60f
 cwire_src src 0 60f
 cwire_ea ea 0 80f

@@ -340,7 +340,7 @@ pad_doubling`, commit 3c5cac9) the transistors move by +0.21 pC to 3.514 pC and 
 takes EA's pad charge back through the electrode, so doubling the pad barely moves either; the part the
 model misses comes with the pad's charging at the edges of the two phases.
 
-The planted fault `tests/faults/break_delay_capacitor.patch` draws the source-to-sink switch's break-delay
+The planted fault `tests/cases/faults/break_delay_capacitor.patch` draws the source-to-sink switch's break-delay
 capacitor 70 by 70 um instead of 7 by 7 um. The switch then stays closed for about 1 us after the
 phase-1 make, the model's untrimmed charge goes to 188.7 % of the trim range, and the model row
 model_untrimmed_range fails (fault check of the configuration run of commit 20c81b2). In a model run at
@@ -398,7 +398,7 @@ pulse and a calibration and at idle, the remove cap at codes 1 to 4, 8, 64 and 1
 and reset in every state. It prints failures = 0. The reset test (`bench/logic/reset_tb.sv`, Icarus,
 `make reset_test`) reads all 24 outputs in both halves of every cycle through reset, its release, a
 start-up calibration, a pulse, CAL, TRIM_LOAD and a force, and prints unknown_outputs = 0. The planted
-fault `tests/faults/sar_sign_ignored.patch` makes the SAR keep a trial whenever the comparator reads high,
+fault `tests/cases/faults/sar_sign_ignored.patch` makes the SAR keep a trial whenever the comparator reads high,
 whatever the sign, and the bench then counts 26,628 mismatches (fault check of the configuration run of
 commit 20c81b2).
 
