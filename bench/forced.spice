@@ -9,7 +9,7 @@ Bucbal forced states and trim cap: a trigger at AMP 0, a capped trim at code 1, 
 .include bench/fixture.spice
 
 .param t_zero=40u t_load=70u t_code1=90u t_last=200u t_sag1=242u
-.csparam t_phase1_sag={t_sag1}
+.csparam t_phase1_sag={t_sag1} vdd={vdd}
 vtrig trig_drive 0 pwl(0 0 {t_zero} 0 {t_zero+2n} {vddl} {t_zero+8u} {vddl} {t_zero+8u+2n} 0
 + {t_code1} 0 {t_code1+2n} {vddl} {t_code1+8u} {vddl} {t_code1+8u+2n} 0
 + {t_last} 0 {t_last+2n} {vddl} {t_last+8u} {vddl} {t_last+8u+2n} 0)
@@ -38,6 +38,7 @@ set num_threads=1
 * 0.09 pC of the double layer's (codes bench, tt), as in the channel bench.
 set xtrtol=2
 save i(vsense) v(dl) v(eb) v(xchan.source_to_a_h) v(xchan.supply_to_b_h) v(xchan.short_open_h) v(fault)
++ v(xchan.a_to_sink_h)
 tran 50n 300u 0 0.5u
 
 * FAULT before the sag, and the pulse that meets it
@@ -51,6 +52,25 @@ let short_after_phase1_sag_us = (short_close - t_phase1_sag) * 1e6
 let phase2_after_phase1_sag = phase2_peak gt 2.5
 let fault_after_phase1_sag = fault_end gt bit
 print fault_before_sag short_after_phase1_sag_us phase2_after_phase1_sag fault_after_phase1_sag
+
+* Bridge and short held open once forced, until the end of the run; each control's window opens
+* where it is first below 2 % of VDDA after the sag.
+let low = 0.02*vdd
+let reclose_v = 0
+foreach control source_to_a_h supply_to_b_h a_to_sink_h short_open_h
+  meas tran level_at find v(xchan.$control) at=$&t_phase1_sag
+  if level_at gt low
+    meas tran t_low when v(xchan.$control)=$&low fall=1 from=$&t_phase1_sag
+  else
+    let t_low = t_phase1_sag
+  end
+  meas tran level_max max v(xchan.$control) from=$&t_low to=300u
+  if level_max gt reclose_v
+    let reclose_v = level_max
+  end
+end
+let phase1_sag_reclose_frac = reclose_v/vdd
+print phase1_sag_reclose_frac
 
 let i_el = i(vsense)
 let v_dl = v(dl) - v(eb)

@@ -7,6 +7,7 @@ Bucbal VDDL monitor thresholds against the lowest VDDL that the level shifter wo
 
 .include circuit/bucbal_supply_monitor.spice
 .include circuit/bucbal_level_up.spice
+.include circuit/bucbal_bias.spice
 
 * supplies and reference
 vvdda vdda 0 {vdd}
@@ -16,7 +17,13 @@ rvref vref_source vref 10k
 * monitor under a slow VDDL ramp
 vvddl vddl 0 pwl(0 {sweep_low} {settle} {sweep_low} {settle+ramp} {sweep_high} {settle+ramp+settle} {sweep_high}
 + {settle+2*ramp+settle} {sweep_low})
-xmonitor vdda 0 vddl vref vdda force bucbal_supply_monitor
+xmonitor vdda 0 vddl vref itimer vdda 0 0 force bucbal_supply_monitor
+
+* timer bias for the default force
+iibias vdda ibias 1u
+ribias vdda ibias 1g
+xbias vdda 0 ibias iota isink isource itrim icomp istack itimer bucbal_bias
+xtimer_load itimer itimer vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 cforce force 0 0.5p
 
 * shifter, force input low

@@ -7,8 +7,8 @@ xdigital VDDL VSS CLK RST_N TRIG AMP0 AMP1 AMP2 AMP3 AMP4 AMP5 AMP6 CAL TRIM_LOA
 + SOURCE_ON0_L SOURCE_ON1_L SOURCE_ON2_L SOURCE_ON3_L SOURCE_ON4_L SOURCE_ON5_L SOURCE_ON6_L SINK_ON_L OTA_ON_L SAMPLE_L SOURCE_TO_A_L B_TO_SINK_L SUPPLY_TO_B_L A_TO_SINK_L SHORT_OPEN_L SOURCE_TO_SINK_L DUMP_L REPLICA_L MAG0_L MAG1_L MAG2_L MAG3_L ADD_L REMOVE_L INTEGRATE_L RESET_L COMPARATOR_ON_L STROBE_L
 + BUSY CAL_DONE MISSED FAULT TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 TRIM_OUT4 bucbal_digital
 
-* safety shifters, forced while VDDL is low or a phase has run too long
-xmonitor VDDA VSS VDDL VREF EXPIRED_B FORCE bucbal_supply_monitor
+* safety shifters, forced while VDDL is low or a phase has run too long, until the requests are idle
+xmonitor VDDA VSS VDDL VREF ITIMER EXPIRED_B REQUEST_H SINK_ON_H FORCE bucbal_supply_monitor
 xdown_force VDDL VSS FORCE FORCED_L bucbal_level_down
 xup_source_on0 VDDL VDDA VSS SOURCE_ON0_L FORCE SOURCE_ON0_H SOURCE_ON0_HB bucbal_level_up
 xup_source_on1 VDDL VDDA VSS SOURCE_ON1_L FORCE SOURCE_ON1_H SOURCE_ON1_HB bucbal_level_up

@@ -1,5 +1,5 @@
-* Bucbal VDDL monitor on VDDA: FORCE is high while VDDL is low or the phase time-out has expired
-.subckt bucbal_supply_monitor VDDA VSS VDDL VREF EXPIRED_B FORCE
+* Bucbal VDDL monitor on VDDA: FORCE rises while VDDL is low, VREF is missing or the phase time-out has expired
+.subckt bucbal_supply_monitor VDDA VSS VDDL VREF ITIMER EXPIRED_B REQUEST SINK_ON FORCE
 
 * reference current, VREF on a long stack
 XMR1 REF VREF R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 26 units in series, about 20 nA at VREF
@@ -64,9 +64,44 @@ XMNL LOW MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1
 XMPG GOOD REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror unit, second-stage load
 XMNG GOOD LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ second stage, pulls GOOD down hard once LOW passes its threshold
 
-* force
-XMPF1 FORCE GOOD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives the force inputs of the safety shifters
-XMPF2 FORCE EXPIRED_B VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMPF1
-XMNF1 FORCE GOOD NF VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two in series
-XMNF2 NF EXPIRED_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMNF1
+* default force
+* Every current above comes from VREF, so without it GOOD would float. A few nA from the timer bias
+* pull LOW up, so the monitor forces until the reference current beats them.
+XMPK1 K1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ eight timer units in series, about 5 nA
+XMPK2 K2 ITIMER K1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPK3 K3 ITIMER K2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPK4 K4 ITIMER K3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPK5 K5 ITIMER K4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPK6 K6 ITIMER K5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPK7 K7 ITIMER K6 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPK8 LOW ITIMER K7 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+
+* fault
+XMPF1 FAULT GOOD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NAND of GOOD and EXPIRED_B
+XMPF2 FAULT EXPIRED_B VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as XMPF1
+XMNF1 FAULT GOOD NF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two in series
+XMNF2 NF EXPIRED_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as XMNF1
+
+* ready and idle
+XMPY READY FAULT VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ inverter
+XMNY READY FAULT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ inverter
+XMPI1 I1 REQUEST VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NOR of the two requests
+XMPI2 IDLE SINK_ON I1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two in series
+XMNI1 IDLE REQUEST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ NOR pull-down
+XMNI2 IDLE SINK_ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ NOR pull-down
+
+* force, held on a capacitor while the logic still asks for a pulse or a calibration
+* The logic sees a force two or three cycles late, so a force that let go with its cause would let
+* the bridge close again behind a short sag. HOLD_FORCE is set by a fault and cleared only once the
+* fault is gone and both requests are idle; in between it floats on its capacitor.
+XMPH HOLD_FORCE READY VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sets in a few ns; leaks towards the force
+XMNH1 HOLD_FORCE READY CLEAR VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ clears only without a fault
+XMNH2 CLEAR IDLE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ and with both requests idle
+XCH HOLD_FORCE VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, pA of leakage move it by mV over the ~100 us it must hold
+
+* output
+XMPD FORCE_B HOLD_FORCE VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ inverter
+XMND FORCE_B HOLD_FORCE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ inverter
+XMPO FORCE FORCE_B VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives the force inputs of the safety shifters
+XMNO FORCE FORCE_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the force inputs of the safety shifters
 .ends
