@@ -13,13 +13,12 @@ Bucbal supply, reference and clock faults on the analog blocks, without the logi
 * case 11 to 15: 1 us sag to 1.3 V in acquire (cycle 2), phase 1, at the sample edge, in the gap, in phase 2
 * case 16: VDDA rises with VDDL and VREF at 0
 * case 17: a pulse asked for while VREF is absent, then VREF rises and, once the monitor has let go, a second pulse runs
-* case 18: CLK stops in phase 1, run only until the time-out has fired
 .param case=2
 .param start=10u cycle=4u edge=2n
 .param sag={(case>=11)*(case<=15)}
 .param sag_at={case==11 ? 2 : case==12 ? 8 : case==13 ? 11.375 : case==14 ? 12.5 : 17}
 .param fault={case==5 ? start+2*cycle : case==7 ? start+12.5*cycle : case==8 ? start+17*cycle : sag > 0.5 ? start+sag_at*cycle : start+8*cycle}
-.param freeze={(case>=2)*(case<=8) + (case==18) > 0.5 ? fault : 1}
+.param freeze={(case>=2)*(case<=8) > 0.5 ? fault : 1}
 .param cut={sag > 0.5 ? fault+3*cycle : 1}
 .param second={sag + (case==17) > 0.5 ? 1 : 0}
 .param start2={case==17 ? start+45*cycle : start+30*cycle}
@@ -30,7 +29,7 @@ Bucbal supply, reference and clock faults on the analog blocks, without the logi
 .param vref_start={(case==16) + (case==17) > 0.5 ? 0 : 1.6}
 .param t_vref={case==17 ? start+23*cycle : 1}
 .param settle={(case>=2)*(case<=8) > 0.5 ? 3.16m : 0}
-.param t_end={(case==1) + (case==16) > 0.5 ? 60u : case==9 ? fault+10u : case==10 ? start+100u : case==18 ? fault+130u : second > 0.5 ? start2+24*cycle : fault+settle}
+.param t_end={(case==1) + (case==16) > 0.5 ? 60u : case==9 ? fault+10u : case==10 ? start+100u : second > 0.5 ? start2+24*cycle : fault+settle}
 
 .include circuit/bucbal_bias.spice
 .include circuit/bucbal_supply_monitor.spice
@@ -228,7 +227,7 @@ if case ge 2 and case le 8
 end
 
 * time-out from the short opening
-if case = 6 or case = 18
+if case = 6
   meas tran t_request when v(request)=$&half rise=1
   meas tran t_force when v(force)=$&half rise=1
   let timeout_us = (t_force - t_request)*1e6

@@ -67,14 +67,14 @@ XMNG GOOD LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.121
 * default force
 * Every current above comes from VREF, so without it GOOD would float. A few nA from the timer bias
 * pull LOW up, so the monitor forces until the reference current beats them.
-XMPK1 K1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ eight timer units in series, about 5 nA
-XMPK2 K2 ITIMER K1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPK3 K3 ITIMER K2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPK4 K4 ITIMER K3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPK5 K5 ITIMER K4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPK6 K6 ITIMER K5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPK7 K7 ITIMER K6 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPK8 LOW ITIMER K7 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPK1 K1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ eight timer units in series, about 5 nA
+XMPK2 K2 ITIMER K1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
+XMPK3 K3 ITIMER K2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
+XMPK4 K4 ITIMER K3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
+XMPK5 K5 ITIMER K4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
+XMPK6 K6 ITIMER K5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
+XMPK7 K7 ITIMER K6 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
+XMPK8 LOW ITIMER K7 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
 
 * fault
 XMPF1 FAULT GOOD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NAND of GOOD and EXPIRED_B

@@ -2,16 +2,16 @@
 .subckt bucbal_timeout VDDA VSS VREF ITIMER REQUEST EXPIRED_B
 
 * mirror from ITIMER
-XMPD ITIMER ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit, takes ITIMER (about 40 nA)
-XMPC1 C1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units in series, about 20 nA
-XMPC2 RAMP ITIMER C1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPT1 T1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units in series, about 20 nA
-XMPT2 TAIL ITIMER T1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPL1 L1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two units in series, about 20 nA
-XMPL2 STAGE ITIMER L1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPD ITIMER ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit, takes ITIMER (about 40 nA)
+XMPC1 C1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two units in series, about 20 nA
+XMPC2 RAMP ITIMER C1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
+XMPT1 T1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two units in series, about 20 nA
+XMPT2 TAIL ITIMER T1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
+XMPL1 L1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two units in series, about 20 nA
+XMPL2 STAGE ITIMER L1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
 
 * timing capacitor, held empty while the short is closed
-XCT RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7 $ 1.45 pF, reaches VREF about 110 us into a stopped pulse at typical
+XCT RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ 1.5 pF, reaches VREF about 115 us into a stopped pulse at typical, 97 us at fast
 XMNR RAMP REQUEST_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ empties the capacitor in well under a microsecond
 XMPQ REQUEST_B REQUEST VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small inverter
 XMNQ REQUEST_B REQUEST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small inverter
