@@ -1,6 +1,8 @@
 Bucbal hold droop: acquire, phase 1, hold, gap and a full-scale phase 2
 * One pulse runs at code 127 with the sequencer's timing, from a discharged hold capacitor.
 * The droop is HOLD at the end of phase 2 less HOLD 0.5 us after the sample switch opens.
+* SAMPLE and SAMPLE_B come from the channel's own level shifter, whose two outputs do not switch
+* together, so the pedestal printed is the one that a pulse leaves on HOLD.
 * The temperature comes from the run, so the deck sets none.
 
 .param code=127
@@ -18,9 +20,12 @@ Bucbal hold droop: acquire, phase 1, hold, gap and a full-scale phase 2
 .include circuit/bucbal_core.spice
 .include circuit/bucbal_source_dac.spice
 .include circuit/bucbal_bridge.spice
+.include circuit/bucbal_level_up.spice
 
 * supplies and bench bias
 vvdda vdda 0 {vdd}
+vvddl vddl 0 {vddl}
+vforce force 0 0
 iibias vdda ibias 1u
 ribias vdda ibias 1g
 iiref iref 0 0.5u
@@ -64,11 +69,10 @@ von_b on_b_drive 0 pwl(0 {vdd} {start} {vdd} {start+edge} 0 {phase2_end} 0 {phas
 ron on_drive on 200
 ron_b on_b_drive on_b 200
 
-* sample until half a clock before the end of phase 1
-vsample sample_drive 0 pwl(0 0 {start} 0 {start+edge} {vdd} {sample_end} {vdd} {sample_end+edge} 0)
-vsample_b sample_b_drive 0 pwl(0 {vdd} {start} {vdd} {start+edge} 0 {sample_end} 0 {sample_end+edge} {vdd})
-rsample sample_drive sample 200
-rsample_b sample_b_drive sample_b 200
+* sample until half a clock before the end of phase 1, through the shifter as in the channel
+vsample sample_drive 0 pwl(0 0 {start} 0 {start+edge} {vddl} {sample_end} {vddl} {sample_end+edge} 0)
+rsample sample_drive sample_l 50
+xup_sample vddl vdda 0 sample_l force sample sample_b bucbal_level_up
 
 * acquire: source to sink and replica
 vacquire acquire_drive 0 pwl(0 0 {start} 0 {start+edge} {vdd} {phase1} {vdd} {phase1+edge} 0)
