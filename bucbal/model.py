@@ -22,13 +22,7 @@ BOLTZMANN = 1.380649e-23
 PHASE = 32e-6
 SAMPLE_BEFORE_END = 2e-6  # sample opens half a clock before phase 1 ends
 HOLD_TO_PHASE2 = 6e-6  # sample edge to the phase-2 make
-RETURN = 4e-6  # cycle 21, EB tied to VREF while EA drains back through the electrode
 CAL_HOLD_TO_INTEGRATE = 34e-6  # calibration: sample edge (cycle 7.5) to the integrate window (cycle 16)
-
-VREF = 1.6
-
-# Electrode of the specification
-R_SERIES = 20e3
 
 # Phase-1 run: points taken just before an edge, and the make's end
 BEFORE = 20e-9
@@ -37,9 +31,17 @@ PEDESTAL_SETTLED = 0.5e-6
 GAP_SETTLED = 3.5e-6
 # EA is read this long after the phase-2 make, once its pad has settled
 PHASE2_SETTLED = 2.5e-6
+# EA's ramp at the sample edge is taken over this long before it, well clear of the make's settling
+RAMP_WINDOW = 10e-6
+
+# HOLD's capacitance is read well below the zero resistor's corner with the hold capacitor
+HOLD_FREQUENCY = 1e3
 
 TRIM_CODES = list(range(-15, 16))
-MONTECARLO_COPIES = 10
+MONTECARLO_COPIES = 20
+# Each comparator copy costs about 3 s of CPU, and its offset (about 0.05 pC rms as charge on C_int) lies far
+# from the trim step's decision edges, so ten copies serve.
+COMPARATOR_COPIES = 10
 
 
 class ModelError(ValueError):
@@ -58,10 +60,13 @@ class Parameters:
     src_acquire: float  # SRC before the make, V
     src_sampled: float  # SRC at the sample edge, V
     src_slope: float  # SRC ramp in phase 1, V/s
+    ea_slope: float  # EA ramp just before the sample edge, V/s
     make: float  # source charge lost into SNK while SOURCE_TO_SINK opens, C (negative)
     ea_phase1: float  # EA at the sample edge, V
     snk_gap: float  # SNK in the gap, V
     ea_phase2: float  # EA averaged over phase 2, V
+    length1: float  # phase-1 switch time less PHASE, s
+    length2: float  # phase-2 switch time less PHASE, s
     # node block run
     gm: float  # sink gm_eff at the sampled current, S
     sink_vref: float  # sink current with SNK at VREF, A
@@ -77,11 +82,8 @@ class Parameters:
     drain_phase2: float
     leak: float  # current drawn from HOLD while held, A (positive lowers HOLD)
     trim: dict  # extra phase-2 current drawn from EA at each trim code, A
-    # edges and comparator block runs
-    length1: float  # phase-1 switch time less PHASE, s
-    length2: float  # phase-2 switch time less PHASE, s
+    # comparator bench
     offset: float  # comparator input offset against VREF, V
-    source_scale: float = 1.0  # source current over its value without mismatch (Monte Carlo)
 
 
 # Terms, each the charge that it adds to one pulse (phase 1 positive)
@@ -121,25 +123,28 @@ def source_drift(p):
     """Source current falling as SRC ramps in phase 1, against the current sampled at t_s:
     Q = g_src * dV/dt * (t_s T - T^2 / 2), with the ramp dV/dt of the double layer."""
     t_sample = PHASE - SAMPLE_BEFORE_END
-    return p.source_scale**2 * p.source_conductance * p.src_slope * (t_sample * PHASE - PHASE**2 / 2)
+    return p.source_conductance * p.src_slope * (t_sample * PHASE - PHASE**2 / 2)
 
 
 def src_node(p):
     """SRC's charge from acquire to the end of phase 1, which never reaches the electrode: Q = -C_SRC * dV_SRC."""
     end = p.src_sampled + p.src_slope * SAMPLE_BEFORE_END
-    return -p.source_scale * p.c_src * (end - p.src_acquire)
+    return -p.c_src * (end - p.src_acquire)
 
 
 def make_loss(p):
     """Source charge that flows into SNK for as long as SOURCE_TO_SINK stays closed after the phase-1 make."""
-    return p.source_scale * p.make
+    return p.make
 
 
-def pad(p):
-    """EA's pad charge left after cycle 21, in which EB goes to VREF and EA drains back through R_s:
-    Q = -C_EA * (V_EA,end - VREF) * exp(-t_21 / (R_s C_EA)), with EA at the end of phase 2."""
-    end = p.ea_phase2 - p.sampled * PHASE / (2 * C_DOUBLE_LAYER)
-    return -p.c_ea * (end - VREF) * np.exp(-RETURN / (R_SERIES * p.c_ea))
+def ramp(p):
+    """The sink samples the electrode current, which falls short of the source's by what charges SRC and EA
+    (with its pad) as they ramp with the double layer, so phase 2 returns that much less:
+    Q = (C_SRC + C_EA) * dV/dt * T, with the ramp of EA, which SRC follows through the closed switch.
+
+    EA's pad charges and discharges through the electrode at every phase edge as well, but EA starts and ends
+    the pulse at VREF, so those edges add nothing to the net charge."""
+    return (p.c_src + p.c_ea) * p.ea_slope * PHASE
 
 
 def drain(p):
@@ -150,7 +155,7 @@ def drain(p):
 
 def skew(p):
     """Phase-1 against phase-2 switch time: Q = I_s * (T_1 - T_2)."""
-    return p.source_scale * p.sampled * (p.length1 - p.length2)
+    return p.sampled * (p.length1 - p.length2)
 
 
 def trim_charge(p, code):
@@ -173,7 +178,7 @@ TERMS = [
     ("make", make_loss, "phase-1 make, source charge into SNK"),
     ("src", src_node, "SRC node over phase 1"),
     ("drift", source_drift, "source current against SRC in phase 1"),
-    ("pad", pad, "EA pad after the cycle-21 return"),
+    ("ramp", ramp, "SRC and EA pad charging under the phase-1 ramp"),
     ("drain", drain, "stack drain onto EA"),
     ("skew", skew, "phase-1 against phase-2 switch time"),
 ]
@@ -279,8 +284,11 @@ def one_edge(time, value, rising, what):
         raise ModelError(f"{what}: {error}") from None
 
 
+PHASE1_SIGNALS = ["time", "i_el", "v_ea", "v_src", "v_snk", "v_hold", "m_p1", "m_sample", "m_p2", "g_a_to_sink_b", "d_p1", "d_p2"]
+
+
 def phase1_edges(wave):
-    need(wave, "time", "i_el", "v_ea", "v_src", "v_snk", "v_hold", "m_p1", "m_sample", "m_p2")
+    need(wave, *PHASE1_SIGNALS)
     time = wave["time"]
     make = one_edge(time, wave["m_p1"], True, "SOURCE_TO_A")
     sample = one_edge(time, wave["m_sample"], False, "SAMPLE")
@@ -291,6 +299,21 @@ def phase1_edges(wave):
     if time[-1] < phase2 + PHASE2_SETTLED:
         raise ModelError("the run stops before EA has settled in phase 2")
     return make, sample, end, phase2
+
+
+def phase1_lengths(wave):
+    """Switch times of the two phases less their drives', from the half-swing of each switch's gate:
+    SOURCE_TO_A, whose edges the make is taken from, and A_TO_SINK, a PMOS switch on while its gate is low."""
+    need(wave, *PHASE1_SIGNALS)
+    time = wave["time"]
+    drive1 = one_edge(time, wave["d_p1"], False, "phase-1 drive") - one_edge(time, wave["d_p1"], True, "phase-1 drive")
+    drive2 = one_edge(time, wave["d_p2"], False, "phase-2 drive") - one_edge(time, wave["d_p2"], True, "phase-2 drive")
+    phase1 = one_edge(time, wave["m_p1"], False, "SOURCE_TO_A") - one_edge(time, wave["m_p1"], True, "SOURCE_TO_A")
+    phase2 = (one_edge(time, wave["g_a_to_sink_b"], True, "A_TO_SINK_B")
+              - one_edge(time, wave["g_a_to_sink_b"], False, "A_TO_SINK_B"))
+    if not (drive1 > 0 and drive2 > 0 and phase1 > 0 and phase2 > 0):
+        raise ModelError("a phase's switch or drive closes after it opens")
+    return {"length1": phase1 - drive1, "length2": phase2 - drive2}
 
 
 def phase1_levels(wave):
@@ -312,23 +335,29 @@ def phase1_levels(wave):
 
 
 def phase1_figures(wave, c_src, c_ea, source_conductance):
-    """Pedestal, SRC's ramp and the charge lost at the phase-1 make, from the phase-1 block run."""
+    """Pedestal, SRC's ramp, the charge lost at the phase-1 make and the switch times, from the phase-1 block run."""
     make, sample, _, _ = phase1_edges(wave)
     time, src, ea = wave["time"], wave["v_src"], wave["v_ea"]
     figures = phase1_levels(wave)
     steady, before = make + SETTLED, sample - BEFORE
     src_acquire, src_steady = at(time, src, make - BEFORE), at(time, src, steady)
+    slope = (figures["src_sampled"] - src_steady) / (before - steady)
+    ea_slope = (at(time, ea, before) - at(time, ea, before - RAMP_WINDOW)) / RAMP_WINDOW
 
     # source charge in the make's first microsecond that reaches neither the electrode nor SRC and EA
     extra_source = source_conductance * integrate(time, figures["src_sampled"] - src, make, steady)
     lost = integrate(time, wave["i_el"] - figures["sampled"], make, steady) - extra_source
     lost += c_src * (src_steady - src_acquire) + c_ea * (at(time, ea, steady) - at(time, ea, make - BEFORE))
+    # the sampled current already lacks the ramp's charging current, which the ramp term counts
+    lost -= (c_src + c_ea) * ea_slope * SETTLED
     figures.update({
         "pedestal": at(time, wave["v_hold"], sample + PEDESTAL_SETTLED) - figures["hold"],
         "src_acquire": src_acquire,
-        "src_slope": (figures["src_sampled"] - src_steady) / (before - steady),
+        "src_slope": slope,
+        "ea_slope": ea_slope,
         "make": lost,
         "ea_phase1": at(time, ea, before),
+        **phase1_lengths(wave),
     })
     return figures
 
@@ -349,7 +378,7 @@ def number(text, what):
     return value
 
 
-def node_figures(log, hold_step=1e-3, src_step=0.2, frequency=1e5):
+def node_figures(log, hold_step=1e-3, src_step=0.2, frequency=1e5, hold_frequency=HOLD_FREQUENCY):
     """Currents, voltages and capacitances from the node block run's log."""
     values = {}
     for line in NODE_LINE.findall(log):
@@ -382,7 +411,7 @@ def node_figures(log, hold_step=1e-3, src_step=0.2, frequency=1e5):
         "source_current": values["i_src"],
         "source_conductance": (values["i_src"] - values["i_src_up"]) / src_step,
         "c_src": -values["y_src"] / omega,
-        "c_hold": -values["y_hold"] / omega,
+        "c_hold": -values["y_hold"] / (2 * np.pi * hold_frequency),
         "c_int": -values["y_int"] / omega,
         "c_ea": -values["y_ea"] / omega,
         "c_drain": (values["y_ea"] - values["y_ea_drain"]) / omega,
@@ -398,18 +427,6 @@ def node_figures(log, hold_step=1e-3, src_step=0.2, frequency=1e5):
         if not figures[name] > 0:
             raise ModelError(f"{name} from the node run is {figures[name]:.3g}, not positive")
     return figures
-
-
-def edge_figures(wave):
-    """Switch times of the two phases less their drive's, from the half-swing of each switch's gate."""
-    need(wave, "time", "d_p1", "d_p2", "g_b_to_sink", "g_supply_to_b_b", "g_a_to_sink_b")
-    time = wave["time"]
-    drive1 = one_edge(time, wave["d_p1"], False, "phase-1 drive") - one_edge(time, wave["d_p1"], True, "phase-1 drive")
-    drive2 = one_edge(time, wave["d_p2"], False, "phase-2 drive") - one_edge(time, wave["d_p2"], True, "phase-2 drive")
-    phase1 = one_edge(time, wave["g_b_to_sink"], False, "B_TO_SINK") - one_edge(time, wave["g_b_to_sink"], True, "B_TO_SINK")
-    # PMOS switches: on while the gate is low
-    supply = one_edge(time, wave["g_supply_to_b_b"], True, "SUPPLY_TO_B_B") - one_edge(time, wave["g_supply_to_b_b"], False, "SUPPLY_TO_B_B")
-    return {"length1": phase1 - drive1, "length2": supply - drive2}
 
 
 LEAK_LINE = re.compile(r"^model_leak i_hold\s+(\S+)\s*$", re.MULTILINE)
@@ -436,7 +453,6 @@ def offset_figure(log):
 def block_parameters(folder, header, netlist, temperature, vdd, pad_capacitance=1e-12):
     """Every parameter of the model from the block runs of one corner."""
     pad = (("pad", f"{pad_capacitance:g}"),)
-    edges = edge_figures(read_run("bench/model/edges.spice", folder, header, netlist, "edges.txt"))
     offset = offset_figure(simulate("bench/comparator.spice", folder, header, netlist))
     wave = read_run("bench/model/phase1.spice", folder, header, netlist, "phase1.txt", pad)
     levels = phase1_levels(wave)
@@ -448,7 +464,7 @@ def block_parameters(folder, header, netlist, temperature, vdd, pad_capacitance=
     leak = leak_figure(simulate("bench/model/leak.spice", folder, header, netlist, held))
     phase1 = phase1_figures(wave, nodes["c_src"], nodes["c_ea"], nodes["source_conductance"])
     source_current = nodes.pop("source_current")
-    return Parameters(temperature=temperature, vdd=vdd, **phase1, **nodes, **edges, offset=offset, leak=leak), source_current
+    return Parameters(temperature=temperature, vdd=vdd, **phase1, **nodes, offset=offset, leak=leak), source_current
 
 
 def read_run(name, folder, header, netlist, output, params=()):
@@ -472,22 +488,59 @@ def transistor_pulse(folder, header, netlist, trim_code, pad_capacitance=1e-12):
 
 # Monte Carlo
 
+# Phase-1 figures that each copy of the phase-1 block run gives
+COPY_FIGURES = ["sampled", "pedestal", "make", "src_acquire", "src_sampled", "src_slope", "ea_slope", "length1", "length2"]
+
+
+def copy_header(text, seed):
+    """The run's header with the kit's mismatch switched on and a seed of the copy's own."""
+    text, switched = re.subn(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", text)
+    if switched != 1:
+        raise ModelError(f"the run's header sets MC_MM_SWITCH=0 {switched} times, not once")
+    text, seeded = re.subn(r"(?im)^(\.options?\b.*\bseed\s*=\s*)\d+", rf"\g<1>{seed}", text)
+    if seeded != 1:
+        raise ModelError(f"the run's header sets a seed {seeded} times, not once")
+    return text
+
+
+def run_copies(folder, header, netlist, copies, base, pad_capacitance=1e-12):
+    """Phase-1 figures of copies of the phase-1 block run, each with the kit's mismatch and its own seed (1 to
+    copies). Node capacitances and the source's conductance are those of the run without mismatch."""
+    text = Path(header).read_text()
+    pad = (("pad", f"{pad_capacitance:g}"),)
+    found = []
+    for seed in range(1, copies + 1):
+        place = folder / f"copy{seed:02d}"
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "header.spice").write_text(copy_header(text, seed))
+        wave = read_run("bench/model/phase1.spice", place, place / "header.spice", netlist, "phase1.txt", pad)
+        figures = phase1_figures(wave, base.c_src, base.c_ea, base.source_conductance)
+        found.append({name: figures[name] for name in COPY_FIGURES})
+    return found
+
+
+def copy_parameters(base, figures, centre=None):
+    """The model's parameters with one copy's phase-1 figures. With centre (the copies' mean) the figures
+    move the run's own ones by their distance from it. The source's conductance follows its current."""
+    moved = {name: figures[name] - centre[name] + getattr(base, name) if centre else figures[name] for name in COPY_FIGURES}
+    return replace(base, **moved, source_conductance=base.source_conductance * moved["sampled"] / base.sampled)
+
+
 MISMATCH_LINE = re.compile(r"^model_mismatch\s+(\S+)\s+(\S+)\s+(.*)$", re.MULTILINE)
 
 
-def mismatch_samples(log, copies):
-    """Per copy: source current, the trim current at every code (from its bits), the comparator offset and the
-    sample pedestal."""
+def mismatch_samples(log, copies, comparators):
+    """Per copy: the trim current at every code (from its bits), and the comparator offset of each comparator copy."""
     rows = {}
     for kind, key, rest in MISMATCH_LINE.findall(log):
         values = [number(text, f"{kind} {key}") for text in rest.split()]
-        if len(values) != copies:
-            raise ModelError(f"{kind} {key}: {len(values)} copies, not {copies}")
+        count = comparators if kind == "comparator" else copies
+        if len(values) != count:
+            raise ModelError(f"{kind} {key}: {len(values)} copies, not {count}")
         if (kind, key) in rows:
             raise ModelError(f"{kind} {key} printed twice")
         rows[(kind, key)] = np.array(values)
-    need_keys = [("source", "current"), ("comparator", "offset"), ("hold", "pedestal"), ("trim", "0")]
-    need_keys += [("trim", str(code)) for code in TRIM_BITS]
+    need_keys = [("comparator", "offset"), ("trim", "0")] + [("trim", str(code)) for code in TRIM_BITS]
     missing = [f"{kind} {key}" for kind, key in need_keys if (kind, key) not in rows]
     if missing:
         raise ModelError(f"the mismatch run printed no {', '.join(missing[:3])}")
@@ -499,35 +552,40 @@ def mismatch_samples(log, copies):
         for bit in (1, 2, 4, 8):
             if abs(code) & bit:
                 trim[:, column] += bits[sign * bit]
-    return {"source": -rows[("source", "current")], "trim": trim, "offset": rows[("comparator", "offset")],
-            "pedestal": rows[("hold", "pedestal")]}
+    return {"trim": trim, "offset": rows[("comparator", "offset")]}
 
 
-def draw(samples, count, seed):
-    """count draws of every parameter together from the normal distribution that the copies span."""
-    vectors = np.column_stack([samples["source"], samples["trim"], samples["offset"], samples["pedestal"]])
-    mean = vectors.mean(axis=0)
-    deviations = vectors - mean
-    copies = len(vectors)
-    if copies < 3:
-        raise ModelError(f"{copies} copies are too few for a spread")
+def draw(groups, count, seed):
+    """count draws of each group of parameters from the normal distribution that its copies span (rows are
+    copies). Groups come from different devices, so each is drawn apart from the others."""
     generator = np.random.default_rng(seed)
-    weights = generator.standard_normal((count, copies)) / np.sqrt(copies - 1)
-    drawn = mean + weights @ deviations
-    trims = len(TRIM_CODES)
-    return drawn[:, 0], drawn[:, 1:1 + trims], drawn[:, 1 + trims], drawn[:, 2 + trims]
+    drawn = []
+    for group in groups:
+        group = np.asarray(group, dtype=float)
+        copies = len(group)
+        if group.ndim != 2 or copies < 3:
+            raise ModelError(f"{copies} copies are too few for a spread")
+        mean = group.mean(axis=0)
+        weights = generator.standard_normal((count, copies)) / np.sqrt(copies - 1)
+        drawn.append(mean + weights @ (group - mean))
+    return drawn
 
 
-def montecarlo(base, samples, count, seed, noise_rms=0.0, limit=10e-12, range_limit=80.0):
-    """Calibrated and untrimmed charge of count samples, and the share that meets every charge row."""
-    source, trims, offsets, pedestals = draw(samples, count, seed)
-    nominal_source = samples["source"].mean()
+def montecarlo(base, copies, samples, count, seed, noise_rms=0.0, limit=10e-12, range_limit=80.0):
+    """Calibrated and untrimmed charge of count samples, and the share that meets every charge row. The phase-1
+    figures are drawn from the copies of the phase-1 block run and centred on the run's own, and the trim
+    currents and comparator offsets from their own copies."""
+    if not copies:
+        raise ModelError("no copies of the phase-1 block run")
+    phase1 = np.array([[figures[name] for name in COPY_FIGURES] for figures in copies])
+    drawn, trims, offsets = draw([phase1, samples["trim"], samples["offset"][:, None]], count, seed)
+    centre = dict(zip(COPY_FIGURES, phase1.mean(axis=0)))
     generator = np.random.default_rng(seed + 1)
     noise = generator.standard_normal(count) * noise_rms
     results = []
     for index in range(count):
-        p = replace(base, source_scale=source[index] / nominal_source, offset=base.offset + offsets[index] - samples["offset"].mean(),
-                    pedestal=base.pedestal + pedestals[index] - samples["pedestal"].mean(),
+        p = copy_parameters(base, dict(zip(COPY_FIGURES, drawn[index])), centre)
+        p = replace(p, offset=base.offset + offsets[index, 0] - samples["offset"].mean(),
                     trim={code: float(trims[index, column]) for column, code in enumerate(TRIM_CODES)})
         results.append((untrimmed(p), calibrated(p) + noise[index], range_share(p), search(p)))
     results = np.array(results)
@@ -535,34 +593,40 @@ def montecarlo(base, samples, count, seed, noise_rms=0.0, limit=10e-12, range_li
     return results, float(np.mean(meets) * 100)
 
 
+def spread(values):
+    """Least, largest and standard deviation of a set of charges."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2:
+        raise ModelError("a spread needs two values at least")
+    return float(values.min()), float(values.max()), float(values.std(ddof=1))
+
+
 TRIM_BITS = [1, 2, 4, 8, -1, -2, -4, -8]
 
 
-def mismatch_decks(copies):
-    """Two decks of K copies, each drawing its own mismatch: bias, source DAC and trim DAC at their operating
-    points, and bias and comparator through the strobed search of the comparator bench."""
+def mismatch_decks(copies, comparators):
+    """Two decks of copies, each drawing its own mismatch: bias and trim DAC at their operating points, and bias and
+    comparator through the strobed search of the comparator bench."""
     supplies = ["vvdda vdda 0 {vdd}", "vvddl vddl 0 {vddl}", "vvref vref_source 0 1.6", "rvref vref_source vref 10k",
                 "vhigh high 0 {vdd}"]
-    bias = [line for k in range(copies) for line in (
-        f"iibias{k} vdda ibias{k} 1u", f"ribias{k} vdda ibias{k} 1g", f"iiref{k} iref{k} 0 0.5u", f"riref{k} iref{k} 0 1g",
-        f"xbias{k} vdda 0 ibias{k} iota{k} isink{k} isource{k} itrim{k} icomp{k} istack{k} itimer{k} bucbal_bias",
-        f"rota{k} vdda iota{k} 1meg", f"rsinkbias{k} vdda isink{k} 1meg", f"rstack{k} vdda istack{k} 1meg",
-        f"rtimer{k} vdda itimer{k} 1meg")]
 
-    # source and trim: the trim code is set bit by bit, and a code's current is the sum of its bits'
-    dc = ["model mismatch: source and trim DAC copies", *supplies, "vsrc src 0 {v_src}", "vsnk snk 0 {v_snk}",
+    def bias(count):
+        return [line for k in range(count) for line in (
+            f"iibias{k} vdda ibias{k} 1u", f"ribias{k} vdda ibias{k} 1g",
+            f"xbias{k} vdda 0 ibias{k} iota{k} isink{k} isource{k} itrim{k} icomp{k} istack{k} itimer{k} bucbal_bias",
+            f"rota{k} vdda iota{k} 1meg", f"rsinkbias{k} vdda isink{k} 1meg", f"rstack{k} vdda istack{k} 1meg",
+            f"rtimer{k} vdda itimer{k} 1meg", f"rsource{k} vdda isource{k} 1meg")]
+
+    # trim: the code is set bit by bit, and a code's current is the sum of its bits'
+    dc = ["model mismatch: trim DAC copies", *supplies, "vsnk snk 0 {v_snk}",
           "vmag0 mag0 0 0", "vmag1 mag1 0 0", "vmag2 mag2 0 0", "vmag3 mag3 0 0",
           "vmag0_b mag0_b 0 {vdd}", "vmag1_b mag1_b 0 {vdd}", "vmag2_b mag2_b 0 {vdd}", "vmag3_b mag3_b 0 {vdd}",
-          "vadd add 0 0", "vadd_b add_b 0 {vdd}", "vremove remove 0 0", "vremove_b remove_b 0 {vdd}", *bias]
+          "vadd add 0 0", "vadd_b add_b 0 {vdd}", "vremove remove 0 0", "vremove_b remove_b 0 {vdd}", *bias(copies)]
     for k in range(copies):
-        dc += [f"rcomp{k} vdda icomp{k} 1meg", f"vsrc{k} src src{k} 0",
-               f"xsource{k} vdda 0 iref{k} isource{k} high high high high high high high 0 0 0 0 0 0 0 src{k} bucbal_source_dac",
-               f"vsnk{k} snk snk{k} 0",
+        dc += [f"rcomp{k} vdda icomp{k} 1meg", f"vsnk{k} snk snk{k} 0",
                f"xtrim{k} vdda 0 itrim{k} snk{k} mag0 mag1 mag2 mag3 mag0_b mag1_b mag2_b mag3_b add add_b remove remove_b bucbal_trim_dac"]
     dc += [".csparam high_v={vdd}", ".control", "set num_threads=1", "set numdgt=10", "option reltol=1e-6 abstol=1e-15", "op",
-           "echo \"model_mismatch source current " + " ".join(f"$&i(vsrc{k})" for k in range(copies)) + "\"",
            "echo \"model_mismatch trim 0 " + " ".join(f"$&i(vsnk{k})" for k in range(copies)) + "\""]
-    state = {"add": False, "remove": False, "bit": None}
     for code in TRIM_BITS:
         bit = abs(code).bit_length() - 1
         dc += [f"alter vmag{b} dc = {'$&high_v' if b == bit else '0'}" for b in range(4)]
@@ -575,54 +639,39 @@ def mismatch_decks(copies):
     # comparators: eight halvings from 64 mV, each copy on its own input, as in the comparator bench
     comparator = ["model mismatch: comparator copies", *supplies, "von on 0 {vdd}", "von_b on_b 0 0",
                   "vstrobe strobe_drive 0 pwl(0 0 1u 0 1.002u {vdd})", "rstrobe strobe_drive strobe 200",
-                  "vstrobe_b strobe_b_drive 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)", "rstrobe_b strobe_b_drive strobe_b 200", *bias]
-    for k in range(copies):
-        comparator += [f"rsource{k} vdda isource{k} 1meg", f"rtrim{k} vdda itrim{k} 1meg",
+                  "vstrobe_b strobe_b_drive 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)", "rstrobe_b strobe_b_drive strobe_b 200", *bias(comparators)]
+    for k in range(comparators):
+        comparator += [f"rtrim{k} vdda itrim{k} 1meg",
                        f"vinp{k} inp_source{k} vref 0", f"rinp{k} inp_source{k} inp{k} 1k", f"cint{k} inp{k} 0 20p",
                        f"xcomp{k} vdda 0 inp{k} vref icomp{k} on on_b strobe strobe_b out{k} bucbal_comparator",
                        f"xdown{k} vddl 0 out{k} out_l{k} bucbal_level_down", f"cout{k} out_l{k} 0 5f"]
     comparator += [".csparam vddl_v={vddl}", ".control", "set num_threads=1", "set numdgt=10"]
-    comparator += [f"let low{k} = -0.064" for k in range(copies)] + [f"let high{k} = 0.064" for k in range(copies)]
+    comparator += [f"let low{k} = -0.064" for k in range(comparators)] + [f"let high{k} = 0.064" for k in range(comparators)]
     comparator += ["repeat 8"]
-    for k in range(copies):
+    for k in range(comparators):
         comparator += [f"  let trial{k} = (low{k} + high{k})/2", f"  alter vinp{k} dc = trial{k}"]
     comparator += ["  tran 2n 2u 0 20n"]
-    for k in range(copies):
+    for k in range(comparators):
         comparator += [f"  meas tran decided{k} find v(out_l{k}) at=1.9u", f"  if decided{k} gt (vddl_v/2)",
                        f"    let high{k} = trial{k}", "  else", f"    let low{k} = trial{k}", "  end"]
     comparator += ["end"]
-    comparator += [f"let offset{k} = (low{k} + high{k})/2" for k in range(copies)]
-    comparator += ["echo \"model_mismatch comparator offset " + " ".join(f"$&offset{k}" for k in range(copies)) + "\"", ".endc"]
-    # hold loops: each core samples a full-scale current from the bench and opens its sample switch at 1 us
-    hold = ["model mismatch: hold loop copies", *supplies, "vsample sample_drive 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)",
-            "rsample sample_drive sample 200", "vsample_b sample_b_drive 0 pwl(0 0 1u 0 1.002u {vdd})",
-            "rsample_b sample_b_drive sample_b 200", *bias]
-    for k in range(copies):
-        hold += [f"rsource{k} vdda isource{k} 1meg", f"rtrim{k} vdda itrim{k} 1meg", f"rcomp{k} vdda icomp{k} 1meg",
-                 f"isrc{k} vdda snk{k} {{i_full}}", f"rsrc{k} vdda snk{k} 1g",
-                 f"crep{k} snk{k} 0 1.3p", f"rrep{k} snk{k} far{k} 20k", f"cfar{k} far{k} 0 1p",
-                 f"xcore{k} vdda 0 vref snk{k} snk{k} hold{k} iota{k} isink{k} high 0 sample sample_b high 0 bucbal_core"]
-    hold += [".control", "set num_threads=1", "set numdgt=10", "tran 5n 2u 0 20n"]
-    for k in range(copies):
-        hold += [f"meas tran before{k} find v(hold{k}) at=0.99u", f"meas tran after{k} find v(hold{k}) at=1.5u",
-                 f"let pedestal{k} = after{k} - before{k}"]
-    hold += ["echo \"model_mismatch hold pedestal " + " ".join(f"$&pedestal{k}" for k in range(copies)) + "\"", ".endc"]
-    return {"dc": "\n".join(dc), "comparator": "\n".join(comparator), "hold": "\n".join(hold)}
+    comparator += [f"let offset{k} = (low{k} + high{k})/2" for k in range(comparators)]
+    comparator += ["echo \"model_mismatch comparator offset " + " ".join(f"$&offset{k}" for k in range(comparators)) + "\"", ".endc"]
+    return {"dc": "\n".join(dc), "comparator": "\n".join(comparator)}
 
 
-def run_mismatch(folder, header, netlist, copies, base):
-    """Mismatch samples of the source, trim and comparator, with the kit's mismatch switched on. The copies draw
+def run_mismatch(folder, header, netlist, copies, comparators, base):
+    """Mismatch samples of the trim DAC and the comparator, with the kit's mismatch switched on. The copies draw
     from the run's own seed, which signoff fixes at 1 for a run without mismatch samples."""
     folder.mkdir(parents=True, exist_ok=True)
     log = ""
-    for name, text in mismatch_decks(copies).items():
+    for name, text in mismatch_decks(copies, comparators).items():
         title, rest = text.split("\n", 1)
-        levels = f".param v_src={base.src_sampled:.9g} v_snk={base.snk_gap:.9g} i_full={base.sampled:.9g}"
         deck = folder / f"{name}.spice"
-        deck.write_text("\n".join([title, f".include {header}", ".param MC_MM_SWITCH=1", f".include {netlist}", rest, levels,
-                                   ".end", ""]))
+        deck.write_text("\n".join([title, f".include {header}", ".param MC_MM_SWITCH=1", f".include {netlist}", rest,
+                                   f".param v_snk={base.snk_gap:.9g}", ".end", ""]))
         log += run_deck(deck)
-    return mismatch_samples(log, copies)
+    return mismatch_samples(log, copies, comparators)
 
 
 # Report
@@ -650,6 +699,7 @@ def main(argv=None):
     parser.add_argument("--montecarlo-at", default="tt_5v00_27c:4.5", help="corner:vdd at which the Monte Carlo runs")
     parser.add_argument("--samples", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--copies", type=int, default=MONTECARLO_COPIES, help="mismatch copies of each block run")
     parser.add_argument("--pad", type=float, default=1e-12, help="pad capacitance of each contact, F")
     parser.add_argument("--distribution", help="write the Monte Carlo samples to this file")
     args = parser.parse_args(argv)
@@ -694,14 +744,28 @@ def main(argv=None):
             print(f"q_error_pc = {(predicted - measured) * 1e12:.6g}")
 
         if at_point(args.montecarlo_at, corner, vdd):
-            samples = run_mismatch(folder / "mismatch", header, netlist, MONTECARLO_COPIES, p)
-            results, share = montecarlo(p, samples, args.samples, args.seed, noise_rms)
+            copies = run_copies(folder / "copies", header, netlist, args.copies, p, args.pad)
+            own = [untrimmed(copy_parameters(p, figures)) for figures in copies]
+            print(f"untrimmed charge of the {args.copies} copies of the phase-1 block run: "
+                  + " ".join(f"{value * 1e12:.3f}" for value in own) + " pC")
+            low, high, sigma = spread(own)
+            print(f"copies_untrimmed_min_pc = {low * 1e12:.6g}")
+            print(f"copies_untrimmed_max_pc = {high * 1e12:.6g}")
+            print(f"copies_untrimmed_sigma_pc = {sigma * 1e12:.6g}")
+
+            samples = run_mismatch(folder / "mismatch", header, netlist, args.copies, COMPARATOR_COPIES, p)
+            results, share = montecarlo(p, copies, samples, args.samples, args.seed, noise_rms)
             if args.distribution:
                 np.savetxt(args.distribution, results * np.array([1e12, 1e12, 1, 1]), fmt="%.6g",
                            header="untrimmed_pc calibrated_pc untrimmed_pct_of_range trim")
-            print(f"Monte Carlo: {args.samples} samples from {MONTECARLO_COPIES} mismatch copies, seed {args.seed}; "
+            low, high, sigma = spread(results[:, 0])
+            print(f"Monte Carlo: {args.samples} samples from {args.copies} copies of the phase-1 block run and the trim DAC "
+                  f"and {COMPARATOR_COPIES} of the comparator, seed {args.seed}; "
                   f"calibrated {results[:, 1].min() * 1e12:.3f} to {results[:, 1].max() * 1e12:.3f} pC, "
-                  f"untrimmed {results[:, 0].min() * 1e12:.3f} to {results[:, 0].max() * 1e12:.3f} pC")
+                  f"trims {int(results[:, 3].min())} to {int(results[:, 3].max())}")
+            print(f"mc_untrimmed_min_pc = {low * 1e12:.6g}")
+            print(f"mc_untrimmed_max_pc = {high * 1e12:.6g}")
+            print(f"mc_untrimmed_sigma_pc = {sigma * 1e12:.6g}")
             print(f"yield_pct = {share:.6g}")
     except (ModelError, TermError, WaveformError, NoiseError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -1,6 +1,7 @@
 """The charge model on parameters and block-run outputs written by the tests themselves."""
 
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -17,7 +18,7 @@ def parameters(**changes):
     """A full-scale pulse with round figures; every term is zero unless a test sets its parameter."""
     base = dict(
         temperature=300.0, vdd=5.0, sampled=I_FULL, hold=1.75, pedestal=0.0, snk_sampled=1.6, src_acquire=1.66,
-        src_sampled=1.66, src_slope=0.0, make=0.0, ea_phase1=3.0, ea_phase2=3.7, gm=GM, sink_vref=I_FULL, sink_sampled=I_FULL,
+        src_sampled=1.66, src_slope=0.0, ea_slope=0.0, make=0.0, ea_phase1=3.0, ea_phase2=3.7, gm=GM, sink_vref=I_FULL, sink_sampled=I_FULL,
         source_conductance=0.0, c_src=0.1e-12, c_hold=5e-12, c_int=20e-12, c_ea=1e-12, c_drain=0.03e-12,
         phase2_current=I_FULL, snk_gap=1.65, drain_gap=4.8, drain_phase2=4.8, leak=0.0,
         trim={code: code * STEP for code in model.TRIM_CODES}, length1=0.0, length2=0.0, offset=0.0,
@@ -54,12 +55,14 @@ def test_drift_closed_form():
     assert found == pytest.approx(150e-9 * 4.2e3 * (30e-6 * 32e-6 - 32e-6**2 / 2), rel=1e-9)
 
 
-def test_pad_drains_back_in_cycle_21():
-    # 20 kohm on 1 pF is 20 ns, so 4 us leaves nothing; a 200 nF pad would keep exp(-1)
-    assert abs(model.pad(parameters())) < 1e-20
-    slow = parameters(c_ea=0.2e-9)
-    end = 3.7 - I_FULL * 32e-6 / (2 * 15e-9)
-    assert model.pad(slow) == pytest.approx(-0.2e-9 * (end - 1.6) * np.exp(-1), rel=1e-6)
+def test_ramp_closed_form():
+    # 0.3 pF on SRC and 1.1 pF on EA ramping at 4.2 V/ms take 5.88 nA, which phase 2 returns short for 32 us
+    p = parameters(c_src=0.3e-12, c_ea=1.1e-12, ea_slope=4.2e3)
+    assert model.ramp(p) == pytest.approx(1.4e-12 * 4.2e3 * 32e-6, rel=1e-9)
+    assert model.ramp(p) == pytest.approx(1.8816e-13, rel=1e-4)
+    # a second picofarad of pad adds 0.134 pC
+    doubled = replace(p, c_ea=2.1e-12)
+    assert model.ramp(doubled) - model.ramp(p) == pytest.approx(1e-12 * 4.2e3 * 32e-6, rel=1e-9)
 
 
 # signs
@@ -73,6 +76,8 @@ def test_pad_drains_back_in_cycle_21():
     (model.src_node, dict(src_sampled=3.1), -1),
     (model.source_drift, dict(source_conductance=150e-9, src_slope=4.2e3), +1),
     (model.drain, dict(drain_phase2=3.4), +1),
+    (model.ramp, dict(ea_slope=4.2e3), +1),
+    (model.ramp, dict(ea_slope=-4.2e3), -1),
     (model.skew, dict(length1=1e-9), +1),
 ])
 def test_term_signs(term, changes, sign):
@@ -135,19 +140,30 @@ def test_range_share():
 
 # block-run outputs
 
-def phase1_wave(deficit=10e-9, pedestal=0.2e-3):
+EDGE = 2e-9
+
+
+def pulse(time, on, off, high=5.0, low=0.0):
+    """A control that goes from low to high at on and back at off, with 2 ns edges that start there."""
+    points = [0.0, on, on + EDGE, off, off + EDGE, 1.0]
+    return np.interp(time, points, [low, low, high, high, low, low])
+
+
+def phase1_wave(deficit=10e-9, pedestal=0.2e-3, slope=0.0, charging=1.4e-12, late1=0.9e-9, late2=-0.7e-9):
     """Acquire, a make at 4 us after which the electrode gets nothing for `deficit`, a sample edge at 34 us,
-    the end of phase 1 at 36 us and phase 2 from 40 us, with EA at 3.6 V there."""
-    time = np.linspace(0, 43e-6, 43001)
+    the end of phase 1 at 36 us and a 3 us phase 2 from 40 us, with EA at 3.6 V there. SRC and EA ramp at
+    `slope` in phase 1, which takes `charging` times it from the electrode current. SOURCE_TO_A's gate stays
+    high `late1` longer than its drive, and A_TO_SINK's stays low `late2` longer."""
+    time = np.linspace(0, 44e-6, 44001)
     make, sample = 4e-6, 34e-6
-    current = np.where(time >= make + deficit, I_FULL, 0.0)
+    rising = np.clip(time - make, 0.0, 32e-6) * slope
+    current = np.where((time >= make + deficit) & (time < 36e-6), I_FULL - charging * slope, 0.0)
     hold = 1.75 + np.where(time > sample + 50e-9, pedestal, 0.0)
-    control = np.where((time > make) & (time < 36e-6), 5.0, 0.0)
-    sampling = np.where(time > sample, 0.0, 5.0)
-    phase2 = np.where(time > 40e-6, 5.0, 0.0)
-    ea = np.where(time > 40e-6, 3.6, 3.0)
-    return {"time": time, "i_el": current, "v_ea": ea, "v_src": np.full_like(time, 3.0), "v_snk": np.full_like(time, 1.6),
-            "v_hold": hold, "m_p1": control, "m_sample": sampling, "m_p2": phase2}
+    ea = np.where(time > 40e-6, 3.6, 3.0 + rising)
+    return {"time": time, "i_el": current, "v_ea": ea, "v_src": 3.0 + rising, "v_snk": np.full_like(time, 1.6),
+            "v_hold": hold, "m_p1": pulse(time, make, 36e-6 + late1), "m_sample": pulse(time, -1.0, sample),
+            "m_p2": pulse(time, 40e-6, 43e-6), "g_a_to_sink_b": pulse(time, 40e-6, 43e-6 + late2, high=0.0, low=5.0),
+            "d_p1": pulse(time, make, 36e-6, high=1.8), "d_p2": pulse(time, 40e-6, 43e-6, high=1.8)}
 
 
 def test_phase1_make_and_pedestal():
@@ -159,6 +175,53 @@ def test_phase1_make_and_pedestal():
     assert found["ea_phase2"] == pytest.approx(3.6 + I_FULL * (2.5e-6 - 16e-6) / 15e-9)
     doubled = model.phase1_figures(phase1_wave(deficit=20e-9), c_src=0.3e-12, c_ea=1e-12, source_conductance=0.0)
     assert doubled["make"] == pytest.approx(2 * found["make"], rel=0.02)
+
+
+def test_make_leaves_the_ramp_to_its_own_term():
+    # SRC and EA (1.4 pF) ramping at 0.42 V/us take 0.59 uA, 0.59 pC over the make's first microsecond,
+    # which the sampled current lacks as well; the make keeps only the 10 ns that the electrode missed
+    found = model.phase1_figures(phase1_wave(slope=4.2e5), c_src=0.3e-12, c_ea=1.1e-12, source_conductance=0.0)
+    assert found["src_slope"] == pytest.approx(4.2e5, rel=1e-6)
+    assert found["ea_slope"] == pytest.approx(4.2e5, rel=1e-6)
+    assert found["sampled"] == pytest.approx(I_FULL - 1.4e-12 * 4.2e5)
+    assert found["make"] == pytest.approx(-found["sampled"] * 10e-9, rel=0.02)
+
+
+def test_ramp_is_read_clear_of_the_make():
+    # EA settles by 50 mV over the first 2 us of phase 1; the ramp at the sample edge leaves that out,
+    # while SRC's slope from the make's end to the sample edge takes part of it
+    wave = phase1_wave(slope=4.2e3)
+    settling = 0.05 * (1 - np.exp(-np.clip(wave["time"] - 4e-6, 0.0, None) / 2e-6))
+    wave["v_ea"] = np.where(wave["time"] < 40e-6, wave["v_ea"] + settling, wave["v_ea"])
+    wave["v_src"] = wave["v_src"] + settling
+    found = model.phase1_figures(wave, c_src=0.3e-12, c_ea=1.1e-12, source_conductance=0.0)
+    assert found["ea_slope"] == pytest.approx(4.2e3, rel=1e-3)
+    assert found["src_slope"] > 1.02 * 4.2e3
+
+
+def test_switch_lengths():
+    found = model.phase1_figures(phase1_wave(), c_src=0.3e-12, c_ea=1e-12, source_conductance=0.0)
+    assert found["length1"] == pytest.approx(0.9e-9, abs=0.02e-9)
+    assert found["length2"] == pytest.approx(-0.7e-9, abs=0.02e-9)
+    swapped = model.phase1_figures(phase1_wave(late1=-0.7e-9, late2=0.9e-9), c_src=0.3e-12, c_ea=1e-12, source_conductance=0.0)
+    assert swapped["length1"] == pytest.approx(-0.7e-9, abs=0.02e-9)
+    assert swapped["length2"] == pytest.approx(0.9e-9, abs=0.02e-9)
+    assert model.skew(model.replace(parameters(), **{k: found[k] for k in ("length1", "length2")})) == pytest.approx(I_FULL * 1.6e-9, rel=0.03)
+
+
+def test_switch_lengths_need_their_edges():
+    wave = phase1_wave()
+    wave["g_a_to_sink_b"] = 5.0 - wave["g_a_to_sink_b"]  # an NMOS gate in its place: high while on
+    with pytest.raises(ModelError):
+        model.phase1_figures(wave, 0.3e-12, 1e-12, 0.0)
+    wave = phase1_wave()
+    wave["d_p2"] = np.zeros_like(wave["time"])  # drive never moves
+    with pytest.raises(ModelError):
+        model.phase1_figures(wave, 0.3e-12, 1e-12, 0.0)
+    wave = phase1_wave()
+    del wave["d_p1"]
+    with pytest.raises(model.WaveformError):
+        model.phase1_figures(wave, 0.3e-12, 1e-12, 0.0)
 
 
 def test_phase1_needs_its_edges():
@@ -179,7 +242,7 @@ def test_phase1_needs_its_edges():
 def node_log(**changes):
     omega = 2 * np.pi * 1e5
     values = dict(i_sink=-I_FULL, i_src=I_FULL, i_sink_up=-(I_FULL + GM * 1e-3), i_sink_vref=-(I_FULL + 0.3e-9),
-                  i_src_up=I_FULL - 30e-9, y_src=-0.3e-12 * omega, y_hold=-5e-12 * omega,
+                  i_src_up=I_FULL - 30e-9, y_src=-0.3e-12 * omega, y_hold=-5e-12 * 2 * np.pi * 1e3,
                   y_int=-20e-12 * omega, y_ea=-1.1e-12 * omega, i_snk_gap=-2e-9, drain_gap=4.82, i_ea=-(I_FULL + 1e-9),
                   i_snk_phase2=-3e-9, drain_phase2=3.45, y_ea_drain=-1.14e-12 * omega)
     values.update(changes)
@@ -191,7 +254,9 @@ def node_log(**changes):
 def test_node_figures():
     found = model.node_figures(node_log())
     assert found["gm"] == pytest.approx(GM, rel=1e-6)
+    # HOLD is read at 1 kHz, the other nodes at 100 kHz
     assert found["c_hold"] == pytest.approx(5e-12)
+    assert found["c_src"] == pytest.approx(0.3e-12)
     assert found["c_drain"] == pytest.approx(0.04e-12, rel=1e-6)
     assert found["source_conductance"] == pytest.approx(150e-9)
     assert found["phase2_current"] == pytest.approx(I_FULL + 4e-9)
@@ -213,21 +278,6 @@ def test_node_figures_refuse_bad_logs(log):
         model.node_figures(log)
 
 
-def test_edge_lengths():
-    time = np.linspace(0, 8e-6, 80001)
-
-    def square(on, off, rising=True):
-        high = (time > on) & (time < off)
-        return np.where(high if rising else ~high, 5.0, 0.0)
-
-    wave = {"time": time, "d_p1": square(1e-6, 3e-6), "d_p2": square(5e-6, 7e-6),
-            "g_b_to_sink": square(1.0009e-6, 3.0018e-6), "g_supply_to_b_b": square(5.0017e-6, 7.0010e-6, rising=False),
-            "g_a_to_sink_b": square(5.0017e-6, 7.0010e-6, rising=False)}
-    found = model.edge_figures(wave)
-    assert found["length1"] == pytest.approx(0.9e-9, abs=0.15e-9)
-    assert found["length2"] == pytest.approx(-0.7e-9, abs=0.15e-9)
-
-
 def test_leak_line():
     assert model.leak_figure("model_leak i_hold -5.9e-15\n") == pytest.approx(5.9e-15)
     for log in ("", "model_leak i_hold -5.9e-15\nmodel_leak i_hold 1e-15\n", "model_leak i_hold inf\n"):
@@ -244,55 +294,157 @@ def test_offset_line():
 
 # Monte Carlo
 
-def mismatch_log(copies=5, spread=0.02):
+def mismatch_log(copies=5, spread=0.02, comparators=4):
     generator = np.random.default_rng(3)
-    source = I_FULL * (1 + spread * generator.standard_normal(copies))
-    lines = ["model_mismatch source current " + " ".join(f"{-value:.10g}" for value in source)]
-    lines.append("model_mismatch trim 0 " + " ".join("1e-12" for _ in range(copies)))
+    lines = ["model_mismatch trim 0 " + " ".join("1e-12" for _ in range(copies))]
     for code in model.TRIM_BITS:
         lines.append(f"model_mismatch trim {code} " + " ".join(f"{1e-12 + code * STEP * (1 + spread * generator.standard_normal()):.10g}"
                                                               for _ in range(copies)))
-    lines.append("model_mismatch comparator offset " + " ".join(f"{value:.6g}" for value in 3e-3 * generator.standard_normal(copies)))
-    lines.append("model_mismatch hold pedestal " + " ".join(f"{value:.6g}" for value in 0.16e-3 + 20e-6 * generator.standard_normal(copies)))
+    lines.append("model_mismatch comparator offset " + " ".join(f"{value:.6g}" for value in 3e-3 * generator.standard_normal(comparators)))
     return "\n".join(lines) + "\n"
 
 
+def copy_figures(copies=5, spread=0.02):
+    """Phase-1 figures of copies about the round-figure pulse."""
+    generator = np.random.default_rng(4)
+    base = parameters(pedestal=0.15e-3, make=-0.3e-12, src_acquire=1.7, src_sampled=3.1, src_slope=4.2e3, ea_slope=4.25e3)
+    return [{"sampled": I_FULL * (1 + spread * generator.standard_normal()), "pedestal": 0.15e-3 + 20e-6 * generator.standard_normal(),
+             "make": -0.3e-12 * (1 + 0.1 * generator.standard_normal()), "src_acquire": 1.7, "src_sampled": 3.1 + 0.01 * generator.standard_normal(),
+             "src_slope": 4.2e3, "ea_slope": 4.25e3 + 10 * generator.standard_normal(), "length1": 0.9e-9 + 0.05e-9 * generator.standard_normal(), "length2": -0.7e-9}
+            for _ in range(copies)], base
+
+
 def test_mismatch_samples_build_codes_from_bits():
-    samples = model.mismatch_samples(mismatch_log(), 5)
-    column = model.TRIM_CODES.index(11)
-    bits = model.mismatch_samples(mismatch_log(), 5)["trim"]
-    assert samples["trim"][:, column] == pytest.approx(bits[:, model.TRIM_CODES.index(8)] + bits[:, model.TRIM_CODES.index(2)]
-                                                       + bits[:, model.TRIM_CODES.index(1)])
-    assert np.all(samples["source"] > 0)
+    samples = model.mismatch_samples(mismatch_log(), 5, 4)
+    assert samples["trim"].shape == (5, 31) and samples["offset"].shape == (4,)
+    lines = dict((line.rsplit(" ", 5)[0], np.array(line.split()[3:], dtype=float)) for line in mismatch_log().splitlines())
+    bit = {code: lines[f"model_mismatch trim {code}"] - 1e-12 for code in model.TRIM_BITS}
+    assert samples["trim"][:, model.TRIM_CODES.index(11)] == pytest.approx(bit[8] + bit[2] + bit[1])
+    assert samples["trim"][:, model.TRIM_CODES.index(-6)] == pytest.approx(bit[-4] + bit[-2])
+    assert np.all(samples["trim"][:, model.TRIM_CODES.index(0)] == 0)
     with pytest.raises(ModelError):
-        model.mismatch_samples(mismatch_log().replace("comparator offset", "comparator offsets"), 5)
+        model.mismatch_samples(mismatch_log().replace("comparator offset", "comparator offsets"), 5, 4)
     with pytest.raises(ModelError):
-        model.mismatch_samples(mismatch_log(), 6)
+        model.mismatch_samples(mismatch_log(), 6, 4)
     with pytest.raises(ModelError):
-        model.mismatch_samples(mismatch_log().replace("hold pedestal", "hold"), 5)
+        model.mismatch_samples(mismatch_log(), 5, 5)
+    with pytest.raises(ModelError):
+        model.mismatch_samples(mismatch_log().replace("model_mismatch trim -4 ", "model_mismatch trim -4x "), 5, 4)
+    garbled = [line.replace(line.split()[3], "garbled") if line.startswith("model_mismatch trim 2 ") else line
+               for line in mismatch_log().splitlines()]
+    with pytest.raises(ModelError):
+        model.mismatch_samples("\n".join(garbled), 5, 4)
+
+
+def test_copy_parameters():
+    copies, base = copy_figures()
+    figures = copies[0]
+    own = model.copy_parameters(base, figures)
+    assert own.pedestal == figures["pedestal"]
+    assert own.source_conductance == base.source_conductance
+    centre = {name: np.mean([copy[name] for copy in copies]) for name in model.COPY_FIGURES}
+    moved = model.copy_parameters(replace(base, source_conductance=150e-9), figures, centre)
+    assert moved.pedestal == pytest.approx(base.pedestal + figures["pedestal"] - centre["pedestal"])
+    assert moved.make == pytest.approx(base.make + figures["make"] - centre["make"])
+    # the source's conductance follows its current
+    ratio = (base.sampled + figures["sampled"] - centre["sampled"]) / base.sampled
+    assert moved.source_conductance == pytest.approx(150e-9 * ratio)
+
+
+def test_copy_header():
+    header = "* tt\n.param MC_MM_SWITCH=0\n.param mismatch_factor=1\n.option seed=1 reltol=1e-3 method=gear\n.temp 27\n"
+    copy = model.copy_header(header, 17)
+    assert ".param MC_MM_SWITCH=1\n" in copy
+    assert ".option seed=17 reltol=1e-3 method=gear\n" in copy
+    assert "mismatch_factor=1" in copy
+    for broken in (header.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), header.replace("seed=1 ", ""),
+                   header + ".option seed=2\n", ""):
+        with pytest.raises(ModelError):
+            model.copy_header(broken, 3)
+
+
+def test_run_copies_fails_on_a_broken_copy(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n")
+    written = []
+
+    def fake(name, folder, header_path, netlist, params=()):
+        written.append(Path(header_path).read_text())
+        wave = phase1_wave()
+        if "seed=2" in written[-1]:
+            del wave["v_hold"]
+        names = list(wave)
+        np.savetxt(folder / "phase1.txt", np.column_stack([wave[n] for n in names]), header=" ".join(names), comments="")
+        return ""
+
+    monkeypatch.setattr(model, "simulate", fake)
+    base = parameters()
+    found = model.run_copies(tmp_path / "one", header, tmp_path / "netlist.spice", 1, base)
+    assert found[0]["pedestal"] == pytest.approx(0.2e-3)
+    assert "seed=1" in written[0] and "MC_MM_SWITCH=1" in written[0]
+    with pytest.raises((ModelError, model.WaveformError)):
+        model.run_copies(tmp_path / "two", header, tmp_path / "netlist.spice", 2, base)
+    assert "seed=2" in written[-1]
+
+    def failed(*args, **kwargs):
+        raise ModelError("ngspice ended with code 1")
+
+    monkeypatch.setattr(model, "simulate", failed)
+    with pytest.raises(ModelError):
+        model.run_copies(tmp_path / "three", header, tmp_path / "netlist.spice", 3, base)
 
 
 def test_montecarlo_yield():
-    samples = model.mismatch_samples(mismatch_log(), 5)
-    results, share = model.montecarlo(parameters(pedestal=0.1e-3), samples, 200, seed=1)
+    samples = model.mismatch_samples(mismatch_log(), 5, 4)
+    copies, base = copy_figures()
+    results, share = model.montecarlo(base, copies, samples, 200, seed=1)
     assert results.shape == (200, 4)
     assert share == 100.0
+    # centred on the run's own figures
+    assert np.mean(results[:, 0]) == pytest.approx(model.untrimmed(base), abs=0.02e-12)
     # a make loss of 12 pC that calibration cannot see fails every sample
-    results, share = model.montecarlo(parameters(make=-12e-12), samples, 200, seed=1)
+    results, share = model.montecarlo(replace(base, make=-12e-12), copies, samples, 200, seed=1)
     assert share == 0.0
-    again, _ = model.montecarlo(parameters(make=-12e-12), samples, 200, seed=1)
+    again, _ = model.montecarlo(replace(base, make=-12e-12), copies, samples, 200, seed=1)
     assert np.array_equal(results, again)
+    with pytest.raises(ModelError):
+        model.montecarlo(base, [], samples, 10, seed=1)
+
+
+def test_montecarlo_spread_follows_the_copies():
+    samples = model.mismatch_samples(mismatch_log(copies=8), 8, 4)
+    copies, base = copy_figures(copies=8)
+    results, _ = model.montecarlo(base, copies, samples, 4000, seed=2)
+    own = [model.untrimmed(model.copy_parameters(base, figures)) for figures in copies]
+    assert np.std(results[:, 0]) == pytest.approx(np.std(own, ddof=1), rel=0.1)
+    # twice the pedestal spread in the copies gives a wider spread
+    wider = [dict(figures, pedestal=2 * figures["pedestal"] - 0.15e-3) for figures in copies]
+    wide, _ = model.montecarlo(base, wider, samples, 4000, seed=2)
+    assert np.std(wide[:, 0]) > 1.3 * np.std(results[:, 0])
 
 
 def test_draw_needs_copies():
-    samples = model.mismatch_samples(mismatch_log(copies=2), 2)
     with pytest.raises(ModelError):
-        model.draw(samples, 10, seed=1)
+        model.draw([np.ones((2, 3))], 10, seed=1)
+    with pytest.raises(ModelError):
+        model.draw([np.ones(5)], 10, seed=1)
 
 
 def test_draw_follows_the_copies_spread():
-    samples = model.mismatch_samples(mismatch_log(copies=8, spread=0.02), 8)
-    source, trims, offsets, pedestals = model.draw(samples, 20000, seed=2)
-    assert np.std(source) == pytest.approx(np.std(samples["source"], ddof=1), rel=0.05)
-    assert np.mean(offsets) == pytest.approx(np.mean(samples["offset"]), abs=2e-4)
-    assert np.std(pedestals) == pytest.approx(np.std(samples["pedestal"], ddof=1), rel=0.05)
+    generator = np.random.default_rng(5)
+    first = generator.standard_normal((8, 2)) * [1.0, 3.0]
+    second = generator.standard_normal((8, 1)) * 0.5 + 7.0
+    one, two = model.draw([first, second], 20000, seed=2)
+    assert one.shape == (20000, 2) and two.shape == (20000, 1)
+    assert np.std(one, axis=0) == pytest.approx(np.std(first, axis=0, ddof=1), rel=0.05)
+    assert np.mean(two) == pytest.approx(7.0 + np.mean(second - 7.0), abs=0.02)
+    assert np.std(two) == pytest.approx(np.std(second, ddof=1), rel=0.05)
+    # the groups are drawn apart
+    assert abs(np.corrcoef(one[:, 0], two[:, 0])[0, 1]) < 0.05
+
+
+def test_spread():
+    assert model.spread([3.0, -1.0, 2.0]) == pytest.approx((-1.0, 3.0, np.std([3.0, -1.0, 2.0], ddof=1)))
+    assert model.spread([-1.0, 2.0, 3.0])[:2] == (-1.0, 3.0)
+    with pytest.raises(ModelError):
+        model.spread([1.0])

@@ -2,6 +2,8 @@ Bucbal model block run: operating points and node capacitances of the sink, the 
 * The blocks of a pulse with their controls held at VDDA levels. HOLD, SNK, SRC, EA and INT are
 * driven by the bench, so each figure comes from one operating point or one small-signal run at
 * 100 kHz, where the capacitance of a node is the imaginary part of its source current over 2 pi f.
+* HOLD is read at 1 kHz instead, because the hold capacitor sits behind the 117 kohm zero resistor,
+* which at 100 kHz would hide about 12 % of it.
 * The hold and SNK levels come from the phase-1 block run of the same corner. In the gap and in
 * phase 2 SNK is held at the level that the stack gave it in that run's gap, because the phase-2
 * path has a second operating point with SNK near 0.2 V that a pulse never reaches. The current
@@ -105,14 +107,14 @@ op
 echo "model_nodes i_src_up $&i(vsrc)"
 alter vsrc dc = $&v_src_base
 
-* node capacitances at 100 kHz, one driven node at a time
+* node capacitances, one driven node at a time
 alter vsrc acmag = 1
 ac lin 1 100k 100k
 let y_src = imag(i(vsrc))
 echo "model_nodes y_src $&y_src"
 alter vsrc acmag = 0
 alter vhold acmag = 1
-ac lin 1 100k 100k
+ac lin 1 1k 1k
 let y_hold = imag(i(vhold))
 echo "model_nodes y_hold $&y_hold"
 alter vhold acmag = 0

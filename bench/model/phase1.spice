@@ -1,13 +1,14 @@
 Bucbal model block run: acquire, phase 1, the gap and the start of phase 2 of a full-scale pulse
 * The run starts in acquire, from its operating point, so the hold loop has already settled. The
 * short opens at 2 us, phase 1 makes at 4 us, the sample switch opens 30 us later and phase 1 ends
-* 2 us after that. The gap follows, with the source off and the stack's drain on the dump switch, and
-* the run stops 3 us into phase 2, which gives EA's level there. The trim stays off.
+* 2 us after that. The gap follows, with the source off and the stack's drain on the dump switch.
+* Phase 2 lasts 3 us, long enough for EA's level there and for both edges of its switch, and the
+* run stops 0.5 us after it. The trim stays off.
 .include bench/block_fixture.spice
 .include bench/integrator_idle.spice
 
 .param edge=2n release=2u make=4u sample_edge={make+30u} phase1_end={make+32u} phase2={phase1_end+4u}
-.param stop={phase2+3u}
+.param phase2_end={phase2+3u} stop={phase2_end+0.5u}
 
 * acquire controls high from the start
 vsource_on0 source_on0_drive 0 pwl(0 {vddl} {phase1_end} {vddl} {phase1_end+edge} 0)
@@ -27,7 +28,7 @@ vshort_open short_open_drive 0 pwl(0 0 {release} 0 {release+edge} {vddl})
 vsource_to_a source_to_a_drive 0 pwl(0 0 {make} 0 {make+edge} {vddl} {phase1_end} {vddl} {phase1_end+edge} 0)
 vb_to_sink b_to_sink_drive 0 pwl(0 0 {make} 0 {make+edge} {vddl} {phase1_end} {vddl} {phase1_end+edge} 0)
 vdump dump_drive 0 pwl(0 0 {phase1_end} 0 {phase1_end+edge} {vddl} {phase2} {vddl} {phase2+edge} 0)
-vphase2 phase2_drive 0 pwl(0 0 {phase2} 0 {phase2+edge} {vddl})
+vphase2 phase2_drive 0 pwl(0 0 {phase2} 0 {phase2+edge} {vddl} {phase2_end} {vddl} {phase2_end+edge} 0)
 
 * trim off
 vmag0 mag0_drive 0 0
@@ -41,7 +42,8 @@ vadd add_drive 0 0
 
 .control
 set num_threads=1
-save i(vsense) v(ea) v(src) v(snk) v(hold) v(source_to_a_h) v(sample_h) v(supply_to_b_h)
+save i(vsense) v(ea) v(src) v(snk) v(hold) v(source_to_a_h) v(sample_h) v(supply_to_b_h) v(a_to_sink_hb) v(source_to_a_drive)
+save v(phase2_drive)
 tran 20n $&t_stop 0 0.2u
 let i_el = i(vsense)
 let v_ea = v(ea)
@@ -51,9 +53,12 @@ let v_hold = v(hold)
 let m_p1 = v(source_to_a_h)
 let m_sample = v(sample_h)
 let m_p2 = v(supply_to_b_h)
+let g_a_to_sink_b = v(a_to_sink_hb)
+let d_p1 = v(source_to_a_drive)
+let d_p2 = v(phase2_drive)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata phase1.txt i_el v_ea v_src v_snk v_hold m_p1 m_sample m_p2
+wrdata phase1.txt i_el v_ea v_src v_snk v_hold m_p1 m_sample m_p2 g_a_to_sink_b d_p1 d_p2
 .endc
 .end
