@@ -13,12 +13,13 @@ Bucbal supply, reference and clock faults on the analog blocks, without the logi
 * case 11 to 15: 1 us sag to 1.3 V in acquire (cycle 2), phase 1, at the sample edge, in the gap, in phase 2
 * case 16: VDDA rises with VDDL and VREF at 0
 * case 17: a pulse asked for while VREF is absent, then VREF rises and, once the monitor has let go, a second pulse runs
+* case 18: IBIAS absent, CLK stops in phase 1, so neither the time-out nor the default force has a current
 .param case=2
 .param start=10u cycle=4u edge=2n
 .param sag={(case>=11)*(case<=15)}
 .param sag_at={case==11 ? 2 : case==12 ? 8 : case==13 ? 11.375 : case==14 ? 12.5 : 17}
 .param fault={case==5 ? start+2*cycle : case==7 ? start+12.5*cycle : case==8 ? start+17*cycle : sag > 0.5 ? start+sag_at*cycle : start+8*cycle}
-.param freeze={(case>=2)*(case<=8) > 0.5 ? fault : 1}
+.param freeze={(case>=2)*(case<=8) + (case==18) > 0.5 ? fault : 1}
 .param cut={sag > 0.5 ? fault+3*cycle : 1}
 .param second={sag + (case==17) > 0.5 ? 1 : 0}
 .param start2={case==17 ? start+45*cycle : start+30*cycle}
@@ -28,7 +29,8 @@ Bucbal supply, reference and clock faults on the analog blocks, without the logi
 .param vdda_start={(case==1) + (case==16) > 0.5 ? 0 : vdd}
 .param vref_start={(case==16) + (case==17) > 0.5 ? 0 : 1.6}
 .param t_vref={case==17 ? start+23*cycle : 1}
-.param settle={(case>=2)*(case<=8) > 0.5 ? 3.16m : 0}
+.param settle={(case>=2)*(case<=8) > 0.5 ? 3.16m : case==18 ? 0.7m : 0}
+.param ibias_on={case==18 ? 0 : 1}
 .param t_end={(case==1) + (case==16) > 0.5 ? 60u : case==9 ? fault+10u : case==10 ? start+100u : second > 0.5 ? start2+24*cycle : fault+settle}
 
 .include circuit/bucbal_bias.spice
@@ -47,7 +49,7 @@ Bucbal supply, reference and clock faults on the analog blocks, without the logi
 vvdda vdda 0 pwl(0 {vdda_start} 10u {vdda_start} 20u {vdd})
 vvddl vddl 0 pwl(0 {vddl_start} {fault} {vddl_start} {fault+fall} {vddl_low} {fault+fall+dwell} {vddl_low}
 + {fault+2*fall+dwell} {vddl_start})
-iibias vdda ibias 1u
+iibias vdda ibias {1u*ibias_on}
 ribias vdda ibias 1g
 iiref iref 0 0.5u
 riref iref 0 1g
@@ -280,6 +282,15 @@ if sag = 1 or case = 16 or case = 17
   let reclose_frac = reclose_v/vdd
   let open_after_us = (t_open - t_from)*1e6
   print reclose_frac open_after_us
+end
+
+* electrode current with IBIAS absent and the clock stopped in phase 1
+if case = 18
+  let t_from = fault + 0.5m
+  let t_to = fault + 0.7m
+  meas tran i_ibias_absent avg i(vsense) from=$&t_from to=$&t_to
+  let i_ibias_absent_na = i_ibias_absent*1e9
+  print i_ibias_absent_na
 end
 
 * force held through the rise of VDDA without VREF

@@ -76,6 +76,18 @@ XMPK6 K6 ITIMER K5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps
 XMPK7 K7 ITIMER K6 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
 XMPK8 LOW ITIMER K7 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
 
+* missing bias
+* Without IBIAS the time-out has no current and never fires, so a clock stopped in a pulse would
+* leave the bridge closed. A few nA from REF pull NOBIAS up unless the timer bias pulls it down.
+XMPN1 BN1 REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ four REF units in series, about 5 nA
+XMPN2 BN2 REF BN1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPN3 BN3 REF BN2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPN4 NOBIAS REF BN3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPW BD ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ timer unit, about 40 nA
+XMNW BD BD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ diode
+XMNV NOBIAS BD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 40 nA against 5 nA, so NOBIAS sits low with IBIAS
+XMNZ GOOD NOBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ beats the 20 nA pull-up of GOOD
+
 * fault
 XMPF1 FAULT GOOD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NAND of GOOD and EXPIRED_B
 XMPF2 FAULT EXPIRED_B VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as XMPF1

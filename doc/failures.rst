@@ -272,3 +272,61 @@ Flow under a parallel make
    The flow passed when run alone and failed inside `make check`: the stock flow's Makefile inherited the
    job server of `make -j3` through signoff and the script, and its steps then raced (no rule for
    2_1_floorplan.sdc). The script now clears MAKEFLAGS before it calls the flow.
+
+Held force as a latch
+   The first held force was a cross-coupled latch, FORCE_B = NOT(FAULT OR (FORCE AND (REQUEST OR
+   SINK_ON))). In the supply bench at tt it went to the forced state in a quiet acquire with FAULT at
+   0 V throughout, between two time points 2.4 us apart, and once sat at 1.84 V for 12 us; the same deck
+   gave -0.9 or +25.7 pC on the pulse after a sag depending on lines written after the transient. Newton
+   at a long step had put the bistable loop in its other state. The force is now held on a 0.1 pF
+   capacitor that a fault charges and that only idle requests with no fault discharge, which has one
+   solution at every step.
+
+Node name of the held force
+   The hold's series node was first named H1, which is also a node of the monitor's hysteresis stack, so
+   that stack's current charged the hold capacitor to 3.7 V within 15 us of every pulse's start and the
+   channel was forced on a normal pulse (supply, case 10, tt: FORCED_L at 1.86 V). The node is now CLEAR.
+
+Window of the held-force figure
+   The figure's window first opened where each control fell below a tenth of VDDA, so its first point
+   was the threshold itself (0.506 V, 0.101 of VDDA at tt) and a clean run would have failed the row.
+   The window opens at 2 % of VDDA and the limit stays at a tenth.
+
+Monitor release after VREF
+   In case 17 of the supply bench VREF reached 1.6 V at 120 us and the monitor let go only at about
+   133 us at tt, because its nA currents charge long-channel gates, so the second pulse, asked for at
+   130 us, was forced too. While forced the logic drops a trigger and sets MISSED, so the bench now asks
+   for the second pulse 45 cycles after the first, 78 us after VREF has risen.
+
+Time-out in mismatch
+   With mirror units of w = 1 um, l = 8 um the time-out ran from 82.1 to 103.1 us in 20 mismatch
+   samples at ff (supply, case with the clock stopped in phase 1), below the 84 us row. Units of
+   w = 2 um, l = 16 um, four times the area at the same W/L, gave 87.2 to 96.6 us, and a 1.5 pF timing
+   capacitor in place of 1.45 pF 93.1 to 104.2 us (timer, ff). The samples run in the timer bench, which
+   holds the bias, the time-out, the monitor and the request shifter alone, at about 1 CPU-second each
+   against 19 in the supply bench.
+
+Seed of the model's mismatch copies
+   A second `.option seed` after the run's header is ignored (ngspice warns and keeps the first), so the
+   model's copies with seeds 2 and 3 came out the same. Each copy now writes its own header with the seed
+   replaced and the kit's mismatch switched on.
+
+Ramp read from the make's end
+   The model's first ramp term took SRC's slope from 1 us after the make to the sample edge, which
+   includes the loop's settling: 4.12 V/ms with 1 pF pads and 3.81 V/ms with 2 pF, against 4.26 V/ms at
+   the sample edge. The term takes EA's ramp over the 10 us before the sample edge.
+
+Nodesets for the model's copies
+   Nodesets from the nominal operating point cut a copy's operating point from about 780 Newton
+   iterations to 13, but KLU refused a nodeset on a node driven by a source alone, and with the blocks'
+   inner nodes only HOLD stopped about 1 mV off and was still moving at the make. Each copy solves its
+   own operating point.
+
+Step limit of the model's phase-1 run
+   A 0.5 us step limit gave about 10 % fewer Newton iterations but more rejected points, and moved the
+   pedestal by 1.3 %. The run keeps 0.2 us.
+
+Comparator copies of the model
+   Twenty comparator copies took 58 CPU-seconds, and a strobe of 0.2 us in place of 1 us saved nothing
+   while it moved offsets by up to 1 mV. The model keeps ten comparator copies, drawn apart from the
+   other groups.
