@@ -1,13 +1,18 @@
 Bucbal sink settling: acquire from a discharged hold capacitor, then phase 1
 * The hold capacitor starts at 0 V with the channel idle. Acquire runs 16 us through
 * SOURCE_TO_SINK with the replica load, then phase 1 runs 32 us through the electrode.
-* The sink error is taken 16 us into phase 1 with no trim DAC present, so the trim term is zero.
+* In phase 1 the source, the electrode and the sink are one branch, so their currents agree whatever
+* the loop does. The sink error is therefore taken in an operating point after the transient: the
+* sink with HOLD forced to its value 16 us into phase 1 and SNK forced to VREF, against the source
+* at the code, driving the bridge and electrode into that same SNK with the double layer forced to
+* its nominal 16 us charge. The control sources' dc values set that state. No trim DAC is present,
+* so the trim term is zero.
 
 .param code=127
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)}
 .param bit5={floor(code/32)-2*floor(code/64)} bit6={floor(code/64)-2*floor(code/128)}
-.param start=1u edge=2n
+.param start=1u edge=2n i_lsb=0.5u c_dl=15n
 .param release={start+14u} phase1={start+16u} sample_end={start+46u} phase1_end={start+48u}
 
 .include circuit/bucbal_bias.spice
@@ -28,20 +33,20 @@ vvref vref_source 0 1.6
 rvref vref_source vref 10k
 
 * source enables, on through acquire and phase 1
-ven0 en0_drive 0 pwl(0 0 {start} 0 {start+edge} {vdd*bit0} {phase1_end} {vdd*bit0} {phase1_end+edge} 0)
-ven1 en1_drive 0 pwl(0 0 {start} 0 {start+edge} {vdd*bit1} {phase1_end} {vdd*bit1} {phase1_end+edge} 0)
-ven2 en2_drive 0 pwl(0 0 {start} 0 {start+edge} {vdd*bit2} {phase1_end} {vdd*bit2} {phase1_end+edge} 0)
-ven3 en3_drive 0 pwl(0 0 {start} 0 {start+edge} {vdd*bit3} {phase1_end} {vdd*bit3} {phase1_end+edge} 0)
-ven4 en4_drive 0 pwl(0 0 {start} 0 {start+edge} {vdd*bit4} {phase1_end} {vdd*bit4} {phase1_end+edge} 0)
-ven5 en5_drive 0 pwl(0 0 {start} 0 {start+edge} {vdd*bit5} {phase1_end} {vdd*bit5} {phase1_end+edge} 0)
-ven6 en6_drive 0 pwl(0 0 {start} 0 {start+edge} {vdd*bit6} {phase1_end} {vdd*bit6} {phase1_end+edge} 0)
-ven0_b en0_b_drive 0 pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-bit0)} {phase1_end} {vdd*(1-bit0)} {phase1_end+edge} {vdd})
-ven1_b en1_b_drive 0 pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-bit1)} {phase1_end} {vdd*(1-bit1)} {phase1_end+edge} {vdd})
-ven2_b en2_b_drive 0 pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-bit2)} {phase1_end} {vdd*(1-bit2)} {phase1_end+edge} {vdd})
-ven3_b en3_b_drive 0 pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-bit3)} {phase1_end} {vdd*(1-bit3)} {phase1_end+edge} {vdd})
-ven4_b en4_b_drive 0 pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-bit4)} {phase1_end} {vdd*(1-bit4)} {phase1_end+edge} {vdd})
-ven5_b en5_b_drive 0 pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-bit5)} {phase1_end} {vdd*(1-bit5)} {phase1_end+edge} {vdd})
-ven6_b en6_b_drive 0 pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-bit6)} {phase1_end} {vdd*(1-bit6)} {phase1_end+edge} {vdd})
+ven0 en0_drive 0 dc {vdd*bit0} pwl(0 0 {start} 0 {start+edge} {vdd*bit0} {phase1_end} {vdd*bit0} {phase1_end+edge} 0)
+ven1 en1_drive 0 dc {vdd*bit1} pwl(0 0 {start} 0 {start+edge} {vdd*bit1} {phase1_end} {vdd*bit1} {phase1_end+edge} 0)
+ven2 en2_drive 0 dc {vdd*bit2} pwl(0 0 {start} 0 {start+edge} {vdd*bit2} {phase1_end} {vdd*bit2} {phase1_end+edge} 0)
+ven3 en3_drive 0 dc {vdd*bit3} pwl(0 0 {start} 0 {start+edge} {vdd*bit3} {phase1_end} {vdd*bit3} {phase1_end+edge} 0)
+ven4 en4_drive 0 dc {vdd*bit4} pwl(0 0 {start} 0 {start+edge} {vdd*bit4} {phase1_end} {vdd*bit4} {phase1_end+edge} 0)
+ven5 en5_drive 0 dc {vdd*bit5} pwl(0 0 {start} 0 {start+edge} {vdd*bit5} {phase1_end} {vdd*bit5} {phase1_end+edge} 0)
+ven6 en6_drive 0 dc {vdd*bit6} pwl(0 0 {start} 0 {start+edge} {vdd*bit6} {phase1_end} {vdd*bit6} {phase1_end+edge} 0)
+ven0_b en0_b_drive 0 dc {vdd*(1-bit0)} pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-bit0)} {phase1_end} {vdd*(1-bit0)} {phase1_end+edge} {vdd})
+ven1_b en1_b_drive 0 dc {vdd*(1-bit1)} pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-bit1)} {phase1_end} {vdd*(1-bit1)} {phase1_end+edge} {vdd})
+ven2_b en2_b_drive 0 dc {vdd*(1-bit2)} pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-bit2)} {phase1_end} {vdd*(1-bit2)} {phase1_end+edge} {vdd})
+ven3_b en3_b_drive 0 dc {vdd*(1-bit3)} pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-bit3)} {phase1_end} {vdd*(1-bit3)} {phase1_end+edge} {vdd})
+ven4_b en4_b_drive 0 dc {vdd*(1-bit4)} pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-bit4)} {phase1_end} {vdd*(1-bit4)} {phase1_end+edge} {vdd})
+ven5_b en5_b_drive 0 dc {vdd*(1-bit5)} pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-bit5)} {phase1_end} {vdd*(1-bit5)} {phase1_end+edge} {vdd})
+ven6_b en6_b_drive 0 dc {vdd*(1-bit6)} pwl(0 {vdd} {start} {vdd} {start+edge} {vdd*(1-bit6)} {phase1_end} {vdd*(1-bit6)} {phase1_end+edge} {vdd})
 ren0 en0_drive en0 200
 ren1 en1_drive en1 200
 ren2 en2_drive en2 200
@@ -58,32 +63,32 @@ ren5_b en5_b_drive en5_b 200
 ren6_b en6_b_drive en6_b 200
 
 * sink and OTA on from the start of acquire
-von on_drive 0 pwl(0 0 {start} 0 {start+edge} {vdd})
-von_b on_b_drive 0 pwl(0 {vdd} {start} {vdd} {start+edge} 0)
+von on_drive 0 dc {vdd} pwl(0 0 {start} 0 {start+edge} {vdd})
+von_b on_b_drive 0 dc 0 pwl(0 {vdd} {start} {vdd} {start+edge} 0)
 ron on_drive on 200
 ron_b on_b_drive on_b 200
 
 * sample until half a clock before the end of phase 1
-vsample sample_drive 0 pwl(0 0 {start} 0 {start+edge} {vdd} {sample_end} {vdd} {sample_end+edge} 0)
-vsample_b sample_b_drive 0 pwl(0 {vdd} {start} {vdd} {start+edge} 0 {sample_end} 0 {sample_end+edge} {vdd})
+vsample sample_drive 0 dc 0 pwl(0 0 {start} 0 {start+edge} {vdd} {sample_end} {vdd} {sample_end+edge} 0)
+vsample_b sample_b_drive 0 dc {vdd} pwl(0 {vdd} {start} {vdd} {start+edge} 0 {sample_end} 0 {sample_end+edge} {vdd})
 rsample sample_drive sample 200
 rsample_b sample_b_drive sample_b 200
 
 * acquire: source to sink and replica
-vacquire acquire_drive 0 pwl(0 0 {start} 0 {start+edge} {vdd} {phase1} {vdd} {phase1+edge} 0)
-vacquire_b acquire_b_drive 0 pwl(0 {vdd} {start} {vdd} {start+edge} 0 {phase1} 0 {phase1+edge} {vdd})
+vacquire acquire_drive 0 dc 0 pwl(0 0 {start} 0 {start+edge} {vdd} {phase1} {vdd} {phase1+edge} 0)
+vacquire_b acquire_b_drive 0 dc {vdd} pwl(0 {vdd} {start} {vdd} {start+edge} 0 {phase1} 0 {phase1+edge} {vdd})
 racquire acquire_drive acquire 200
 racquire_b acquire_b_drive acquire_b 200
 
 * short opens half a clock before phase 1
-vshort_open short_open_drive 0 pwl(0 0 {release} 0 {release+edge} {vdd})
-vshort_open_b short_open_b_drive 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
+vshort_open short_open_drive 0 dc {vdd} pwl(0 0 {release} 0 {release+edge} {vdd})
+vshort_open_b short_open_b_drive 0 dc 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
 rshort_open short_open_drive short_open 200
 rshort_open_b short_open_b_drive short_open_b 200
 
 * phase 1: source to A and B to sink
-vphase1 phase1_drive 0 pwl(0 0 {phase1} 0 {phase1+edge} {vdd} {phase1_end} {vdd} {phase1_end+edge} 0)
-vphase1_b phase1_b_drive 0 pwl(0 {vdd} {phase1} {vdd} {phase1+edge} 0 {phase1_end} 0 {phase1_end+edge} {vdd})
+vphase1 phase1_drive 0 dc {vdd} pwl(0 0 {phase1} 0 {phase1+edge} {vdd} {phase1_end} {vdd} {phase1_end+edge} 0)
+vphase1_b phase1_b_drive 0 dc 0 pwl(0 {vdd} {phase1} {vdd} {phase1+edge} 0 {phase1_end} 0 {phase1_end+edge} {vdd})
 rphase1 phase1_drive phase1 200
 rphase1_b phase1_b_drive phase1_b 200
 
@@ -108,10 +113,17 @@ xtimer_load itimer itimer vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29
 * electrode
 velectrode ea ea_series 0
 rseries ea_series dl 20k
-cdl dl eb 15n
+cdl dl eb {c_dl}
 rfaradaic dl eb 10meg
 cpad_a ea 0 1p
 cpad_b eb 0 1p
+
+* forcing for the measuring operating point, open in the transient
+rforce_hold hold hold_level 1e15
+vhold_level hold_level 0 0
+rforce_snk snk vref_source 1e15
+rforce_dl dl dl_level 1e15
+vdl_level dl_level eb {code*i_lsb*16u/c_dl}
 
 * estimated wire loads
 cwire_snk snk 0 60f
@@ -127,19 +139,32 @@ cwire_eb eb 0 80f
 
 .control
 set num_threads=1
-save v(hold) v(snk) v(src) v(vdda) i(vsink) i(vsource) i(velectrode)
+save v(hold) v(snk) v(src) v(vdda) v(vref) i(vsink) i(vsource) i(velectrode)
 tran 5n $&t_stop 0 20n
-let i_error = i(vsink) - i(vsource)
-meas tran sink_error_a find i_error at=$&t_measure
-meas tran i_source_a find i(vsource) at=$&t_measure
+meas tran hold_v find v(hold) at=$&t_measure
+meas tran snk_v find v(snk) at=$&t_measure
+meas tran vref_v find v(vref) at=$&t_measure
+meas tran i_branch_a find i(vsource) at=$&t_measure
 meas tran hold_acquire_v find v(hold) at=$&t_phase1
 meas tran q_phase1_c integ i(velectrode) from=$&t_phase1 to=$&t_end
 let headroom = v(vdda) - v(src)
 meas tran src_headroom_min_v min headroom from=$&t_phase1 to=$&t_end
 meas tran snk_max_v max v(snk) from=$&t_phase1 to=$&t_end
-let sink_error_na = sink_error_a*1e9
-let i_source_ua = i_source_a*1e6
+let snk_vref_mv = 1000*(snk_v - vref_v)
+let i_branch_ua = i_branch_a*1e6
 let q_phase1_pc = q_phase1_c*1e12
-print sink_error_na q_phase1_pc i_source_ua hold_acquire_v src_headroom_min_v snk_max_v
+print snk_vref_mv q_phase1_pc i_branch_ua hold_v hold_acquire_v src_headroom_min_v snk_max_v
+
+* sink and source apart from the phase-1 branch
+alter @vhold_level[dc] = hold_v
+alter rforce_hold = 1
+alter rforce_snk = 1
+alter rforce_dl = 1
+op
+let i_sink_ua = i(vsink)*1e6
+let i_source_ua = i(vsource)*1e6
+let sink_error_na = 1e9*(i(vsink) - i(vsource))
+let src_op_v = v(src)
+print sink_error_na i_sink_ua i_source_ua src_op_v
 .endc
 .end
