@@ -23,6 +23,8 @@ DOUBLE_LAYER = "v_dl"  # across the 15 nF, EA side less EB side
 PHASE1 = "m_p1"  # SOURCE_TO_A control after its level shifter
 PHASE2 = "m_p2"  # SUPPLY_TO_B control after its level shifter
 SHORT_OPEN = "m_short"  # SHORT_OPEN control after its level shifter, low = short closed
+BUSY = "m_busy"  # BUSY output, high from the first clock edge of a pulse or a calibration
+LOGIC_SUPPLY = "vddl"
 
 
 class WaveformError(ValueError):
@@ -149,6 +151,60 @@ def power(wave, start, period, stimulation):
     return (total - stimulus) / period
 
 
+def acquire_start(wave, pulse):
+    """Start of a pulse's acquire: the last rise of BUSY before its phase-1 make, with BUSY high from there on."""
+    need(wave, BUSY)
+    time, busy = wave[TIME], wave[BUSY]
+    rises = crossings(time, busy, rising=True)
+    rises = rises[rises < pulse.start]
+    if not len(rises):
+        raise WaveformError(f"BUSY never rises before the pulse at {pulse.start * 1e6:.3f} us")
+    falls = crossings(time, busy, rising=False)
+    if np.any((falls > rises[-1]) & (falls < pulse.start)):
+        raise WaveformError(f"BUSY falls between its rise at {rises[-1] * 1e6:.3f} us and the pulse at {pulse.start * 1e6:.3f} us")
+    return float(rises[-1])
+
+
+def sag(wave):
+    """Start and end of the one sag of VDDL, where it crosses halfway between its median and its lowest value."""
+    need(wave, LOGIC_SUPPLY)
+    time, supply = wave[TIME], wave[LOGIC_SUPPLY]
+    nominal, lowest = float(np.median(supply)), float(np.min(supply))
+    if nominal - lowest < 0.1:
+        raise WaveformError(f"VDDL never sags: {lowest:.3f} V at its lowest against {nominal:.3f} V")
+    below = supply < 0.5 * (nominal + lowest)
+    falls = np.nonzero(~below[:-1] & below[1:])[0]
+    rises = np.nonzero(below[:-1] & ~below[1:])[0]
+    if len(falls) != 1 or len(rises) != 1 or rises[0] < falls[0]:
+        raise WaveformError(f"VDDL must sag exactly once, found {len(falls)} falls and {len(rises)} rises")
+    return float(time[falls[0] + 1]), float(time[rises[0]])
+
+
+def sag_step(wave):
+    """Which step of its calibration the VDDL sag falls in, and its margin to that step's integrate window.
+
+    The integrate window runs from the reset switch opening to the integrate switch opening. Step 0
+    is the sign step and steps 1 to 4 try the magnitude bits. The step is -1 when the whole sag does
+    not lie inside one window; steps are counted from the last rise of BUSY before the sag.
+    """
+    need(wave, "m_reset", "m_integrate", BUSY)
+    time = wave[TIME]
+    start, end = sag(wave)
+    opens = crossings(time, wave["m_reset"], rising=False)
+    closes = crossings(time, wave["m_integrate"], rising=False)
+    calibration = crossings(time, wave[BUSY], rising=True)
+    calibration = calibration[calibration < start]
+    if not len(calibration):
+        raise WaveformError(f"BUSY never rises before the sag at {start * 1e6:.3f} us")
+    before = opens[(opens > calibration[-1]) & (opens < start)]
+    if not len(before):
+        return -1, 0.0
+    after = closes[closes > before[-1]]
+    if not len(after) or after[0] < end:
+        return -1, 0.0
+    return len(before) - 1, min(start - before[-1], after[0] - end)
+
+
 def least_headroom(wave, windows):
     """Smallest VDDA less SRC over the given windows, in volts."""
     need(wave, "vdda", "v_src")
@@ -205,13 +261,15 @@ def worst(values):
     return max(values, key=abs)
 
 
-def channel_figures(wave, names=(), trims=None, until=None, calibration_end=None, calibration_start=None):
+def channel_figures(wave, names=(), trims=None, until=None, calibration_end=None, calibration_start=None,
+                    sag_calibration=False):
     """Figures of the channel bench: two full-scale periods after calibration, then named pulses.
 
     The first two pulses are the full-scale periods. Pulses after them are named in order, as in
     pulse_figures, and only the pulses that start before until are taken. The calibration window's
     edges are taken between calibration_start and calibration_end, so that a calibration that was
-    dropped, or a later one, is left out.
+    dropped, or a later one, is left out. Power is taken over one period from the start of the second
+    pulse's acquire. With sag_calibration, the calibration step that holds the VDDL sag is printed.
     """
     trims = trims or {}
     unknown = sorted(set(trims) - set(names))
@@ -232,13 +290,18 @@ def channel_figures(wave, names=(), trims=None, until=None, calibration_end=None
     period = found[1].start - found[0].start
     figures.append(("period_us", period * 1e6))
     figures.append(("i_mean_na", mean_current(wave, found[1].start, period) * 1e9))
-    figures.append(("power_uw", power(wave, found[1].start, period, [found[1]]) * 1e6))
+    acquire = acquire_start(wave, found[1])
+    figures.append(("acquire_us", (found[1].start - acquire) * 1e6))
+    figures.append(("power_uw", power(wave, acquire, period, [found[1]]) * 1e6))
     phase1 = [(pulse.start + 1e-6, pulse.phase2 - 5e-6) for pulse in found[:2]]
     figures.append(("headroom_v", least_headroom(wave, phase1)))
     steps = window_steps(wave, calibration_end, calibration_start)
     if len(steps) != 10:
         raise WaveformError(f"calibration should give 10 window edges (5 steps), found {len(steps)}")
     figures.append(("window_edge_mv", worst(steps) * 1e3))
+    if sag_calibration:
+        step, margin = sag_step(wave)
+        figures += [("sag_step", step), ("sag_window_margin_us", margin * 1e6)]
     return figures
 
 
@@ -325,6 +388,7 @@ def main(argv=None):
     parser.add_argument("--until", type=float, help="take only the pulses that start before this time, in seconds")
     parser.add_argument("--calibration-end", type=float, help="channel: take the window edges before this time, in seconds")
     parser.add_argument("--calibration-start", type=float, help="channel: take the window edges after this time, in seconds")
+    parser.add_argument("--sag-step", action="store_true", help="channel: print the calibration step that holds the VDDL sag")
     args = parser.parse_args(argv)
     path = args.file or Path(os.environ.get("SIGNOFF_DIR", ".")) / "waveforms.txt"
     try:
@@ -332,7 +396,8 @@ def main(argv=None):
         names = [name for name in args.names.split(",") if name]
         trims = parse_trims(args.trims)
         if args.kind == "channel":
-            figures = channel_figures(wave, names, trims, args.until, args.calibration_end, args.calibration_start)
+            figures = channel_figures(wave, names, trims, args.until, args.calibration_end, args.calibration_start,
+                                      args.sag_step)
         elif args.kind == "residual":
             figures = residual_figures(wave)
         else:

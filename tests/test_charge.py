@@ -152,6 +152,113 @@ def test_power_less_stimulation():
     assert charge.power(wave, 20e-6, 150e-6, [pulse]) == pytest.approx(51.8e-6, rel=1e-3)
 
 
+ACQUIRE = 16e-6
+
+
+def busy(time, starts):
+    """BUSY at 1.8 V from each pulse's acquire to the end of its cycle 21."""
+    return sum(square(time, start - ACQUIRE, start + 2 * PHASE + 2 * CYCLE, 1.8) for start in starts)
+
+
+def acquire_current(time, starts):
+    """The full-scale source current that VDDA gives the sink in each acquire."""
+    return sum(square(time, start - ACQUIRE, start, FULL_SCALE) for start in starts)
+
+
+def supplied(wave, starts, with_acquire=True):
+    """5 V at 10 uA plus the stimulation current, 1.8 V at 1 uA, VREF at 1.6 V carrying nothing."""
+    time = wave["time"]
+    ones = np.ones_like(time)
+    extra = acquire_current(time, starts) if with_acquire else 0 * ones
+    wave.update(vdda=5 * ones, i_vdda=10e-6 + np.abs(wave["i_el"]) + extra, vddl=1.8 * ones,
+                i_vddl=1e-6 * ones, vref=1.6 * ones, i_vref=0 * ones, m_busy=busy(time, starts))
+    return wave
+
+
+def test_power_period_starts_at_the_acquire():
+    starts = [50e-6, 450e-6]
+    wave = supplied(pulse_train(starts, [FULL_SCALE] * 2, [FULL_SCALE] * 2, 900e-6), starts)
+    first, second = charge.pulses(wave)
+    start = charge.acquire_start(wave, second)
+    assert start == pytest.approx(450e-6 - ACQUIRE, abs=5e-9)
+    period = second.start - first.start
+    # 50 + 1.8 uW, and 63.5 uA at 5 V for 16 of the 400 us
+    assert charge.power(wave, start, period, [second]) == pytest.approx(64.5e-6, rel=1e-3)
+    # a window from the phase-1 make misses the acquire
+    assert charge.power(wave, second.start, period, [second]) == pytest.approx(51.8e-6, rel=1e-3)
+
+
+def test_acquire_start_needs_a_clean_busy():
+    starts = [50e-6, 450e-6]
+    wave = supplied(pulse_train(starts, [FULL_SCALE] * 2, [FULL_SCALE] * 2, 900e-6), starts)
+    second = charge.pulses(wave)[1]
+    time = wave["time"]
+    late = dict(wave, m_busy=busy(time, [50e-6]))
+    with pytest.raises(charge.WaveformError, match="falls"):
+        charge.acquire_start(late, second)
+    with pytest.raises(charge.WaveformError, match="never rises"):
+        charge.acquire_start(dict(wave, m_busy=0 * time), second)
+    broken = dict(wave, m_busy=busy(time, [50e-6]) + square(time, 450e-6 - ACQUIRE, 440e-6, 1.8))
+    with pytest.raises(charge.WaveformError, match="falls"):
+        charge.acquire_start(broken, second)
+    del wave["m_busy"]
+    with pytest.raises(charge.WaveformError, match="m_busy"):
+        charge.acquire_start(wave, second)
+
+
+STEP = 104e-6
+
+
+def calibration(time, sag_start, begin=10e-6, vddl=1.8, low=1.3, sags=1):
+    """A five-step calibration from begin, each step's integrate window from 64 to 96 us into it,
+    and VDDL sagging to `low` for 1 us from sag_start (again 300 us later for a second sag)."""
+    reset = 5.0 - sum(square(time, begin + 64e-6 + STEP * k, begin + 100e-6 + STEP * k) for k in range(5))
+    integrate = sum(square(time, begin + 32e-6 + STEP * k, begin + 96e-6 + STEP * k) for k in range(5))
+    supply = vddl * np.ones_like(time)
+    for k in range(sags):
+        at = sag_start + 300e-6 * k
+        supply -= (vddl - low) * (np.clip((time - at) / 100e-9, 0, 1) - np.clip((time - at - 1.1e-6) / 100e-9, 0, 1))
+    return {"time": time, "m_reset": reset, "m_integrate": integrate, "vddl": supply,
+            "m_busy": square(time, begin, begin + 5 * STEP, 1.8)}
+
+
+def test_sag_step_and_margin_in_both_orders():
+    time = np.linspace(0, 600e-6, 600001)
+    # step 1's window runs from 178 to 210 us; the sag is 1.1 us long at half depth
+    step, margin = charge.sag_step(calibration(time, 185e-6))
+    assert step == 1
+    assert margin == pytest.approx(7.05e-6, abs=0.02e-6)
+    step, margin = charge.sag_step(calibration(time, 205e-6))
+    assert step == 1
+    assert margin == pytest.approx(210e-6 - 206.15e-6, abs=0.02e-6)
+    step, _ = charge.sag_step(calibration(time, 80e-6))
+    assert step == 0
+    step, _ = charge.sag_step(calibration(time, 400e-6, low=1.1))
+    assert step == 3
+
+
+def test_sag_outside_a_window():
+    time = np.linspace(0, 600e-6, 600001)
+    # across the opening of step 1's window, between windows, and across its closing
+    for start in [177.5e-6, 150e-6, 209.5e-6]:
+        assert charge.sag_step(calibration(time, start)) == (-1, 0.0)
+
+
+def test_sag_must_be_there_once():
+    time = np.linspace(0, 600e-6, 600001)
+    with pytest.raises(charge.WaveformError, match="never sags"):
+        charge.sag_step(calibration(time, 185e-6, low=1.8))
+    with pytest.raises(charge.WaveformError, match="exactly once"):
+        charge.sag_step(calibration(time, 185e-6, sags=2))
+    late = calibration(time, 185e-6, begin=200e-6)
+    with pytest.raises(charge.WaveformError, match="BUSY"):
+        charge.sag_step(late)
+    wave = calibration(time, 185e-6)
+    del wave["vddl"]
+    with pytest.raises(charge.WaveformError, match="vddl"):
+        charge.sag_step(wave)
+
+
 def test_least_headroom_in_both_orders():
     time = np.linspace(0, 10e-6, 1001)
     low_first = np.where(time < 5e-6, 3.0, 3.6)
@@ -266,8 +373,8 @@ def test_channel_takes_two_periods_then_named_pulses(tmp_path, capsys):
     wave["m_integrate"] = sum(square(time, 2e-6 + 15e-6 * k, 12e-6 + 15e-6 * k) for k in range(5))
     wave["m_integrate"] += square(time, 1030e-6, 1047e-6)
     wave["v_int"] = 1.6 * ones
-    wave.update(vdda=5 * ones, i_vdda=10e-6 + np.abs(wave["i_el"]), vddl=1.8 * ones, i_vddl=1e-6 * ones,
-                vref=1.6 * ones, i_vref=0 * ones, v_src=3.5 * ones)
+    wave.update(vdda=5 * ones, i_vdda=10e-6 + np.abs(wave["i_el"]) + acquire_current(time, starts), vddl=1.8 * ones,
+                i_vddl=1e-6 * ones, vref=1.6 * ones, i_vref=0 * ones, v_src=3.5 * ones, m_busy=busy(time, starts))
     path = write(tmp_path / "channel.txt", wave)
     arguments = ["channel", str(path), "--names", "code1_remove6", "--trims", "code1_remove6:-6"]
     assert charge.main(arguments + ["--calibration-end", "100e-6"]) == 0
@@ -280,6 +387,9 @@ def test_channel_takes_two_periods_then_named_pulses(tmp_path, capsys):
     assert printed["q_code1_remove6_pc"][0] == pytest.approx(6.448, abs=0.05)
     assert printed["q_code1_remove6_trim_error_pc"][0] == pytest.approx(-2.0, abs=0.05)
     assert printed["period_us"][0] == pytest.approx(400.0, abs=0.01)
+    assert printed["acquire_us"][0] == pytest.approx(16.0, abs=0.05)
+    # 50 uW at 5 V, 1.8 uW at 1.8 V and the second pulse's acquire, 63.5 uA at 5 V for 16 of 400 us
+    assert printed["power_uw"][0] == pytest.approx(64.5, rel=1e-3)
     # without the calibration's end the sixth step is counted, and the run fails
     assert charge.main(arguments) == 1
     # a start after the first step leaves one step out, and the run fails too
