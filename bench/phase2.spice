@@ -142,8 +142,8 @@ cwire_eb eb 0 80f
 
 .control
 set num_threads=1
-save v(hold) v(snk) v(vref) v(ea) v(vdda) i(vea) i(vsink) v(xbridge.drain) v(xbridge.mid) v(xbridge.lower)
-+ v(xbridge.upper) v(xcore.xsink.mid) v(xcore.xsink.deg)
+save v(hold) v(snk) v(vref) v(ea) v(vdda) i(vea) i(vsink) v(xbridge.drain) v(xbridge.xstack.mid) v(xbridge.xstack.lower)
++ v(xbridge.xstack.upper) v(xcore.xsink.mid) v(xcore.xsink.deg)
 tran 5n $&t_stop 0 20n
 
 * charge balance
@@ -154,8 +154,8 @@ let i_sampled_ua = 1e6*i_sampled_a
 
 * gap and phase 2, less 200 ns after each edge
 let snk_offset_mv = 1000*abs(v(snk) - v(vref))
-let vds_upper = v(xbridge.drain) - v(xbridge.mid)
-let vds_lower = v(xbridge.mid) - v(snk)
+let vds_upper = v(xbridge.drain) - v(xbridge.xstack.mid)
+let vds_lower = v(xbridge.xstack.mid) - v(snk)
 let vds_cascode = v(snk) - v(xcore.xsink.mid)
 let vds_main = v(xcore.xsink.mid) - v(xcore.xsink.deg)
 meas tran snk_gap_mv max snk_offset_mv from=$&t_gap_settled to=$&t_close
@@ -189,8 +189,8 @@ meas tran snk_gap_min_v min v(snk) from=$&t_gap to=$&t_close
 meas tran snk_gap_v find v(snk) at=$&t_close
 meas tran snk_phase2_v find v(snk) at=$&t_end
 meas tran ea_phase2_v find v(ea) at=$&t_end
-meas tran lower_gate_v find v(xbridge.lower) at=$&t_end
-meas tran upper_gate_v find v(xbridge.upper) at=$&t_end
+meas tran lower_gate_v find v(xbridge.xstack.lower) at=$&t_end
+meas tran upper_gate_v find v(xbridge.xstack.upper) at=$&t_end
 
 print ea_error_na snk_vref_max_mv device_v_max hold_step_mv snk_gap_min_v
 print i_sampled_ua hold_v snk_gap_v snk_phase2_v ea_phase2_v lower_gate_v upper_gate_v

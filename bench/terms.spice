@@ -86,7 +86,7 @@ isweep_drain 0 xbridge.drain pwl(0 0 {sweep_drain} 0 {sweep_drain+edge} {i_drain
 
 .control
 set num_threads=1
-save i(vsense) v(dl) v(ea) v(eb) v(src) v(snk) v(hold) v(vref) v(xbridge.drain) v(xbridge.mid) v(xbridge.gate_ss)
+save i(vsense) v(dl) v(ea) v(eb) v(src) v(snk) v(hold) v(vref) v(xbridge.drain) v(xbridge.xstack.mid) v(xbridge.gate_ss)
 + v(source_to_a_h) v(a_to_sink_h) v(supply_to_b_h) v(short_open_h) v(sample_h) v(sink_on_h)
 tran 20n $&t_stop 0 0.2u
 meas tran q_second_c integ i(vsense) from=$&t_make to=$&t_close
@@ -105,7 +105,7 @@ let v_snk = v(snk)
 let v_hold = v(hold)
 let v_vref = v(vref)
 let v_drain = v(xbridge.drain)
-let v_mid = v(xbridge.mid)
+let v_mid = v(xbridge.xstack.mid)
 let v_gate_ss = v(xbridge.gate_ss)
 set wr_singlescale
 set wr_vecnames

@@ -17,14 +17,17 @@ XOT2 XT1 NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 p
 XOT3 XT NREF XT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
 XOT4 XT2 NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
 XOTC ITRIM IBIAS XT VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
-XOO XO NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
-XOOC IOTA IBIAS XO VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
 XOK XK NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
 XOKC ISINK IBIAS XK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
 XOP XP NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
 XOPC ISTACK IBIAS XP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
 
-* 1 uA output
+* 1 uA outputs
+* IOTA is twice the unit, so the hold OTA's inner poles stay well above the loop's crossover at full scale.
+XOO1 XO NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOO2 XO NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
+XOOC1 IOTA IBIAS XO VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
+XOOC2 IOTA IBIAS XO VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit
 XOC1 XC NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
 XOC2 XC NREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ unit
 XOCC1 ICOMP IBIAS XC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ cascode unit

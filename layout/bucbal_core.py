@@ -358,23 +358,30 @@ def build():
 
     # hold capacitor and the resistors under its grounded bottom plate
     unit_size, unit_gap, margin = 25.0, 2.0, 1.0
+    columns, rows_of_units = 3, 2
     mim_x = trunks_right + 2.0
     capm_x0, capm_y0 = mim_x + margin, lane_y + 3.0
-    block = 2 * unit_size + unit_gap
-    plate = (mim_x, lane_y - 1.0, capm_x0 + block + margin, capm_y0 + block + margin)
-    for column in range(2):
-        for row in range(2):
+    block_width = columns * unit_size + (columns - 1) * unit_gap
+    block_height = rows_of_units * unit_size + (rows_of_units - 1) * unit_gap
+    plate = (mim_x, lane_y - 1.0, capm_x0 + block_width + margin, capm_y0 + block_height + margin)
+    for column in range(columns):
+        for row in range(rows_of_units):
             mim(capm_x0 + column * (unit_size + unit_gap), capm_y0 + row * (unit_size + unit_gap), unit_size)
     box(MET3, *plate)
-    # join the top plates
-    box(MET4, capm_x0 + unit_size - 0.5, capm_y0 + 1.0, capm_x0 + unit_size + 2.5, capm_y0 + 2 * unit_size + 1.0)
-    box(MET4, capm_x0 + 1.0, capm_y0 + unit_size - 0.5, capm_x0 + 2 * unit_size + 1.0, capm_y0 + unit_size + 2.5)
 
-    # zero resistor, ten segments of 36 um in series, both ends at the bottom
+    # join the top plates
+    for column in range(1, columns):
+        x = capm_x0 + column * (unit_size + unit_gap) - unit_gap
+        box(MET4, x - 0.5, capm_y0 + 1.0, x + 2.5, capm_y0 + block_height - 1.0)
+    for row in range(1, rows_of_units):
+        y = capm_y0 + row * (unit_size + unit_gap) - unit_gap
+        box(MET4, capm_x0 + 1.0, y - 0.5, capm_x0 + block_width - 1.0, y + 2.5)
+
+    # zero resistor, six segments of 39 um in series, both ends at the bottom
     res_x = capm_x0 + 1.0
     res_y = lane_y + len(lane_nets) * TRACK_PITCH + 2.8
-    segments = 10
-    heads = [resistor(res_x + index * 1.6, res_y, 1.0, 36.0) for index in range(segments)]
+    segments, segment_length = 6, 39.0
+    heads = [resistor(res_x + index * 1.6, res_y, 1.0, segment_length) for index in range(segments)]
     for index in range(segments - 1):
         end = 1 if index % 2 == 0 else 0
         (x0, y0), (x1, _) = heads[index][end], heads[index + 1][end]
@@ -382,9 +389,9 @@ def build():
     # degeneration resistor beside it
     deg_x = res_x + segments * 1.6 + 1.4
     deg_heads = resistor(deg_x, res_y, 1.0, 27.0)
-    box(RPM, res_x - 0.2, res_y - 2.28, deg_x + 1.2, res_y + 36.0 + 2.28)
-    box(PSDM, res_x - 0.2, res_y - 2.28, deg_x + 1.2, res_y + 36.0 + 2.28)
-    box(NPC, res_x - 0.095, res_y - 2.175, deg_x + 1.095, res_y + 36.0 + 2.175)
+    box(RPM, res_x - 0.2, res_y - 2.28, deg_x + 1.2, res_y + segment_length + 2.28)
+    box(PSDM, res_x - 0.2, res_y - 2.28, deg_x + 1.2, res_y + segment_length + 2.28)
+    box(NPC, res_x - 0.095, res_y - 2.175, deg_x + 1.095, res_y + segment_length + 2.175)
 
     # lane drops from the resistor heads
     def drop(x, head_y, net):
@@ -418,7 +425,7 @@ def build():
     box(MET3, zero_island - 0.3, zy - 0.3, zero_island + 0.3, zy + 1.3)
     via3(zero_island, zy + 1.0)
     box(MET4, zero_island - 0.3, zy + 0.7, zero_island + 0.3, capm_y0 + 3.0)
-    box(MET4, capm_x0 + 2 * unit_size + 1.0, capm_y0 + 1.0, zero_island + 0.3, capm_y0 + 3.0)
+    box(MET4, capm_x0 + block_width - 1.0, capm_y0 + 1.0, zero_island + 0.3, capm_y0 + 3.0)
 
     router.trunk_lines()
 
