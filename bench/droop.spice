@@ -18,6 +18,8 @@ Bucbal hold droop: acquire, phase 1, hold, gap and a full-scale phase 2
 .include circuit/bucbal_core.spice
 .include circuit/bucbal_source_dac.spice
 .include circuit/bucbal_bridge.spice
+* The core's own configuration has no bridge cell, so the stack that the bridge holds comes with it.
+.include circuit/bucbal_stack.spice
 
 * supplies and bench bias
 vvdda vdda 0 {vdd}

@@ -16,7 +16,6 @@ Bucbal stack bias start-up: LOWER and FOLLOW after a VDDA ramp, HOLD at 0 or at 
 .include circuit/bucbal_core.spice
 .include circuit/bucbal_source_dac.spice
 .include circuit/bucbal_bridge.spice
-.include circuit/bucbal_stack.spice
 
 * supplies and bench bias
 vvdda vdda 0 dc {vdd} pwl(0 0 1u 0 {t_on} {vdd})
