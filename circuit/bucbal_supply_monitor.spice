@@ -109,7 +109,7 @@ XMNI2 IDLE SINK_ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.145 ad=
 XMPH HOLD_FORCE READY VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sets in a few ns; leaks towards the force
 XMNH1 HOLD_FORCE READY CLEAR VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ clears only without a fault
 XMNH2 CLEAR IDLE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ and with both requests idle
-XCH HOLD_FORCE VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, pA of leakage move it by mV over the ~100 us it must hold
+XCH HOLD_FORCE VDDA sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF to VDDA, so the force is up as VDDA rises; pA of leakage move it by mV over the 100 us it floats
 
 * output
 XMPD FORCE_B HOLD_FORCE VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ inverter

@@ -198,11 +198,11 @@ before it was built (E1 and E2). Figures name their run; ``config`` is the confi
    * - F8
      - The droop bench drove the sample switch and its dummy with edges the channel does not make.
      - minor
-     - None in the droop bench; the block-level benches (residual, codes, terms) drive SAMPLE through the
-       real shifter, and the charge terms measure the pedestal there.
-     - make terms (sample pedestal row)
-     - Measured: the pedestal is +0.14 to +0.19 mV on HOLD, -0.31 to -0.48 pC, and calibration sees it
-       (terms, all corners).
+     - The droop bench and every transient run of the model drive SAMPLE and SAMPLE_B through the
+       channel's level shifter.
+     - droop bench (pedestal_mv); model bench
+     - Fixed. The pedestal is 0.127, 0.117 and 0.134 mV at tt, ss and ff at 70 C against 0.170, 0.165 and
+       0.142 mV with ideal edges, and the droop 0.028, 0.025 and 0.033 mV (droop, commit 5062c7f).
    * - F9
      - Without its logic library a channel run simulates on for its whole length.
      - minor
@@ -271,3 +271,252 @@ before it was built (E1 and E2). Figures name their run; ``config`` is the confi
      - The README's charge table replaces the budget with measured terms.
      - README, charge terms
      - Fixed.
+
+Review of the corners, layout and model landings
+------------------------------------------------
+
+The design at commit 2e1d046 was read against the netlists and benches of its configuration run, which
+passed, and the faults below were shown with cases that the rows did not see (G1 to G10). The plan for
+the shared bias network was read with the held force of G1 (N1 to N5). N2, N4 and N5 belong to the
+bias network, which is not built yet, and stand in signoff/pending. Failing-copy runs are scratch copies
+of the tree with one change, run at the corner named and not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - FORCE followed its cause, while the logic sees a force two or three cycles late: after a 1 us sag
+       of VDDL to 1.3 V at 242 us (forced bench, tt) SOURCE_TO_A and SHORT_OPEN closed again from 244.2
+       to 254.0 us, about 0.6 nC of phase 1 with no phase 2.
+     - serious
+     - The monitor holds FORCE on a 0.1 pF capacitor that a fault charges and that is discharged only
+       with no fault and both the short request and SINK_ON low, each through its own unforced shifter.
+     - supply cases 11 to 15 (sag in acquire, phase 1, at the sample edge, in the gap, in phase 2), rows
+       sag_safe_state_held, sag_opened, sag_next_pulse_charge, sag_next_pulse_runs; forced bench,
+       phase1_sag_held
+     - Fixed. See the README (supply and forced rows, config). On a copy whose force clears as soon as
+       its cause has gone (the idle input of the hold's discharge tied high) sag_safe_state_held read
+       1.004 in all five cases and phase1_sag_held 1.004 (supply and forced, tt). On a copy whose force
+       never clears (that input tied low) the next pulse never made phase 1 and both next-pulse rows were
+       not measured (supply, case 12, tt). On a copy that never forces sag_opened read 12.0 us (supply,
+       case 12, tt).
+   * - N1
+     - A force held only while the short is asked open lets go in acquire, before the short opens, and the
+       logic then opens the short and closes the bridge for up to two cycles of phase 1.
+     - serious
+     - The hold also lasts while SINK_ON is asked, which covers acquire.
+     - supply case 11 (sag in cycle 2 of acquire)
+     - Fixed. See G1; case 11 is the first of the five.
+   * - N3
+     - With VREF absent or still rising the monitor's currents are missing and GOOD floats, so nothing
+       forces.
+     - serious
+     - About 5 nA from the timer's bias pull the monitor's comparator output up, so the monitor forces
+       until VREF's current beats them (at 1.14 to 1.28 V of VREF). The same bench also found that with
+       IBIAS missing and the clock stopped in phase 1 the electrode carried 364 nA at tt and 4.9 uA at ff,
+       since the time-out had no current: a node pulled up from VREF's current and down by the timer's
+       bias now forces when IBIAS is missing.
+     - supply case 16 (VDDA rising with VREF and VDDL at 0), case 17 (a pulse asked for before VREF
+       rises, then the next pulse), case 18 (IBIAS absent, clock stopped); rows vref_absent_safe_state,
+       vref_absent_force, vref_absent_current, ibias_absent_current
+     - Fixed. See the README (supply rows, config). Without the 5 nA pull-up vref_absent_current read
+       -15.4 nA (case 16, tt); the force and safe-state rows held on that copy because the time-out's
+       comparator, with both inputs at 0 V, reads expired. On a copy whose FORCE never rises
+       vref_absent_force read 0, vref_absent_current -4119 nA and vref_absent_safe_state 1.004 (cases 16
+       and 17, tt). Before the IBIAS detector, ibias_absent_current read 364 nA at tt and 4944 nA at ff.
+   * - G2
+     - The settling row compared two currents of the phase-1 branch, so it could not fail: with the sample
+       switch held open it read -0.39 nA at code 127.
+     - serious
+     - After the transient an operating point holds HOLD at its 16 us value, SNK at VREF and the double
+       layer at its nominal 16 us voltage through bench resistors, so the sink's current at its gate and
+       the source's current at the code are no longer one branch. SNK less VREF at 16 us has a row.
+     - sink_settling, sink_settling_snk
+     - Fixed. See the README (settling rows, config). With the sample switch held open the rows read -504
+       and -63,993 nA, and 2349 and 2410 mV, at codes 1 and 127 (settling, tt).
+   * - G3
+     - The calibration sag fell in the sign step, where a calibration that went on ends at the same trim,
+       so integrate_sag_trim could not fail.
+     - serious
+     - The sag ends 1.4 us before the first magnitude step's integrate switch opens, where C_int has been
+       drained to about 0.5 V; the post prints the step whose window holds the sag.
+     - integrate_sag_trim, integrate_sag_step
+     - Fixed. See the README (channel rows, config). On a copy whose sequencer goes on with a forced
+       calibration the trim changed by -8, integrate_sag_restarted read 1 and the second period's charge
+       10.56 pC (channel, tt). A sag placed in the middle of the window did not catch that copy (design failures, sag in the middle of the window).
+   * - G4
+     - The power window opened at the second pulse's phase-1 make and held no acquire, and the logic drew
+       nothing in its d_cosim model.
+     - minor
+     - The window opens at BUSY's rise before the second pulse and runs one 1 ms period; the flow
+       estimates the logic's power from the routed netlist's activity over the same period.
+     - power row; flow figure logic_power_estimate_uw
+     - Fixed. See the README (channel and flow, config).
+   * - G5
+     - The model's Monte Carlo drew only the source's scale, the trim bits, the comparator offset and a
+       pedestal on ideal edges from ten copies, so its untrimmed charge spread a fifth as much as the
+       transistors' and could not fail.
+     - serious
+     - Twenty mismatch copies of the phase-1 block run through the channel's level shifters, each giving
+       its own pedestal, make loss, SRC node, drift, ramp and skew; trim DAC and comparator copies beside
+       them; each group drawn on its own.
+     - model_yield at tt and 4.5 V; make montecarlo beside the residual bench's 20 samples at that point
+     - Fixed in part. See the README (model Monte Carlo). With the planted break-delay fault the yield
+       reads 0 % and fails (model, tt and 4.5 V). The phase-2 terms and droop stay nominal, and the
+       model's centre lies above the transistors' (signoff/pending, model_coverage and model_offset).
+   * - G6
+     - The time-out fired 91.5 us after the short opened at ff against the 74 us of a normal pulse, with no
+       mismatch run.
+     - minor
+     - Mirror units of four times the area and 1.5 pF; a timer bench of the bias, time-out, monitor and
+       request shifter runs 20 mismatch samples at ff.
+     - timeout_expiry_mismatch (at least 84 us), normal_pulse_force_mismatch
+     - Fixed. See the README (timer rows, config). The first units gave 82.1 to 103.1 us in 20 samples at
+       ff (supply, ff). With a 1 pF timing capacitor the rows read 60.2 to 67.4 us and a force of 1.98 V on
+       every normal pulse (timer, ff).
+   * - G7
+     - The phase-2 stack's lower-gate bias loop (the replica on HOLD, the follower unit, the small amplifier
+       and 2 pF on LOWER, unity gain near 150 kHz) is a feedback amplifier whose stability and start-up no
+       bench showed.
+     - minor
+     - The stack and its gate biases are a block of their own, with the amplifier's input on a SENSE port
+       that the bridge ties to FOLLOW. One bench opens the loop there and takes its gain by Middlebrook's
+       double injection at codes 1, 64 and 127, with the stack idle as in phase 1 and conducting as in
+       phase 2; another ramps VDDA in 1 us and 1 ms with HOLD at 0 V and at full scale.
+     - stack_bias_phase_margin, stack_bias_startup, stack_bias_startup_lower (every corner and the
+       crossings)
+     - Fixed. See the README (stack_loop and stack_startup rows, config). With the 2 pF on FOLLOW in place
+       of LOWER the margin fell to 4.5 degrees (stack_loop, ss, code 1, conducting), with the amplifier's
+       tail gate on VSS FOLLOW sat 1.6 V below VREF and LOWER 3.1 V below its level, and with LOWER stuck
+       at VDDA FOLLOW read +2.2 V (stack_startup, tt); each copy failed its row.
+   * - G8
+     - The hold loop kept 44.95 degrees at slow, 0 C and 5.5 V (code 127, through the electrode), and the
+       phase-2 device voltage reached 2.489 V at that crossing, outside CI.
+     - minor
+     - The zero resistor went from 117 to 76 kohm and the hold capacitor from 5.1 to 7.6 pF, which keeps
+       the zero and raises the pole of the resistor with HOLD's own capacitance; IOTA went from 0.5 to
+       1 uA for the code-1 crossover. The drawn core grew to 190.2 by 70.6 um. The phase2 rows run at
+       5.5 V at every corner.
+     - hold_loop_phase_margin; hold_loop_crossing_margin (at least 50 degrees, make corners); phase2 rows
+       at 5.5 V
+     - Fixed. 53.4 to 69.8 degrees at the four crossings (make corners, tree of commit 277361e); the
+       previous core read 44.95 degrees there and failed the crossing row. At 5.5 V the phase-2 device
+       voltage keeps 11 mV to its row at ss, code 64 (README, phase2 rows, config).
+   * - G9
+     - C_HOLD was read at 100 kHz through the zero resistor, 12 % low, and the pad term was always zero,
+       so doubling the pads moved the model by +0.07 pC against +0.21 pC on transistors.
+     - minor
+     - C_HOLD is read at 1 kHz. A ramp term counts the current that charges SRC and EA's pad as they ramp
+       with the double layer, which the sink does not sample; the pad's charging at the phase edges nets
+       to zero because EA starts and ends the pulse at VREF.
+     - make pad_doubling
+     - Fixed. With 2 pF pads the model moved by +0.205 pC and the transistors by +0.222 pC (make
+       pad_doubling, commit 6f12f50).
+   * - G10
+     - A scratch deck was committed, a 20 fF estimated load sat on the extracted HOLD in four decks, and
+       the planted-fault patches lay outside tests/cases/.
+     - minor
+     - The deck is gone, the load is gone (the channel has none on HOLD either), and the patches are in
+       tests/cases/faults/.
+     - repository
+     - Fixed.
+
+Review of the changed plan
+--------------------------
+
+The changes above to the plan (the held and default forces, the time-out's timing, the hold loop's
+values and the phase-2 stack as a block with its SENSE port, and the benches that cover them) were
+read by one reviewer who had no part in them, with only the specification and the changed plan, working
+by hand. The findings and what became of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - H1
+     - The held force floats on its capacitor, so leakage could release a held force or raise a released
+       one: 10 pA would take 30 ms to release it, and 60 pA would raise it by 0.3 V over a calibration.
+     - serious, as reported
+     - None needed. The capacitor sits behind an inverter pair, so FORCE itself is driven, and a stopped
+       clock keeps the time-out's fault active, which recharges the node. With gmin at 1e-15 the held node
+       moved 0.11 V in 2 ms at ff, 70 C and 5.5 V, and a released one 0.05 V (monitor alone, 2 ms, tt, ss
+       and ff), against 100 us that it floats in a pulse or a calibration step.
+     - the run named, outside CI; sag and stopped-clock cases of the supply bench
+     - Not a fault of the design as built.
+   * - H2
+     - FORCE had no power-up state: with the capacitor to VSS it starts released, and with VREF absent the
+       5 nA path takes about 15 us to force.
+     - serious
+     - The capacitor now returns to VDDA, so the force is up as VDDA rises and only a monitor that sees
+       no fault, with idle requests, clears it.
+     - supply cases 1 and 16 (VDDA rising with VDDL, and VREF, at 0)
+     - Fixed. 0.128 and 0.018 nA at tt (supply); the rows run at every corner in the configuration run.
+   * - H3
+     - The default force lets go at a VREF of 1.15 to 1.3 V, where the VDDL threshold, which follows
+       VREF, may lie below the shifters' lowest working VDDL (1.14 V at ss and 5.5 V), and where the sink
+       has lost its headroom, so a slowly rising VREF can let pulses or a calibration run wrong.
+     - serious
+     - Open. The channel has no level that does not come from VREF; a reference-ready signal belongs with
+       the bias network, which is not built yet.
+     - none yet
+     - Listed in signoff/pending (vref_rising_release).
+   * - H4
+     - A forced calibration could deadlock: the force waits for SINK_ON to fall, and a calibration that
+       waited for the force to go would keep SINK_ON high.
+     - serious, as reported
+     - None needed. On a force the sequencer leaves the calibration for idle at once, which drops SINK_ON,
+       and starts it again once FORCED has gone; a force at idle holds the start-up calibration pending.
+     - logic bench (the force in every state of a pulse and a calibration and at idle); channel rows
+       integrate_sag_restarted and integrate_sag_calibrated
+     - Not a fault of the design as built. A channel run with VREF late after reset was not made.
+   * - H5
+     - After a loss of VDDL without a reset the logic's flops may return with SHORT_OPEN and SINK_ON low
+       but SUPPLY_TO_B high, so the force lets go with the short closed and EB at VDDA, until the next
+       clock edge decodes the outputs again.
+     - serious
+     - Open. An interlock on VDDA that holds the bridge switches open unless the unforced short request is
+       high would close it.
+     - none yet
+     - Listed in signoff/pending (brownout_without_reset).
+   * - H6
+     - HOLD leaves the drawn core to reach the stack's 1/64 replica in the bridge, beside nodes that swing
+       after the sample opens; 1 fF from a 3.8 V step is 0.5 mV on 7.6 pF.
+     - serious
+     - Open. The replica was in the bridge before this change as well; its coupling is seen once the
+       bridge is drawn and extracted with coupling capacitance.
+     - none yet
+     - Listed in signoff/pending (hold_route_to_stack).
+   * - H7
+     - The plan's power sum was not recomputed: the OTA at about 8 uA, the stack replica and the idle trim
+       DAC come to 42 to 47 uW by hand.
+     - minor
+     - The measured figure stands in the README (channel, tt).
+     - power row
+     - Measured. See the README (channel, config).
+   * - H8
+     - The new benches' CPU time had no budget.
+     - minor
+     - The time-out's samples run in the timer bench alone; the whole run is measured.
+     - the configuration run's CPU time
+     - Measured. See the README (run times).
+   * - H9
+     - The sag is fixed at 1.3 V and 1 us, so a threshold near 1.3 V or a slow monitor would pass unseen,
+       and a sag just above the threshold, which the logic must ride through, is not run.
+     - minor
+     - None in CI. The falling threshold is 1.43 to 1.49 V (monitor), 130 mV or more above the sag, and the
+       force comes 0.15 to 0.21 us after the sag starts (supply, sag_opened).
+     - monitor rows; sag_opened
+     - A sag just above the threshold was not run.

@@ -330,3 +330,30 @@ Comparator copies of the model
    Twenty comparator copies took 58 CPU-seconds, and a strobe of 0.2 us in place of 1 us saved nothing
    while it moved offsets by up to 1 mV. The model keeps ten comparator copies, drawn apart from the
    other groups.
+
+Sag in the middle of the window
+   With the calibration's sag at 870 us, in the middle of the first magnitude step's integrate window, a
+   copy without the restart drained C_int to 0 V and starved the sink, and C_int recovered to 2.97 V by
+   the time the integrate switch opened, so the trial was dropped and integrate_sag_trim still passed.
+   The sag now ends 1.4 us before the integrate switch opens, where C_int is still at 0.3 to 0.6 V.
+
+Logic activity read from the top-level nets
+   OpenSTA's read_vcd annotated only the 56 ports when the VCD held the netlist's top-level nets alone,
+   and the power report then took default activity elsewhere (1.68 uW). The dump goes one level into the
+   cells, all 1319 pins are annotated (1.34 uW), and the flow script fails on any pin left unannotated.
+
+Power script failures not seen by make
+   The stock flow's run target pipes through tee, so a failing power script does not stop make. The
+   figures are taken only from a report that holds the annotation summary and exactly one Total line.
+
+Hold-loop margin at the crossings
+   At full scale the loop lost its phase to the pole of the 117 kohm zero resistor with HOLD's own
+   capacitance, and at code 1 it needs the zero well below crossover, so no OTA current served both
+   (IOTA at 0.3 uA: 50.7 degrees at full scale at ss_5v50_0c, 43.1 at code 1 at ff_4v50_70c). The
+   resistor is now 76 kohm, the hold capacitor 7.6 pF and IOTA 1 uA, for 53.4 degrees or more at every
+   crossing (loop, make corners).
+
+Droop bench after the stack's split
+   The core's own configuration has no bridge cell, so once the phase-2 stack had a file of its own the
+   droop runs stopped on an unknown subckt bucbal_stack. The droop bench includes the stack's file with
+   the bridge's.

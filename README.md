@@ -3,7 +3,7 @@
 Bucbal is one charge-balanced biphasic stimulation channel for a 16-channel cochlear-implant stimulator on
 SKY130. It drives up to 63.5 uA (7 bits, 0.5 uA LSB) through an electrode pair with no blocking capacitor.
 A cascoded PMOS source DAC sets the first phase. The NMOS sink that carried the first phase samples it with a
-folded-cascode holding OTA, holds its gate on a 5 pF MIM capacitor and alone draws the second phase through
+folded-cascode holding OTA, holds its gate on a 7.6 pF MIM capacitor and alone draws the second phase through
 a two-device phase-2 stack that keeps it where it was sampled, so the two phases match without relying on
 device matching. A start-up calibration measures what charge injection and droop still leave, with the
 electrode disconnected, and trims it with a sign-and-magnitude DAC of about 44 nA steps in the second
@@ -145,34 +145,29 @@ A single diode unit cannot share the centroid of the three tail units, so the PB
 XPB1 and XPB2 about the centre and the tail within 0.7 of a unit pitch of XPD. Every dummy has its gate,
 source and drain on its rail, so LVS drops it.
 
-The 5 pF hold capacitor is one block of four 25 x 25 um MIM units beside the sink, their top plates
-joined in met4 and their common bottom plate grounded. The zero resistor (ten straight segments of
-36 um in series) and the degeneration resistor (one of 27 um) lie under that grounded plate. HOLD runs on
-the lowest track of its channels between ground tracks and on a trunk between two ground trunks, and no
-switch-control track passes under it. A grounded met1 line over the sample switch's gate keeps the OTA
-output, which rails during hold, off HOLD.
+The 7.6 pF hold capacitor is one block of six 25 x 25 um MIM units, two rows of three, beside the sink,
+their top plates joined in met4 and their common bottom plate grounded. The zero resistor (six straight
+segments of 39 um in series, 76 kohm) and the degeneration resistor (one of 27 um) lie under that grounded
+plate. HOLD runs on the lowest track of its channels between ground tracks and on a trunk between two
+ground trunks, and no switch-control track passes under it. A grounded met1 line over the sample switch's
+gate keeps the OTA output, which rails during hold, off HOLD.
 
-Results of `signoff run -j 2 signoff/bucbal_core.toml` (1.2 minutes, DRC on one thread), made when the
-core was first drawn; the droop figures of the present circuit are in the results table above:
+Results of `signoff run -j 2 signoff/bucbal_core.toml` on the core with the 7.6 pF capacitor (tree of
+commit 277361e); the droop figures of the configuration run are in the results table above:
 
 | item | result |
 |---|---|
-| area | 163.2 x 70.6 um, 11,521 um2 |
+| area | 190.2 x 70.6 um, 13,427 um2 |
 | DRC, KLayout deck and Magic's full rules | no violation |
-| LVS, netgen | 40 devices and 14 ports match |
+| LVS, netgen | 51 devices match |
 | extracted HOLD, to every other net | 42.8 fF |
 | extracted SNK | 5.2 fF |
-| hold droop at 70 C on the extracted core (droop), tt, ss, ff | 0.055, 0.049, 0.063 mV |
+| hold droop at 70 C on the extracted core (droop), tt, ss, ff | 0.020, 0.019, 0.023 mV |
 | planted fault (dummy switch gate on SAMPLE) | caught by LVS |
 
-The channel bench at tt with this extracted core gave -3.96 and -3.93 pC of unbalanced charge after
-calibration (trim code 0), 0.49 nA of mean electrode current and 17.7 uW. It took 26.1 minutes with
-three other simulations on the machine.
-
-The droop is above the schematic's 0.016 mV because 0.03 fF of wiring remains between the OTA output and
-HOLD. The channel configuration now simulates this extracted core in every bench, so the benches
-carry no estimated wire load on HOLD any more. SNK keeps its 60 fF because it also runs through the
-bridge, the integrator and the trim DAC.
+The channel configuration simulates this extracted core in every bench, and no bench carries an estimated
+wire load on HOLD. SNK keeps its 60 fF because it also runs through the bridge, the integrator and the
+trim DAC.
 
 ## Set-up on a fresh machine
 
@@ -245,17 +240,32 @@ The VDDL monitor forces the channel while VDDL is too low for the shifters. A sm
 with a level made from VREF: the current that a stack of 26 long NMOS units carries with VREF on its gates
 is passed through a diode-connected stack of 15 such units. Since both stacks are alike, the level moves
 little with process and temperature, and a quarter more current while forced gives the hysteresis. The
-monitor forces below 1.41 to 1.47 V and releases above 1.50 to 1.54 V, while a shifter still switches down
-to 0.90 V at ff and 1.14 V at ss and 5.5 V (monitor bench). It draws about 60 nA from VDDA, and 90 nA while
-forcing (tt). Note that the monitor needs VREF: with VREF absent and VDDL up, nothing forces.
+monitor forces below 1.43 to 1.49 V and releases above 1.51 to 1.56 V, while a shifter still switches down
+to 0.90 V at ff and 1.14 V at ss and 5.5 V (monitor bench).
+
+Every current of that comparator comes from VREF, so without VREF it would float. About 5 nA from the
+timer's bias (IBIAS) pull the comparator's output up, and the monitor forces until VREF's current beats
+them, which it does once VREF passes 1.14 to 1.28 V (monitor alone, VREF ramped over 1 ms at tt, ss and
+ff). Without IBIAS the time-out below has no current and would never fire, so a node that about 5 nA from
+VREF's current pull up and about 40 nA from the timer's bias pull down forces the channel when IBIAS is
+missing. With both missing nothing in the monitor carries current, and neither do the source, sink and
+OTA biases.
+
+The force is held once raised. The logic sees a force two or three cycles late and would close the bridge
+again behind a sag of a microsecond, so the force is kept on a 0.1 pF capacitor that a fault charges and
+that is discharged only once the fault has gone and both the logic's short request and SINK_ON are low,
+each read through a shifter of its own that is never forced. SINK_ON covers acquire, before the short
+opens. Between the two the capacitor floats, and the off-state leakage of its charging PMOS pulls it
+towards the force. A cross-coupled latch in its place was flipped by the simulator at long time steps
+with no fault present (design failures, held force as a latch).
 
 The phase time-out stops a pulse that the logic never ends, as when the clock stops in phase 1. It watches
-the logic's short request through a shifter of its own that is never forced, because forcing closes the
-short and would clear the time-out at once. While the short is requested open, about 20 nA mirrored from
-the bias block's ITIMER output charges 1.45 pF, and once that passes VREF the time-out forces the channel
-through the monitor's output gate. The force holds until the request drops. A normal pulse keeps the short
-open for 74 us, and the time-out fires 91 to 128 us after the short opens (supply bench, ff and ss). It
-draws about 85 nA from VDDA (tt).
+the logic's short request through its own unforced shifter, because forcing closes the short and would
+clear the time-out at once. While the short is requested open, about 20 nA mirrored from the bias block's
+ITIMER output, through PMOS units of w = 2 um and l = 16 um for matching, charges 1.5 pF, and once that
+passes VREF the time-out forces the channel through the monitor. A normal pulse keeps the short open for
+74 us, and the time-out fires 97 to 135 us after the short opens (supply bench, ff and ss) and 92 to
+107 us in 20 mismatch samples at ff (timer bench).
 
 The combined force is shifted down to VDDL as FORCED_L for the logic.
 
