@@ -64,7 +64,9 @@ foreach control source_to_a_h supply_to_b_h a_to_sink_h short_open_h
   else
     let t_low = t_phase1_sag
   end
-  meas tran level_max max v(xchan.$control) from=$&t_low to=300u
+  * points strictly after the fall alone, since a max from a time also takes the point before it
+  let inside = v(xchan.$control) * (time gt t_low)
+  let level_max = vecmax(inside)
   if level_max gt reclose_v
     let reclose_v = level_max
   end

@@ -271,7 +271,9 @@ if sag = 1 or case = 16 or case = 17
     else
       let t_low = t_from
     end
-    meas tran level_max max v($control) from=$&t_low to=$&t_to
+    * points strictly after the fall alone, since a max from a time also takes the point before it
+    let inside = v($control) * (time gt t_low) * (time lt t_to)
+    let level_max = vecmax(inside)
     if level_max gt reclose_v
       let reclose_v = level_max
     end

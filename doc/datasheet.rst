@@ -4,7 +4,7 @@ Bucbal stimulation channel
 Bucbal is one charge-balanced biphasic current channel for a 16-channel cochlear-implant stimulator on
 SKY130. It drives a pulse of up to 63.5 uA (7 bits, 0.5 uA LSB) through an electrode pair and needs no
 blocking capacitor, because the second phase is drawn by the same NMOS sink that carried the first phase,
-with its gate held on a 5 pF MIM capacitor. A start-up calibration measures what charge injection and
+with its gate held on a 7.6 pF MIM capacitor. A start-up calibration measures what charge injection and
 droop still leave and trims it with a small sink-phase DAC. After calibration a full-scale pulse leaves
 under 1 pC on the electrode at every corner.
 
@@ -318,27 +318,35 @@ Safety
 
 The channel has two analog forces that open the bridge, close the short and turn the source and OTA off.
 
-* The VDDL monitor forces while VDDL is below 1.41 to 1.47 V and releases above 1.50 to 1.54 V (monitor
-  bench), so a VDDL that is lost or sags never leaves the bridge latched. With VDDL lost in phase 1 the
-  short closes within 0.34 us, and a VDDA power-up with VDDL at 0 puts at most 1.5 nA on the electrode
-  (supply bench).
-* The phase time-out forces once the short has been requested open for 91 to 128 us (a normal pulse
-  keeps it open for 74 us), so a clock that stops in any state of a pulse leaves the electrode shorted
-  (supply bench, clock stopped in acquire, phase 1, the gap and phase 2).
+* The VDDL monitor forces while VDDL is below 1.43 to 1.49 V and releases above 1.51 to 1.56 V (monitor
+  bench), so a VDDL that is lost or sags never leaves the bridge latched. It also forces while VREF is
+  absent or below about 1.15 to 1.3 V, and while IBIAS is absent.
+* The phase time-out forces once the short has been requested open for about 97 us at ff and 135 us at
+  ss, and for at least 92 us in 20 mismatch samples at ff (a normal pulse keeps the short open for
+  74 us), so a clock that stops in any state of a pulse leaves the electrode shorted.
+
+Once raised, the force is held until the logic's requests are idle (the short request and SINK_ON both
+low), because the logic sees a force two or three cycles late. A 1 us sag of VDDL to 1.3 V in acquire, in
+phase 1, at the sample edge, in the gap or in phase 2 leaves every bridge switch and the short in the
+safe state to the end of that pulse, and the next pulse is balanced (supply bench). The channel powers
+up forced.
 
 Both forces reach the logic as FORCED. A forced pulse ends at once in the short state, a forced
 calibration starts again once the force has gone, and FAULT is set until the next CAL or reset. A 1 us
-sag of VDDL to 1.3 V in an integrate step leaves the calibration's result unchanged (channel bench), and
-the same sag in phase 1 ends the pulse without a phase 2 (forced bench). A reset in any state returns the
-logic to idle with the short closed (logic bench). Note that both forces need the bench bias: with VREF
-absent the monitor does not force, and with IBIAS absent the time-out never fires.
+sag of VDDL to 1.3 V in a magnitude step's integrate window leaves the calibration's result unchanged
+(channel bench), and the same sag in phase 1 ends the pulse without a phase 2 (forced bench). A reset in
+any state returns the logic to idle with the short closed (logic bench). With VREF and IBIAS both absent
+nothing in the monitor carries current.
 
 Power
 -----
 
-Averaged over a 1 ms period with one full-scale pulse at typical and 5 V, the channel draws 28.0 uW
-from its supplies, less the stimulation current (channel bench), against 80 uW allowed. The trim DAC's
-bias draws about 0.8 uA from VDDA while idle, about 4 uW of that.
+Averaged over a 1 ms period that holds one whole full-scale pulse from the start of its acquire, at
+typical and 5 V, the channel draws POWER_TT uW from its supplies, less the stimulation current (channel
+bench), against 80 uW allowed. The logic's own power over the same period is estimated by the flow at
+LOGIC_UW uW: the routed netlist runs the start-up calibration and full-scale pulses 1 ms apart in Icarus,
+and OpenROAD reads the switching back at tt_025C_1v80 (flow). The trim DAC's bias draws about 0.8 uA
+from VDDA while idle, about 4 uW, and the hold OTA about 8 uA while enabled.
 
 Sixteen channels on one bias network
 ------------------------------------
@@ -356,9 +364,9 @@ must provide sixteen copies of each.
   VREF buffer for sixteen channels must hold those steps well under the 20 mV that the loop bench allows
   between SNK and VREF, which calls for a low-impedance buffer with local decoupling rather than the
   bench's 10 kohm source.
-* The safety of every channel rests on the shared bias: its VDDL monitor is referenced to VREF and its
-  time-out is fed from IBIAS. A shared network needs a check of its own that forces every channel when
-  VREF or IBIAS is lost.
+* Each channel forces itself when VREF or IBIAS is lost, but its default force lets go once VREF passes
+  about 1.15 to 1.3 V, where its VDDL threshold, which follows VREF, is still low. A shared network should
+  hold every channel forced until its VREF has settled.
 
 Curves
 ------

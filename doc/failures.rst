@@ -357,3 +357,10 @@ Droop bench after the stack's split
    The core's own configuration has no bridge cell, so once the phase-2 stack had a file of its own the
    droop runs stopped on an unknown subckt bucbal_stack. The droop bench includes the stack's file with
    the bridge's.
+
+Maximum from a crossing
+   The held-force figure first took `meas max ... from=` the time each control fell below 2 % of VDDA,
+   and ngspice counts the point before that time as well, which lay on the falling edge: the forced
+   bench read 0.147 and 0.154 of VDDA at ss and ff on a clean run and failed its row (configuration run
+   of commit f5cb1ed). The figure now takes the largest of the points strictly after the fall (0.016 and
+   0.009 at ss and ff, forced).

@@ -312,19 +312,25 @@ so the core is the extracted one, and takes every parameter from those runs:
 
 | block run (bench/model/) | what it gives |
 |---|---|
-| phase1: acquire, phase 1, the gap and the first 3 us of phase 2 of a full-scale pulse on the block fixture, trim off | sampled current, HOLD and its pedestal, SNK at the sample edge and in the gap, EA in phase 2, SRC's levels and ramp, the charge lost into SNK at the make |
-| nodes: operating points and 100 kHz small-signal runs with HOLD, SNK, SRC, EA and INT driven | gm_eff, the sink at VREF and at its sampling level, the source's output conductance, C_SRC, C_HOLD, C_EA, C_DRAIN, C_int, the phase-2 current out of EA, the stack's drain in the gap and in phase 2, the trim current of all 31 codes in phase 2 |
+| phase1: acquire, phase 1, the gap and a 3 us phase 2 of a full-scale pulse on the block fixture, trim off, every control through the channel's level shifters | sampled current, HOLD and its pedestal, SNK at the sample edge and in the gap, EA in phase 2, SRC's levels and ramp, EA's ramp at the sample edge, the charge lost into SNK at the make, the switch times of SOURCE_TO_A and A_TO_SINK |
+| nodes: operating points and small-signal runs with HOLD, SNK, SRC, EA and INT driven, HOLD at 1 kHz and the others at 100 kHz | gm_eff, the sink at VREF and at its sampling level, the source's output conductance, C_SRC, C_HOLD, C_EA, C_DRAIN, C_int, the phase-2 current out of EA, the stack's drain in the gap and in phase 2, the trim current of all 31 codes in phase 2 |
 | leak: the held core at gmin 1e-15 | leakage of HOLD |
-| edges: the phase-1 and phase-2 shifters into the bridge's switch gates | the two phases' switch times |
 | the comparator bench | comparator offset |
 
 The terms are the sample pedestal (-gm_eff dV T), droop from the leakage, the sink at its sampling level
 against VREF (the OTA's finite gain), the phase-2 path against the sink at VREF (output conductance and
-the stack's drain current), the make loss, SRC's node charge, the source's drift as SRC ramps, EA's pad
-after the cycle-21 return, the stack's drain node, and the edge skew. The model of the calibration takes
-the pedestal and droop that the integrate window sees, turns the comparator's offset into charge on C_int
-(C_int V_off), and runs the SAR of the logic on it; the trim it finds is applied with the trim DAC's own
-current at that code, which gives the quantisation. kT/C on the hold capacitor is printed beside them.
+the stack's drain current), the make loss, SRC's node charge, the source's drift as SRC ramps, the
+charging of SRC and EA's pad under the ramp, the stack's drain node, and the edge skew. The sink samples
+the current that flows through the electrode, and in phase 1 that is the source's current less what
+charges SRC and EA (with its pad) as they ramp with the double layer, about 6 nA at full scale. Phase 2
+returns that much less for 32 us, which the ramp term counts as (C_SRC + C_EA) dV/dt T, with EA's ramp
+over the 10 us before the sample edge. EA's pad also charges and discharges through the electrode at
+every phase edge, but EA starts and ends the pulse at VREF, so the edges leave nothing in the net charge.
+C_HOLD is read at 1 kHz, well below the corner of the zero resistor with the hold capacitor. The model of
+the calibration takes the pedestal and droop that the integrate window sees, turns the comparator's offset
+into charge on C_int (C_int V_off), and runs the SAR of the logic on it; the trim it finds is applied with
+the trim DAC's own current at that code, which gives the quantisation. kT/C on the hold capacitor is
+printed beside them.
 
 The model's terms, in pC per full-scale pulse at trim 0 (model bench, commit 3c5cac9):
 
