@@ -8,7 +8,7 @@ with its gate held on a 7.6 pF MIM capacitor. A start-up calibration measures wh
 droop still leave and trims it with a small sink-phase DAC. After calibration a full-scale pulse leaves
 under 1 pC on the electrode at every corner.
 
-All figures in this sheet come from the configuration run of commit 74fdc6f (`bash .ci/run` on a clean
+All figures in this sheet come from the configuration run of commit 5fd1a02 (`bash .ci/run` on a clean
 clone) unless a row says otherwise. The source column tells whether a figure comes from the extracted layout of the core (hold OTA, sample switch, hold capacitor
 and sink, with the other blocks as schematics), from the schematic alone, or from the charge model.
 
@@ -160,111 +160,117 @@ Electrical characteristics
      - %
      - schematic (loop)
    * - Unbalanced charge per full-scale pulse after calibration
-     - -0.867
-     - -0.799 to -0.769
-     - -0.769
+     - -0.702
+     - -0.476 to -0.46
+     - -0.46
      - pC
      - extracted core (channel)
    * - Untrimmed charge per full-scale pulse
-     - -1.05
-     - -0.929
-     - -0.929
+     - -0.807
+     - -0.749
+     - -0.749
      - pC
      - extracted core (residual)
    * - Untrimmed charge in the trim range, 20 mismatch samples at ss
-     - 3.28
+     - 2.5
      - 
-     - 5.4
+     - 5.66
      - %
      - extracted core (residual)
-   * - Net charge of a pulse at codes 1, 2, 64 and 127
-     - -0.972
-     - -0.837 to 0.044
-     - 0.307
-     - pC
-     - extracted core (codes)
    * - Mean electrode current over the second period
-     - 0.45
-     - 0.459
-     - 0.459
+     - 0.469
+     - 0.475
+     - 0.479
      - nA
      - extracted core (channel)
    * - Trim step, 20 mismatch samples at tt
-     - 1.4
-     - 1.4 to 1.63
-     - 1.63
+     - 1.43
+     - 1.43 to 1.7
+     - 1.7
      - pC
      - schematic (trim)
-   * - Sink plus trim less source 16 us into phase 1, codes 1 and 127
-     - -5.04
-     - -5.04 to -0.115
-     - -0.115
+   * - Sink at HOLD's 16 us value less the source at the code, codes 1 and 127
+     - -5.97
+     - -5.77 to -0.117
+     - -0.116
      - nA
      - extracted core (settling)
-   * - Phase-2 current out of EA less the sampled current, codes 1, 64, 127
-     - -1.92
-     - -1.07 to 13.6
-     - 13.6
+   * - Phase-2 current out of EA less the sampled current, codes 1, 64, 127, 5.5 V
+     - -2.01
+     - -2.01 to 8.2
+     - 8.65
      - nA
      - extracted core (phase2)
    * - Hold droop at 70 C
-     - 0.0275
-     - 0.0308
-     - 0.0337
+     - 0.0161
+     - 0.0183
+     - 0.0227
      - mV
      - extracted core (droop)
    * - Hold-loop phase margin, codes 1 and 127, both paths
-     - 46.5
-     - 52.1 to 60.2
-     - 65.9
+     - 53.6
+     - 61.9 to 65.0
+     - 69.7
      - degrees
      - extracted core (loop)
+   * - Stack-bias phase margin, codes 1, 64 and 127
+     - 88.2
+     - 88.3 to 89.7
+     - 89.7
+     - degrees
+     - schematic (stack_loop)
    * - Comparator offset, 20 mismatch samples at tt
-     - -5.25
-     - -5.25 to 5.75
-     - 5.75
+     - -4.25
+     - -4.25 to 7.25
+     - 7.25
      - mV
      - schematic (comparator)
-   * - Power less stimulation current, 5 V
-     - 28
-     - 28
-     - 28
+   * - Power less stimulation current over a period from the acquire, 5 V
+     - 36.3
+     - 36.3
+     - 36.3
      - uW
      - extracted core (channel)
    * - Phase time-out with the clock stopped in phase 1
-     - 91.5
-     - 110
-     - 128
+     - 97.0
+     - 115.8
+     - 134.5
      - us
      - schematic (supply)
+   * - Phase time-out, 20 mismatch samples at ff
+     - 91.7
+     - 
+     - 105.8
+     - us
+     - schematic (timer)
    * - VDDL monitor, rising threshold at 4.5 and 5.5 V
-     - 1.5
-     - 1.51 to 1.53
-     - 1.54
+     - 1.51
+     - 1.52 to 1.54
+     - 1.55
      - V
      - schematic (monitor)
    * - Charge noise per pulse, estimate from .noise
-     - 0.268
-     - 0.288
-     - 0.312
+     - 0.267
+     - 0.285
+     - 0.307
      - pC rms
      - model (model)
    * - Unbalanced charge after calibration, model
-     - -1.06
-     - -1.01
-     - -0.899
+     - -0.673
+     - -0.648
+     - -0.573
      - pC
      - model (model)
    * - Model less transistors, full-scale pulse at trim -3
-     - -0.0639
-     - -0.0639
-     - -0.0639
+     - 0.113
+     - 0.113
+     - 0.113
      - pC
      - model and extracted core (model)
    * - Model Monte Carlo yield, 1,000 samples at 4.5 V
-     - 100
-     - 100
-     - 100
+     - 100.0
+     - 100.0
+     - 100.0
      - %
      - model (model)
 
@@ -342,9 +348,9 @@ Power
 -----
 
 Averaged over a 1 ms period that holds one whole full-scale pulse from the start of its acquire, at
-typical and 5 V, the channel draws POWER_TT uW from its supplies, less the stimulation current (channel
+typical and 5 V, the channel draws 36.3 uW from its supplies, less the stimulation current (channel
 bench), against 80 uW allowed. The logic's own power over the same period is estimated by the flow at
-LOGIC_UW uW: the routed netlist runs the start-up calibration and full-scale pulses 1 ms apart in Icarus,
+1.34 uW: the routed netlist runs the start-up calibration and full-scale pulses 1 ms apart in Icarus,
 and OpenROAD reads the switching back at tt_025C_1v80 (flow). The trim DAC's bias draws about 0.8 uA
 from VDDA while idle, about 4 uW, and the hold OTA about 8 uA while enabled.
 
@@ -373,18 +379,19 @@ Curves
 
 .. figure:: channel_typical.png
 
-   The start-up calibration and the first full-scale pulse at typical (`make channel`, commit
-   f1ae018).
+   The start-up calibration and the first full-scale pulse at typical, drawn from the channel bench's
+   waveforms of the configuration run of commit 5fd1a02 (`make channel` redraws it).
 
 .. figure:: charge_vs_code.png
 
    Net charge of a pulse against its code at the three corners, from the codes and channel benches of
-   the configuration run of commit 74fdc6f (`make datasheet_plots`).
+   the configuration run of commit 5fd1a02 (`make datasheet_plots`).
 
 .. figure:: model_montecarlo.png
 
-   Untrimmed and calibrated charge of 1,000 model samples at 4.5 V (`make montecarlo`, commit 3c5cac9).
+   Untrimmed and calibrated charge of 1,000 model samples at 4.5 V, drawn from 20 transistor copies of the
+   phase-1 block run (`make montecarlo`, tree of commit 63054d5).
 
 .. figure:: core_layout.png
 
-   The drawn core, 163.2 x 70.6 um (`make layout_png`).
+   The drawn core, 190.2 x 70.6 um (`make layout_png`).

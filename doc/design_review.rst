@@ -31,7 +31,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
        handover to the electrode with the loop closed.
      - settling bench from HOLD at 0 V (q_phase1_pc); codes bench, full scale after code 1; residual
        bench, first pulse after reset (row first_pulse_from_discharged_hold)
-     - Fixed. From HOLD at 0 V the sink is within 5.1 nA of the source 16 us into phase 1 (settling); full scale right after code 1 and the first pulse from a discharged hold, the latter in 20 mismatch samples at ss, are in the README's results table (codes and residual, config).
+     - Fixed. From HOLD at 0 V the sink is within 6.0 nA of the source 16 us into phase 1 (settling, config); full scale right after code 1 and the first pulse from a discharged hold, the latter in 20 mismatch samples at ss, are in the README's results table (codes and residual, config).
    * - R3
      - The integration window opened on the edge that released SNK from VDDA, dumping SNK's charge and
        any overlap current into C_int, always upward.
@@ -39,7 +39,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - During the delay the reset switch holds SNK and C_int at VREF; the window opens and closes on single
        switch edges; the trial code is set at the start of the delay.
      - channel bench, window_edge_mv (C_int step at each window edge of the five steps)
-     - Fixed. The C_int steps across the window edges are in the README (channel, config). The SAR ends at trim 0 at every corner, in the start-up calibration and in the one that met a sag (channel, config), and the code interpolated from the residual bench is -0.68, -0.69 and -0.73 at tt, ss and ff, and -0.61 to -0.75 in the 20 samples at ss (residual, config), so the two lie within one code at every corner.
+     - Fixed. The C_int steps across the window edges are in the README (channel, config). The SAR ends at trim 0 at every corner, in the start-up calibration and in the one that met a sag (channel, config), and the code interpolated from the residual bench is -0.53, -0.58 and -0.56 at tt, ss and ff, and -0.61 to -0.53 in the 20 samples at ss (residual, config), so the two lie within one code at every corner.
    * - R4
      - Through SOURCE_TO_SINK, SNK carries about 0.7 pF instead of 2.5 pF, so the loop crosses over two to four
        times higher, with 24 to 39 degrees of margin.
@@ -60,7 +60,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - serious
      - A VDDL monitor on VDDA forces the bridge open, the short closed and the source, OTA and sample off.
      - supply bench: power-up with VDDL at 0, VDDL lost, held at 1.0 V or 1.1 V, or sagging to 1.3 V in phase 1; monitor bench: thresholds against the lowest VDDL of a shifter
-     - Fixed. The monitor forces below 1.41 to 1.47 V of VDDL, 0.32 V or more above the lowest VDDL at which a shifter switches (monitor, every corner at 4.5 and 5.5 V). With VDDL lost in phase 1 the short closes 0.28 to 0.34 us after the fall starts, and 2.8 to 3 ms later the electrode carries -0.54 to -0.59 nA; with VDDA rising and VDDL at 0 it carries 0.13, 0.04 and 1.64 nA at tt, ss and ff (supply).
+     - Fixed. The monitor forces below 1.43 to 1.49 V of VDDL, 0.337 V or more above the lowest VDDL at which a shifter switches (monitor, config, every corner at 4.5 and 5.5 V). With VDDL lost in phase 1 the short closes 0.28 to 0.36 us after the fall starts, and 2.8 to 3 ms later the electrode carries -0.55 to -0.58 nA; with VDDA rising and VDDL at 0 it carries 0.13, 0.06 and 1.53 nA at tt, ss and ff (supply, config).
    * - R7
      - The model left out pad charge, node charge, the sink's output conductance, edge skew and comparator
        offset, so it missed the transistors by 2.3 to 2.8 pC.
@@ -161,8 +161,8 @@ before it was built (E1 and E2). Figures name their run; ``config`` is the confi
      - The monitor let go at 0.93 V of VDDL while the shifters could not switch below 1.2 V, so a sag to
        1.0 V left the bridge latched.
      - serious
-     - The monitor compares VDDL with a level derived from VREF (falling threshold 1.41 to 1.47 V, rising
-       1.50 to 1.54 V).
+     - The monitor compares VDDL with a level derived from VREF (falling threshold 1.43 to 1.49 V, rising
+       1.51 to 1.56 V, monitor, config).
      - supply bench cases 3 and 4; monitor bench
      - Fixed. See the README (supply and monitor rows).
    * - F4
@@ -221,7 +221,7 @@ before it was built (E1 and E2). Figures name their run; ``config`` is the confi
      - serious
      - Two stacked devices, each under 2.5 V.
      - phase2_device_voltage at every corner and at the crossings
-     - Fixed. 2.44 V at most at the crossing of slow, 0 C and 5.5 V (phase2, make corners).
+     - Fixed. The phase-2 rows run at 5.5 V at every corner; 2.489 V at most, at ss and code 64 (phase2, config).
    * - A3
      - A time-out on the bridge switches turns itself off and on again.
      - serious
@@ -244,7 +244,7 @@ before it was built (E1 and E2). Figures name their run; ``config`` is the confi
      - minor
      - The monitor's threshold is judged against the shifter at 4.5 and 5.5 V at every corner.
      - monitor_margin at vdd 4.5 and 5.5
-     - Fixed. The margin is at least 0.32 V (monitor, ss).
+     - Fixed. The margin is at least 0.337 V (monitor, ss, config).
    * - A6
      - The stack's drain node dumps charge onto EA at the start of phase 2.
      - minor

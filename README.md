@@ -28,95 +28,116 @@ phase. A VDDL monitor and a phase time-out force a safe state that the logic als
 
 ## Results
 
-These figures come from the configuration run of commit 74fdc6f, `bash .ci/run` on a clean clone with an
-empty HOME and a copy of shared/ beside it.
-tt is tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c. The core (hold OTA, sample switch, hold
-capacitor, sink) is simulated from its extracted layout in every bench that holds it; the other blocks
-are schematics with estimated wire loads (signoff prints such rows as met on the schematic). Every row is met, the channel's configuration ends in `SIGNOFF PASS` with its
-three planted faults caught, and so does the core's own configuration.
+These figures come from the configuration run of commit 5fd1a02, `bash .ci/run` on a clean clone with an
+empty HOME and a copy of shared/ beside it. tt is tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c.
+The core (hold OTA, sample switch, hold capacitor, sink) is simulated from its extracted layout in every
+bench that holds it; the other blocks are schematics with estimated wire loads, which signoff prints as
+met on the schematic. Every row is met, the channel's configuration ends in `SIGNOFF PASS` with its three
+planted faults caught, and so does the core's own configuration. The rows the specification does not name
+are the project's own, from the design reviews.
 
 | row (bench) | limit | tt | ss | ff |
 |---|---|---|---|---|
-| unbalanced charge per full-scale pulse after calibration, two pulses (channel) | within 10 pC | -0.799 to -0.769 pC | -0.797 to -0.796 pC | -0.867 to -0.848 pC |
-| untrimmed charge, trim 0 (residual) | reported | -0.929 pC | -0.962 pC | -1.05 pC |
-| mean electrode current, second period (channel) | within 5 nA | 0.459 nA | 0.454 nA | 0.45 nA |
+| unbalanced charge per full-scale pulse after calibration, two pulses (channel) | within 10 pC | -0.476 to -0.46 pC | -0.519 to -0.517 pC | -0.702 to -0.685 pC |
+| untrimmed charge, trim 0 (residual) | reported | -0.749 pC | -0.807 pC | -0.807 pC |
+| mean electrode current, second period (channel) | within 5 nA | 0.475 nA | 0.479 nA | 0.469 nA |
 | first-phase charge, full scale (channel) | 2.032 nC within 2 % (tt), 5 % | 2.05 nC | 2.04 nC | 2.05 nC |
-| power less stimulation current (channel) | at most 80 uW at tt | 28 uW | - | - |
-| untrimmed residual in the trim range (residual) | at most 80 %, 20 samples at ss | - | 3.28 to 5.4 % | - |
-| largest trim step, 20 mismatch samples (trim) | at most 2 pC | 1.4 to 1.63 pC | - | - |
-| sink plus trim less source, 16 us into phase 1, codes 1 and 127 (settling) | within 64 nA | -5.04 to -0.115 nA | -5.04 to -0.118 nA | -5.04 to -0.115 nA |
-| hold droop at 70 C (droop) | within 0.5 mV | 0.0308 mV | 0.0275 mV | 0.0337 mV |
-| hold-loop phase margin, codes 1 and 127, both paths (loop) | at least 45 degrees | 52.1 to 60.2 degrees | 46.5 to 65.9 degrees | 51.1 to 56.1 degrees |
-| SNK less VREF at the loop's operating point (loop) | within 20 mV | -0.396 to -0.281 mV | -0.137 to -0.0658 mV | -1.33 to -1.05 mV |
+| power less stimulation current over a 1 ms period from the acquire (channel) | at most 80 uW at tt | 36.3 uW | - | - |
+| untrimmed residual in the trim range, 20 samples at ss (residual) | at most 80 % | - | 2.5 to 5.66 % | - |
+| largest trim step, 20 mismatch samples (trim) | at most 2 pC | 1.43 to 1.7 pC | - | - |
+| sink at HOLD's 16 us value with SNK at VREF, less the source at the code driving a phase 1 into VREF, codes 1 and 127 (settling) | within 64 nA | -5.77 to -0.117 nA | -5.97 to -0.12 nA | -5.61 to -0.116 nA |
+| SNK less VREF 16 us into phase 1, codes 1 and 127 (settling) | within 20 mV | -0.301 to -0.185 mV | -0.135 to -0.053 mV | -1.08 to -0.73 mV |
+| hold droop at 70 C (droop) | within 0.5 mV | 0.0183 mV | 0.0161 mV | 0.0227 mV |
+| hold-loop phase margin, codes 1 and 127, both paths (loop) | at least 45 degrees | 61.9 to 65.0 degrees | 59.6 to 69.7 degrees | 53.6 to 67.7 degrees |
+| SNK less VREF at the loop's operating point (loop) | within 20 mV | -0.301 to -0.184 mV | -0.135 to -0.0511 mV | -1.08 to -0.729 mV |
 | source current against the code's nominal current (loop) | within 5 % | 0.779 to 0.9 % | 0.64 to 0.756 % | 0.918 to 1.05 % |
-| series-resistor charge against the double layer (channel) | within 0.1 pC | -0.0287 to -0.0274 pC | -0.0319 to -0.0312 pC | -0.038 to -0.0373 pC |
-| C_int step at the calibration window edges (channel) | within 10 mV | 4.75 mV | 4.15 mV | 5.61 mV |
+| stack-bias phase margin, codes 1, 64 and 127, idle and conducting (stack_loop) | at least 45 degrees | 88.3 to 89.7 degrees | 88.2 to 89.7 degrees | 88.4 to 89.6 degrees |
+| stack bias 200 us after 1 us and 1 ms VDDA ramps, HOLD at 0 V and full scale: FOLLOW less VREF (stack_startup) | within 20 mV | 2.24 to 3.88 mV | 0.627 to 2.06 mV | 4.51 to 6.51 mV |
+| the same: LOWER less its working level (stack_startup) | within 20 mV | -0.016 to -0.0042 mV | -0.0157 to -0.00613 mV | -0.0319 to -0.0105 mV |
+| series-resistor charge against the double layer (channel) | within 0.1 pC | -0.017 to -0.0165 pC | -0.0122 to -0.0114 pC | -0.0198 to -0.0185 pC |
+| C_int step at the calibration window edges (channel) | within 10 mV | 4.8 mV | 5.13 mV | 5.63 mV |
 | C_int change over an integrate step with source, sink and trim off (window) | within 35 mV | 1.99 mV | 2.12 mV | 2.32 mV |
 | CAL_DONE once the start-up calibration is over (channel) | 1 | 1 | 1 | 1 |
-| trim after a calibration that met a sag in its first integrate step, less the start-up trim (channel) | 0 | 0 | 0 | 0 |
+| calibration step whose integrate window holds the sag (channel) | 1 to 4 | 1 | 1 | 1 |
+| trim after a calibration that met a sag at the end of its first magnitude step's integrate window, less the start-up trim (channel) | 0 | 0 | 0 | 0 |
 | CAL_DONE where that calibration would have ended undisturbed (channel) | 0 | 0 | 0 | 0 |
 | CAL_DONE once it has run again (channel) | 1 | 1 | 1 | 1 |
 | FAULT before the sag (channel) | 0 | 0 | 0 | 0 |
 | FAULT after the sag (channel) | 1 | 1 | 1 | 1 |
 | pulses from a trigger at AMP 0 and one at code 1 (forced) | 1 | 1 | 1 | 1 |
-| code 1 with a stored -15, capped at -6, less its nominal share (forced) | within 10 pC | 0.0777 pC | -0.0097 pC | 0.231 pC |
+| code 1 with a stored -15, capped at -6, less its nominal share (forced) | within 10 pC | 0.105 pC | 0.0307 pC | 0.255 pC |
 | FAULT before the phase-1 sag (forced) | 0 | 0 | 0 | 0 |
-| short closed after a 1 us sag to 1.3 V in phase 1 (forced) | at most 5 us | 0.215 us | 0.234 us | 0.206 us |
+| short closed after a 1 us sag to 1.3 V in phase 1 (forced) | at most 5 us | 0.218 us | 0.239 us | 0.207 us |
 | phase 2 after that sag (forced) | 0 | 0 | 0 | 0 |
+| bridge switches and short after that sag, largest as a share of VDDA, to the end of the run (forced) | at most 0.1 | 0.00841 | 0.016 | 0.00883 |
 | FAULT after that sag (forced) | 1 | 1 | 1 | 1 |
-| code 1 after full scale (codes) | within 10 pC | 0.036 pC | -0.0737 pC | 0.105 pC |
-| full scale right after code 1 (codes) | within 10 pC | -0.837 pC | -0.824 pC | -0.972 pC |
-| code 2 (codes) | within 10 pC | 0.044 pC | 0.307 pC | 0.0109 pC |
-| code 64 (codes) | within 10 pC | -0.407 pC | -0.41 pC | -0.634 pC |
-| code 1, remove 6, less its nominal share (codes) | within 10 pC | 0.201 pC | 0.0386 pC | 0.235 pC |
-| code 10, remove 8, less its nominal share (codes) | within 10 pC | 0.00651 pC | -0.094 pC | 0.193 pC |
-| code 1, add 15, less its nominal share (codes) | within 10 pC | -0.026 pC | 0.242 pC | -0.622 pC |
-| current out of EA in phase 2 less the sampled current, codes 1, 64, 127 (phase2) | within 50 nA | -1.07 to 13.6 nA | -0.188 to 12.5 nA | -1.92 to 12.9 nA |
-| SNK's largest distance from VREF in gap and phase 2 (phase2) | at most 200 mV | 61.6 to 77.5 mV | 47.2 to 75 mV | 72.2 to 84.8 mV |
-| largest voltage across a device of the phase-2 path (phase2) | at most 2.5 V | 2.18 to 2.27 V | 2.26 to 2.33 V | 2.05 to 2.16 V |
-| first pulse from a discharged hold (residual) | within 10 pC | -0.534 pC | 0.0676 pC | -0.794 pC |
-| first pulse from a discharged hold, 20 samples at ss (residual) | within 10 pC | - | -0.56 to 3.14 pC | - |
-| comparator offset, 20 samples (comparator) | within 30 mV | -5.25 to 5.75 mV | - | - |
-| trim full-scale add current after 1 us and 1 ms VDDA ramps (startup) | 600 to 900 nA | 663 nA | 655 nA | 680 nA |
-| trim full-scale remove current after those ramps (startup) | 600 to 900 nA | 664 nA | 656 nA | 677 nA |
-| VDDA rising with VDDL at 0: electrode current (supply) | within 10 nA | 0.126 nA | 0.0375 nA | 1.53 nA |
-| VDDL lost in phase 1: short closed after (supply) | at most 5 us | 0.34 us | 0.278 us | 0.333 us |
-| VDDL lost: electrode current once drained (supply) | within 10 nA | -0.538 nA | -0.592 nA | -0.523 nA |
-| VDDL held at 1.0 or 1.1 V: short closed after (supply) | at most 5 us | 0.627 to 0.687 us | 0.48 to 0.562 us | 0.704 to 0.774 us |
-| 1 us sag to 1.3 V in phase 1: short closed after (supply) | at most 5 us | 0.179 us | 0.198 us | 0.165 us |
-| that sag: FORCED_L peak (supply) | at least 1.0 V | 1.31 V | 1.31 V | 1.3 V |
-| normal pulse: FORCED_L peak (supply) | within 0.1 V | 6.97e-05 V | 5.95e-05 V | 5.8e-05 V |
-| clock stopped in acquire, phase 1, gap, phase 2: short closed after (supply) | at most 150 us | 0 to 91.7 us | 0 to 110 us | 0 to 73.5 us |
-| time-out after the short opens, clock stopped in phase 1 (supply) | 80 to 150 us | 110 us | 128 us | 91.5 us |
-| electrode current once drained, VDDL held low or clock stopped (supply) | within 10 nA | -3.49 to 1.33 nA | -4.68 to 2.08 nA | -2.91 to 0.718 nA |
-| monitor falling threshold less the shifter's lowest VDDL, 4.5 and 5.5 V (monitor) | at least 0.03 V | 0.41 to 0.415 V | 0.325 to 0.331 V | 0.517 to 0.526 V |
-| monitor rising threshold, 4.5 and 5.5 V (monitor) | at most 1.6 V | 1.51 to 1.53 V | 1.52 to 1.54 V | 1.5 to 1.51 V |
-| model less transistors, full-scale pulse at trim -3 (model) | within 2 pC at tt | -0.0639 pC | - | - |
-| the model's unbalanced charge after its calibration (model) | within 10 pC | -1.01 pC | -0.899 pC | -1.06 pC |
-| the model's untrimmed charge in the trim range (model) | at most 80 % at tt | 4.68 % | - | - |
-| charge noise per pulse, estimate from .noise (model) | at most 1 pC rms, stretch | 0.288 pC | 0.268 pC | 0.312 pC |
-| model Monte Carlo yield, 1,000 samples at 4.5 V (model) | at least 99 %, stretch | 100 % | - | - |
+| code 1 after full scale (codes) | within 10 pC | 0.167 pC | 0.107 pC | 0.0811 pC |
+| full scale right after code 1 (codes) | within 10 pC | -0.711 pC | -0.763 pC | -0.77 pC |
+| code 2 (codes) | within 10 pC | 0.101 pC | 0.127 pC | 0.0618 pC |
+| code 64 (codes) | within 10 pC | -0.275 pC | -0.285 pC | -0.424 pC |
+| code 1, remove 6, less its nominal share (codes) | within 10 pC | 0.17 pC | 0.189 pC | 0.304 pC |
+| code 10, remove 8, less its nominal share (codes) | within 10 pC | 0.0859 pC | -0.0219 pC | 0.297 pC |
+| code 1, add 15, less its nominal share (codes) | within 10 pC | 0.026 pC | 0.286 pC | -0.566 pC |
+| current out of EA in phase 2 less the sampled current, codes 1, 64, 127, VDDA 5.5 V (phase2) | within 50 nA | -2.01 to 8.2 nA | -1.57 to 8.65 nA | -1.85 to 8.55 nA |
+| SNK's largest distance from VREF in gap and phase 2, VDDA 5.5 V (phase2) | at most 200 mV | 67.5 to 82.9 mV | 57.8 to 86.4 mV | 71.8 to 84.8 mV |
+| largest voltage across a device of the phase-2 path, VDDA 5.5 V (phase2) | at most 2.5 V | 2.26 to 2.34 V | 2.42 to 2.49 V | 2.05 to 2.16 V |
+| first pulse from a discharged hold (residual) | within 10 pC | -0.631 pC | -0.544 pC | -0.68 pC |
+| first pulse from a discharged hold, 20 samples at ss (residual) | within 10 pC | - | -0.591 to -0.353 pC | - |
+| comparator offset, 20 samples (comparator) | within 30 mV | -4.25 to 7.25 mV | - | - |
+| trim full-scale add current after 1 us and 1 ms VDDA ramps (startup) | 600 to 900 nA | 662.8 nA | 655.4 nA | 680.1 nA |
+| trim full-scale remove current after those ramps (startup) | 600 to 900 nA | 663.7 nA | 656.1 nA | 676.9 nA |
+| VDDA rising with VDDL at 0: electrode current (supply) | within 10 nA | 0.128 nA | 0.0556 nA | 1.53 nA |
+| VDDL lost in phase 1: short closed after (supply) | at most 5 us | 0.353 us | 0.278 us | 0.36 us |
+| VDDL lost: electrode current once drained (supply) | within 10 nA | -0.547 nA | -0.584 nA | -0.546 nA |
+| VDDL held at 1.0 or 1.1 V: short closed after (supply) | at most 5 us | 0.616 to 0.682 us | 0.464 to 0.541 us | 0.705 to 0.774 us |
+| 1 us sag to 1.3 V in phase 1: short closed after (supply) | at most 5 us | 0.184 us | 0.202 us | 0.164 us |
+| that sag: FORCED_L peak (supply) | at least 1.0 V | 1.3 V | 1.3 V | 1.3 V |
+| normal pulse: FORCED_L peak (supply) | within 0.1 V | 7e-05 V | 6e-05 V | 6e-05 V |
+| 1 us sag to 1.3 V in acquire, phase 1, at the sample edge, in the gap, in phase 2: bridge switches and short, largest as a share of VDDA, to the next pulse (supply) | at most 0.1 | 0.0003 to 0.0144 | 0.00032 to 0.0033 | 0.00029 to 0.00721 |
+| those sags: all four controls open after (supply) | at most 5 us | 0 to 0.185 us | 0 to 0.207 us | 0 to 0.168 us |
+| the full-scale pulse after each sag, and after VREF has risen (supply) | within 10 pC | -0.695 to -0.536 pC | -0.704 to -0.443 pC | -1.05 to -0.765 pC |
+| its first-phase charge (supply) | 1.930 to 2.134 nC | 2.05 nC | 2.04 nC | 2.05 nC |
+| VREF absent, VDDA rising or a pulse asked for: bridge switches and short, largest as a share of VDDA (supply) | at most 0.1 | 1.7e-09 to 9.3e-07 | 1.2e-09 to 1.9e-06 | 9.8e-09 to 1.6e-06 |
+| VREF and VDDL absent, VDDA up: least FORCE as a share of VDDA (supply) | at least 0.9 | 1 | 1 | 1 |
+| VREF and VDDL absent, VDDA rising: electrode current (supply) | within 10 nA | 0.0184 nA | 0.0209 nA | 0.0237 nA |
+| IBIAS absent, clock stopped in phase 1: electrode current (supply) | within 10 nA | -0.00014 nA | -0.00012 nA | 0.00049 nA |
+| clock stopped in acquire, phase 1, gap, phase 2: short closed after (supply) | at most 150 us | 0 to 97.8 us | 0 to 116.5 us | 0 to 79.0 us |
+| time-out after the short opens, clock stopped in phase 1 (supply) | 80 to 150 us | 115.8 us | 134.5 us | 97.0 us |
+| the same, 20 mismatch samples at ff (timer) | 84 to 150 us | - | - | 91.7 to 105.8 us |
+| normal pulse: FORCED_L peak, 20 mismatch samples at ff (timer) | within 0.1 V | - | - | 5.7e-08 to 8.4e-08 V |
+| electrode current once drained, VDDL held low or clock stopped (supply) | within 10 nA | -3.81 to 1.51 nA | -4.75 to 2.26 nA | -3.15 to 0.895 nA |
+| monitor falling threshold less the shifter's lowest VDDL, 4.5 and 5.5 V (monitor) | at least 0.03 V | 0.422 to 0.426 V | 0.337 to 0.342 V | 0.531 to 0.539 V |
+| monitor rising threshold, 4.5 and 5.5 V (monitor) | at most 1.6 V | 1.52 to 1.54 V | 1.53 to 1.55 V | 1.51 to 1.53 V |
+| model less transistors, full-scale pulse at trim -3 (model) | within 2 pC at tt | 0.113 pC | - | - |
+| the model's unbalanced charge after its calibration (model) | within 10 pC | -0.648 pC | -0.573 pC | -0.673 pC |
+| the model's untrimmed charge in the trim range (model) | at most 80 % at tt | 2.99 % | - | - |
+| charge noise per pulse, estimate from .noise (model) | at most 1 pC rms, stretch | 0.285 pC | 0.267 pC | 0.307 pC |
+| model Monte Carlo yield, 1,000 samples at 4.5 V (model) | at least 99 %, stretch | 100.0 % | - | - |
 | logic bench failures (logic) | 0 | 0 | - | - |
 | unknown outputs in the reset test (reset) | 0 | 0 | - | - |
 | routing violations (flow) | 0 | 0 | - | - |
 | setup slack, slow and fast corners with 5 % derate (flow) | at least 0 ns | 15.2 ns | - | - |
 | hold slack, slow and fast corners with 5 % derate (flow) | at least 0 ns | 0.121 ns | - | - |
 
-The start-up calibration ends at trim 0 at every corner (channel), since what it sees of the residual is
-under one step, and the calibrated charge is the untrimmed one, about -0.8 pC. The code interpolated from
-the residual bench is -0.66, -0.69 and -0.73 at tt, ss and ff, and -0.61 to -0.70 in the 20 samples at ss
-(residual), so the SAR's result lies within one code of it (design review R3). A second calibration,
-called by CAL after the first pulse, meets a 1 us sag of VDDL to 1.3 V in its first integrate step, runs
-again and ends at the same trim with FAULT set, and the second period runs on that trim. The drawn core's
-configuration gives 0.027 to 0.034 mV of droop on the extracted core at 70 C, clean DRC in KLayout and
-Magic, an LVS match in netgen, and catches its planted layout fault. The channel configuration catches
-its planted stack fault through phase2_current, the break-delay fault through model_untrimmed_range and
-the SAR fault through logic_bench. The datasheet is doc/datasheet.rst.
+The start-up calibration ends at trim 0 (remove sign) at every corner, since what it sees of the residual
+is under one step, and the calibrated charge is the untrimmed one, about -0.5 to -0.7 pC. A second
+calibration, called by CAL after the first pulse, meets a 1 us sag of VDDL to 1.3 V that ends 1.4 us before
+the integrate switch of its first magnitude step opens, where C_int has been drained to about 0.5 V, so a
+calibration that went on would keep the trial of 8. It is dropped, runs again and ends at the same trim
+with FAULT set, and the second period runs on that trim. Power is averaged over one 1 ms period that opens
+with the second pulse's acquire (BUSY's rise). The logic's own power over the same period is estimated by
+the flow at 1.34 uW (1.44 uW over the start-up calibration): the routed netlist runs the start-up
+calibration and full-scale pulses 1 ms apart in Icarus, and OpenROAD reads the switching back at
+tt_025C_1v80 (flow, same run). The drawn core's configuration gives 0.016 to 0.023 mV of droop on the
+extracted core at 70 C, clean DRC in KLayout and Magic, an LVS match in netgen, and catches its planted
+layout fault. The channel configuration catches its planted stack fault through phase2_current, the
+break-delay fault through model_untrimmed_range and the SAR fault through logic_bench. The datasheet is
+doc/datasheet.rst.
 
 ![channel at typical](doc/channel_typical.png)
 
-The start-up calibration and the first full-scale pulse at tt, from the channel bench of the same run
-(`make channel` redraws it).
+The start-up calibration and the first full-scale pulse at tt, drawn from the channel bench's waveforms
+of the same run (`make channel` redraws it).
 
 ## Core layout
 
@@ -210,8 +231,15 @@ The phase-2 stack is two NMOS devices between the stack's drain and SNK. The low
 a bias unit that carries the current of a 1/64 replica of the sink on HOLD, with a small amplifier holding
 the unit's source at VREF, so the gate is ready before the gap at every code and SNK stays 35 to 85 mV
 above VREF in the gap and in phase 2. The upper device's gate sits 0.7 to 0.95 V below VDDA, so neither
-device has more than about 2.4 V across it. Without the stack SNK followed EA up towards VDDA, where the
+device has more than about 2.5 V across it (2.49 V at ss and 5.5 V). Without the stack SNK followed EA up towards VDDA, where the
 sink's cascode drew impact-ionisation current from its drain and the trim's remove half lost its headroom.
+
+The stack, its upper-gate bias and the lower-gate bias loop form a block of their own
+(`circuit/bucbal_stack.spice`) inside the bridge. The loop amplifier's input is a port of the block (SENSE)
+that the bridge ties to FOLLOW, so the stack_loop bench can open the loop there and take its gain by
+Middlebrook's double injection. The loop keeps 88 to 90 degrees at 138 to 162 kHz at every code and
+corner, idle and conducting, and settles within 7 mV of VREF 200 us after VDDA ramps up in 1 us or 1 ms
+from a hold at 0 V or at full scale (stack_loop and stack_startup, config).
 
 Calibration runs after reset and on a CAL pulse, always at code 127. The electrode stays shorted and
 disconnected. Each of five steps samples the source into the sink for 8 cycles, holds, runs source and held
@@ -332,29 +360,32 @@ into charge on C_int (C_int V_off), and runs the SAR of the logic on it; the tri
 the trim DAC's own current at that code, which gives the quantisation. kT/C on the hold capacitor is
 printed beside them.
 
-The model's terms, in pC per full-scale pulse at trim 0 (model bench, commit 3c5cac9):
+The model's terms, in pC per full-scale pulse at trim 0 (model bench, configuration run of commit
+5fd1a02):
 
 | term | tt | ss | ff |
 |---|---|---|---|
-| sample pedestal | -0.391 | -0.315 | -0.480 |
-| droop from leakage | 0.000 | 0.000 | 0.002 |
+| sample pedestal | -0.224 | -0.178 | -0.280 |
+| droop from leakage | 0.000 | 0.000 | 0.001 |
 | sink at its sampling level against VREF | -0.010 | -0.010 | -0.003 |
-| phase-2 path against the sink at VREF | -0.019 | -0.017 | -0.024 |
-| make loss | -0.342 | -0.342 | -0.305 |
+| phase-2 path against the sink at VREF | -0.018 | -0.019 | -0.025 |
+| make loss | -0.346 | -0.351 | -0.307 |
 | SRC node over phase 1 | -0.506 | -0.544 | -0.501 |
-| source drift in phase 1 | +0.042 | +0.063 | +0.032 |
-| EA pad after the return | 0.000 | 0.000 | 0.000 |
+| source drift in phase 1 | +0.042 | +0.063 | +0.031 |
+| SRC and EA pad charging under the ramp | +0.194 | +0.197 | +0.195 |
 | stack drain onto EA | +0.120 | +0.146 | +0.127 |
-| edge skew | +0.100 | +0.119 | +0.090 |
-| untrimmed, sum of the terms | -1.006 | -0.899 | -1.061 |
+| edge skew | +0.100 | +0.123 | +0.090 |
+| untrimmed, sum of the terms | -0.648 | -0.573 | -0.673 |
 
-The bench then runs one full-scale pulse on transistors with the trim register at -3, from the block
-fixture's acquire state, and prints the model less the transistors: -0.064 pC at typical (3.240 pC
-against 3.304 pC), against the specification's 2 pC. With each contact's pad doubled to 2 pF (`make
-pad_doubling`, commit 3c5cac9) the transistors move by +0.21 pC to 3.514 pC and the model by +0.07 pC to
-3.310 pC, so the model follows the pad in sign and the error grows to -0.20 pC. The cycle-21 return
-takes EA's pad charge back through the electrode, so doubling the pad barely moves either; the part the
-model misses comes with the pad's charging at the edges of the two phases.
+The pedestal is smaller than on the 5 pF core (-0.391 pC at tt) because the same injected charge lands
+on 7.6 pF. The bench then runs one full-scale pulse on transistors with the trim register at -3, from
+the block fixture's acquire state, and prints the model less the transistors: +0.113 pC at typical
+(3.598 pC against 3.485 pC), against the specification's 2 pC. The skew and stack-drain terms read 0.10
+and 0.08 pC above what `make terms` measured on a pulse of an earlier design, and are the first suspects
+for that offset. With each pad at 2 pF (`make pad_doubling` on the tree of commit 63054d5) the transistors
+move by +0.276 pC to 3.761 pC and the model by +0.205 pC to 3.803 pC, 0.071 pC apart. On the 5 pF core the
+two moves were +0.222 and +0.205 pC, 0.017 pC apart (commit 6f12f50); what the 7.6 pF core adds to the
+transistors' move is not yet in the model (signoff/pending, pad_doubling_model).
 
 The planted fault `tests/cases/faults/break_delay_capacitor.patch` draws the source-to-sink switch's break-delay
 capacitor 70 by 70 um instead of 7 by 7 um. The switch then stays closed for about 1 us after the
@@ -379,26 +410,42 @@ also checks that every res_high_po contributes noise.
 
 | corner | sampled (pC) | phase 2 (pC) | total rms (pC) | gm_eff (uS) |
 |---|---|---|---|---|
-| tt | 0.284 | 0.044 | 0.288 | 73.9 |
-| ss | 0.265 | 0.040 | 0.268 | 68.2 |
-| ff | 0.308 | 0.051 | 0.312 | 80.5 |
+| tt | 0.281 | 0.044 | 0.285 | 73.9 |
+| ss | 0.264 | 0.039 | 0.267 | 68.2 |
+| ff | 0.303 | 0.050 | 0.307 | 80.5 |
 
-The source DAC's reference device gives 81 to 88 % of the variance and the res_high_po resistors 5 to
-8 % (model bench, commit 3c5cac9). Three sigma is 0.80 to 0.94 pC.
+The figures come from the model bench of the configuration run of commit 5fd1a02. The source DAC's
+reference device gives most of the variance and the res_high_po resistors 4 to 6 %. Three sigma is 0.80
+to 0.92 pC.
 
 ### Model Monte Carlo
 
-At 4.5 V and typical the model bench draws the spread of its mismatch-sensitive parameters from block
-runs of ten copies with the kit's mismatch switched on: the source DAC's full-scale current, the trim DAC's
-current at each code (from its bits), the comparator's offset and the sample pedestal of a hold loop. It
-then draws 1,000 samples together from the normal distribution that the ten copies span (seed 1), adds
-the .noise estimate as a random charge, and counts the samples whose calibrated charge is within 10 pC
-and whose untrimmed charge lies within 80 % of the trim range. `make montecarlo` (commit 3c5cac9) gave a
-yield of 100 %: untrimmed -0.925 to -0.867 pC, calibrated -1.753 to -0.013 pC (the spread is the noise
-estimate), and trim 0 in every sample. The copies' pedestals lie between 0.147 and 0.152 mV, so mismatch
-moves the model's untrimmed charge by a few hundredths of a pC, while the residual bench's 20 transistor
-samples at ss spread by about 0.4 pC. The model's mismatch covers the terms named above and no others
-(listed in signoff/pending).
+At 4.5 V and typical the model bench runs 20 copies of its phase-1 block run with the kit's mismatch
+switched on, each with a seed of its own, on the block fixture and through the channel's level shifters.
+Each copy gives its own sampled current, pedestal, make loss, SRC levels and ramp, EA's ramp and switch
+times, so its pedestal, make, SRC node, drift, ramp and skew terms are its own. The trim DAC's current at
+each code comes from 20 copies of the DAC and its bias, built from its bits, and the comparator's offset
+from 10 copies of the comparator bench's search. The phase-2 terms and the droop stay at their values
+without mismatch. The bench draws 1,000 samples (seed 1) from the normal distribution that each group of
+copies spans, centred on the run without mismatch, adds the .noise estimate as a random charge, and counts
+the samples whose calibrated charge is within 10 pC and whose untrimmed charge lies within 80 % of the
+trim range. With the planted break-delay fault the same run gives 0 % and fails model_yield (model, tt
+and 4.5 V, on a copy with the patch, commit 6f12f50).
+
+The model's untrimmed spread against the residual bench's 20 transistor samples at the same point, both
+on the tree of commit 63054d5 (`make montecarlo`, and `signoff sim signoff/bucbal.toml residual --corner
+tt_5v00_27c --at vdd=4.5 --samples 20`), in pC:
+
+| untrimmed charge at tt, 4.5 V | without mismatch | least | largest | sigma |
+|---|---|---|---|---|
+| residual bench, 20 transistor samples | -0.794 | -0.824 | -0.708 | 0.029 |
+| model, its 20 phase-1 copies | -0.551 | -0.587 | -0.489 | 0.028 |
+| model, 1,000 draws | -0.551 | -0.638 | -0.460 | 0.027 |
+
+The model now spreads as the transistors do, where the pedestal copies alone gave a sigma of 0.009 pC,
+and its yield is 100 % with trim 0 in every sample. Its centre lies 0.24 pC above the transistors', an
+error of the model itself rather than of mismatch, and its phase-2 terms stay nominal (both in
+signoff/pending). The 20 copies take about 10 CPU-seconds each.
 
 ![model Monte Carlo](doc/model_montecarlo.png)
 
@@ -442,8 +489,8 @@ figures come from `make flow` on commit a8bf3e2 (3.5 CPU-minutes on one thread).
 | `make corners` | studies/bucbal_crossings.toml | each block's shortest bench at the crossings of the ranges | doc/corners.rst |
 | `make terms` | studies/bucbal_terms.toml | the charge terms above | the table above |
 | `make mismatch` | studies/bucbal_mismatch.toml | the calibrated channel in five mismatch samples at ff | every channel row met; see below |
-| `make montecarlo` | studies/bucbal_montecarlo.toml | 1,000 model samples at 4.5 V and their histogram | yield 100 %; see Model Monte Carlo |
-| `make pad_doubling` | studies/bucbal_pad.toml | the model and a transistor pulse with 2 pF pads | model +0.07 pC, transistors +0.21 pC; see Charge model |
+| `make montecarlo` | studies/bucbal_montecarlo.toml | 1,000 model samples at 4.5 V from 20 transistor copies, and their histogram | yield 100 %, untrimmed sigma 0.027 pC against 0.029 pC on transistors (commit 63054d5); see Model Monte Carlo |
+| `make pad_doubling` | studies/bucbal_pad.toml | the model and a transistor pulse with 2 pF pads | model +0.205 pC, transistors +0.276 pC (commit 63054d5); see Charge model |
 
 The mismatch study (`make mismatch` on commit f1ae018, six channel runs) ran the whole
 channel bench in five mismatch samples at ff. Every sample calibrated to trim 0, before and after the sag,
@@ -486,41 +533,34 @@ ngspice (`make tables`) at the three corners; the reason for each size is writte
 
 ## Run times
 
-The configuration run of commit 74fdc6f (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
-nothing else running) took 25.2 minutes and 139.7 CPU-minutes (8288 s user and 91 s system), within the
-30 minutes aimed at and the 150 CPU-minutes allowed. Two earlier runs of this work took 23.4 minutes and
-135.4 CPU-minutes (commit a8bf3e2, the same figures but the model's, which then took EA's phase-2 level
-from a typed switch drop) and 27.3 minutes and 149.4 CPU-minutes (commit ea86262, whose flow still found
-the pins' access points twice, in global and in detailed routing; detailed routing now takes them from
-the global router's database, and `make flow` went from 5.5 to 3.5 CPU-minutes with the same cells,
-slacks and violations). The same work as before the model, the logic's benches and the flow took 107.5
-to 140.5 CPU-minutes in four runs of earlier commits (f1ae018 to 4783aeb), so the machine's speed varies
-by about a third between runs and the margin is thin. At 150 CPU-minutes a 2-core machine needs about 75
-of CI's 120 minutes.
+The configuration run of commit 5fd1a02 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
+HOME empty and a copy of shared/ beside it) took 17.8 minutes and 107.1 CPU-minutes (6324 s user and
+100 s system), within the 30 minutes aimed at and the 150 CPU-minutes allowed. A run of the commit before
+it (f5cb1ed), which differed only in how the held-force figure picks its points, took 20.6 minutes and
+124.9 CPU-minutes with other simulations on the machine, so the machine's speed still varies by about a
+sixth between runs. At 150 CPU-minutes a 2-core machine would need about 75 of CI's 120 minutes; the
+longest single run, a channel run of 15 CPU-minutes, sets a floor well under that.
 
-The CPU time of each bench below was read from /proc for every ngspice process every 3 s during the run
-of commit 74fdc6f, by a sampling loop outside the project. A run shorter than 3 s is missed, so the
-short benches read low; the flow, the Verilator and Icarus runs, DRC, LVS, extraction, the logic build
-and the Python parts of the model and the posts make up the rest.
+The CPU time of each bench below was read from /proc for every simulator process every 3 s during the run
+of commit 5fd1a02, by a sampling loop outside the project. A run shorter than 3 s is missed, so the short
+benches read low; the Python parts of the model and the posts, the logic build and pytest make up the
+rest.
 
 | bench | runs seen | CPU-minutes | longest run, minutes |
 |---|---|---|---|
-| channel (2.6 ms with the logic) | 3 | 63.7 | 21.5 |
-| residual (20 samples at ss and three corners) | 23 | 26.5 | 1.3 |
-| supply (10 cases) | 30 | 10.1 | 0.6 |
-| forced (0.3 ms with the logic) | 3 | 8.4 | 3.0 |
-| codes | 3 | 5.8 | 2.1 |
-| phase2, and again under the planted stack fault | 18 | 4.3 | 0.3 |
-| model: block runs, transistor pulse, noise, mismatch copies, and again under its fault | 30 | 3.7 | 0.4 |
-| monitor | 6 | 2.6 | 0.5 |
-| droop (both configurations), window, settling, comparator, loop, trim, startup | 46 | 3.2 | 0.3 |
+| channel (2.6 ms with the logic) | 3 | 44.2 | 15.1 |
+| supply (18 cases at each corner) | 54 | 15.5 | 0.6 |
+| residual (20 samples at ss and three corners) | 23 | 14.7 | 0.9 |
+| planted-fault reruns and other simulator runs | 31 | 12.1 | 3.7 |
+| model: block runs, the 20 phase-1 copies, transistor pulse, noise | 78 | 7.5 | 0.3 |
+| forced (0.3 ms with the logic) | 3 | 6.3 | 2.4 |
+| codes | 3 | 3.7 | 1.3 |
+| monitor | 6 | 2.7 | 0.5 |
+| phase2 at 5.5 V | 18 | 2.6 | 0.2 |
+| flow (OpenROAD) | 13 | 1.5 | 0.6 |
+| droop, window, stack_startup, settling, stack_loop, timer and the rest | 60 | 2.4 | 0.2 |
 
 The channel runs start first and set the wall time. About three quarters of a channel run's time points
-fall at the 250 kHz clock's edges, about 21 for each edge, even with the rest of the circuit idle, and each
-time point costs a device evaluation of every transistor, so the run's cost is set by its 2.6 ms and the
-clock. The source and trim DACs describe each group of equal units as one instance with `m` and `mult`
-(the latter scales the kit's mismatch to the group's area), which took a channel run from about 31 to 17
-CPU-minutes (the configuration runs of commits 9542091 and f1ae018). The block-level pulse benches run on
-the KLU solver, which took the residual bench from 125 to 83 CPU-seconds at tt; on the channel-level
-decks KLU needed four times the Newton iterations and is not used. The residual bench pulses every 94 us
-rather than 110 us.
+fall at the 250 kHz clock's edges, and each costs a device evaluation of every transistor, so a channel
+run's cost is set by its 2.6 ms and the clock. The time-out's 40 mismatch samples run in the timer bench,
+which holds only the bias, the time-out, the monitor and the request shifter, at about a CPU-second each.
