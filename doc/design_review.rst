@@ -279,7 +279,9 @@ The design at commit 2e1d046 was read against the netlists and benches of its co
 passed, and the faults below were shown with cases that the rows did not see (G1 to G10). The plan for
 the shared bias network was read with the held force of G1 (N1 to N5). N2, N4 and N5 belong to the
 bias network, which is not built yet, and stand in signoff/pending. Failing-copy runs are scratch copies
-of the tree with one change, run at the corner named and not kept.
+of the tree with one change, run at the corner named and not kept: those of the monitor and time-out on
+the tree of commit 1cdb481 (the forced bench's on that of 5fd1a02), the settling copy on that of
+ae75743, the calibration copy on that of fc09f27 and the stack copies on that of 277361e.
 
 .. list-table::
    :header-rows: 1

@@ -525,7 +525,7 @@ sink's own mismatch, so what is left is the unseen terms of the charge table, wh
 | flow/ | the logic's run through the stock OpenROAD flow and its final timing |
 | signoff/ | the configurations that CI runs, the locked limits and the pending list |
 | studies/ | configurations run outside CI: corner crossings, charge terms, channel mismatch, model Monte Carlo, pad doubling |
-| tests/ | tests of the charge measurement, the charge terms, the model and the noise estimate; planted faults |
+| tests/ | tests of the charge measurement, the charge terms, the model and the noise estimate; the planted-fault patches under tests/cases/faults/ |
 | doc/ | datasheet, design review, design failures, corner crossings, plots |
 
 Every device is sized from the gm/ID tables in `bucbal/tables/`, which `bucbal/gmid.py` generates with
