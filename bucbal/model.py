@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bucbal.charge import C_DOUBLE_LAYER, WaveformError, crossings, integrate, need, pulse_charges, pulses, read_waveforms
+from bucbal.charge import C_DOUBLE_LAYER, R_FARADAIC, WaveformError, crossings, integrate, need, pulse_charges, pulses, read_waveforms
 from bucbal.noise import NoiseError, estimate
 from bucbal.terms import TermError, at, edge_times
 
@@ -284,7 +284,16 @@ def one_edge(time, value, rising, what):
         raise ModelError(f"{what}: {error}") from None
 
 
-PHASE1_SIGNALS = ["time", "i_el", "v_ea", "v_src", "v_snk", "v_hold", "m_p1", "m_sample", "m_p2", "g_a_to_sink_b", "d_p1", "d_p2"]
+PHASE1_SIGNALS = ["time", "i_el", "v_dl", "v_ea", "v_src", "v_snk", "v_hold", "m_p1", "m_sample", "m_p2", "g_a_to_sink_b", "d_p1", "d_p2"]
+
+
+def electrode_charge(time, layer, start, stop):
+    """Charge through the electrode from start to stop, from the double layer's state:
+    Q = C_dl * (V_dl(stop) - V_dl(start)) + integral of V_dl / R_F.
+
+    We take charge from the state, because at each phase edge the pads charge through the series resistor
+    within a few time points, and its current summed over them misses by a few hundredths of a pC an edge."""
+    return C_DOUBLE_LAYER * (at(time, layer, stop) - at(time, layer, start)) + integrate(time, layer / R_FARADAIC, start, stop)
 
 
 def phase1_edges(wave):
@@ -346,7 +355,7 @@ def phase1_figures(wave, c_src, c_ea, source_conductance):
 
     # source charge in the make's first microsecond that reaches neither the electrode nor SRC and EA
     extra_source = source_conductance * integrate(time, figures["src_sampled"] - src, make, steady)
-    lost = integrate(time, wave["i_el"] - figures["sampled"], make, steady) - extra_source
+    lost = electrode_charge(time, wave["v_dl"], make, steady) - figures["sampled"] * (steady - make) - extra_source
     lost += c_src * (src_steady - src_acquire) + c_ea * (at(time, ea, steady) - at(time, ea, make - BEFORE))
     # the sampled current already lacks the ramp's charging current, which the ramp term counts
     lost -= (c_src + c_ea) * ea_slope * SETTLED
@@ -476,14 +485,19 @@ def read_run(name, folder, header, netlist, output, params=()):
 
 
 def transistor_pulse(folder, header, netlist, trim_code, pad_capacitance=1e-12):
-    """Net charge of the fixed-trim pulse on transistors."""
+    """Net charge of the fixed-trim pulse on transistors, from the double layer, and the series resistor's
+    figure less it."""
     wave = read_run("bench/model/pulse.spice", folder, header, netlist, "pulse.txt",
                     (("trim_code", str(trim_code)), ("pad", f"{pad_capacitance:g}")))
+    return pulse_figures(wave)
+
+
+def pulse_figures(wave):
     found = pulses(wave)
     if len(found) != 1:
         raise ModelError(f"the transistor run holds {len(found)} pulses, not one")
-    net, first, check = pulse_charges(wave, found[0])
-    return net, check
+    series, _, check = pulse_charges(wave, found[0])
+    return series - check, check
 
 
 # Monte Carlo
@@ -739,7 +753,8 @@ def main(argv=None):
         if at_point(args.compare_at, corner, vdd):
             measured, check = transistor_pulse(folder / "pulse", header, netlist, args.trim, args.pad)
             predicted = untrimmed(p) + trim_charge(p, args.trim)
-            print(f"transistor pulse at trim {args.trim}: {measured * 1e12:.4f} pC (double-layer check {check * 1e12:.4f} pC)")
+            print(f"transistor pulse at trim {args.trim}: {measured * 1e12:.4f} pC from the double layer "
+                  f"(series resistor {(measured + check) * 1e12:.4f} pC)")
             print(f"model at trim {args.trim}: {predicted * 1e12:.4f} pC")
             print(f"q_error_pc = {(predicted - measured) * 1e12:.6g}")
 

@@ -12,6 +12,8 @@ from bucbal.model import ModelError
 I_FULL = 63.5e-6
 GM = 74e-6
 STEP = 44e-9
+C_DL = 15e-9
+R_FARADAIC = 10e6
 
 
 def parameters(**changes):
@@ -149,6 +151,17 @@ def pulse(time, on, off, high=5.0, low=0.0):
     return np.interp(time, points, [low, low, high, high, low, low])
 
 
+def double_layer(time, current):
+    """The double layer's voltage under a series current, stepped with the trapezoidal rule, so that its
+    charge over any span equals the trapezoidal integral of the current."""
+    layer = np.zeros_like(time)
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        leak = step / (2 * R_FARADAIC * C_DL)
+        layer[index] = (layer[index - 1] * (1 - leak) + step * (current[index] + current[index - 1]) / (2 * C_DL)) / (1 + leak)
+    return layer
+
+
 def phase1_wave(deficit=10e-9, pedestal=0.2e-3, slope=0.0, charging=1.4e-12, late1=0.9e-9, late2=-0.7e-9):
     """Acquire, a make at 4 us after which the electrode gets nothing for `deficit`, a sample edge at 34 us,
     the end of phase 1 at 36 us and a 3 us phase 2 from 40 us, with EA at 3.6 V there. SRC and EA ramp at
@@ -160,7 +173,7 @@ def phase1_wave(deficit=10e-9, pedestal=0.2e-3, slope=0.0, charging=1.4e-12, lat
     current = np.where((time >= make + deficit) & (time < 36e-6), I_FULL - charging * slope, 0.0)
     hold = 1.75 + np.where(time > sample + 50e-9, pedestal, 0.0)
     ea = np.where(time > 40e-6, 3.6, 3.0 + rising)
-    return {"time": time, "i_el": current, "v_ea": ea, "v_src": 3.0 + rising, "v_snk": np.full_like(time, 1.6),
+    return {"time": time, "i_el": current, "v_dl": double_layer(time, current), "v_ea": ea, "v_src": 3.0 + rising, "v_snk": np.full_like(time, 1.6),
             "v_hold": hold, "m_p1": pulse(time, make, 36e-6 + late1), "m_sample": pulse(time, -1.0, sample),
             "m_p2": pulse(time, 40e-6, 43e-6), "g_a_to_sink_b": pulse(time, 40e-6, 43e-6 + late2, high=0.0, low=5.0),
             "d_p1": pulse(time, make, 36e-6, high=1.8), "d_p2": pulse(time, 40e-6, 43e-6, high=1.8)}
@@ -185,6 +198,67 @@ def test_make_leaves_the_ramp_to_its_own_term():
     assert found["ea_slope"] == pytest.approx(4.2e5, rel=1e-6)
     assert found["sampled"] == pytest.approx(I_FULL - 1.4e-12 * 4.2e5)
     assert found["make"] == pytest.approx(-found["sampled"] * 10e-9, rel=0.02)
+
+
+def test_electrode_charge_from_the_double_layer():
+    # 63.5 uA for 32 us into 15 nF beside 10 Mohm: V_dl = I R (1 - exp(-t / RC)), and the charge is I T
+    time = np.linspace(0.0, 40e-6, 4001)
+    on = np.clip(time - 4e-6, 0.0, None)
+    layer = I_FULL * R_FARADAIC * (1 - np.exp(-on / (R_FARADAIC * C_DL)))
+    assert model.electrode_charge(time, layer, 4e-6, 36e-6) == pytest.approx(I_FULL * 32e-6, rel=1e-4)
+    assert model.electrode_charge(time, -layer, 4e-6, 36e-6) == pytest.approx(-I_FULL * 32e-6, rel=1e-4)
+    assert model.electrode_charge(time, layer, 4e-6, 20e-6) == pytest.approx(I_FULL * 16e-6, rel=1e-4)
+    # a double layer held at 0.1 V passes its Faradaic 10 nA alone, 0.4 pC in 40 us
+    assert model.electrode_charge(time, np.full_like(time, 0.1), 0.0, 40e-6) == pytest.approx(0.4e-12, rel=1e-9)
+    with pytest.raises(model.WaveformError):
+        model.electrode_charge(time, layer, 36e-6, 4e-6)
+    with pytest.raises(model.TermError):
+        model.electrode_charge(time, layer, 4e-6, 41e-6)
+
+
+def test_make_follows_the_double_layer():
+    # a 1 pC spike in the series current that the double layer never saw, as a coarse step leaves at the
+    # make, moves nothing; 1 pC more lost from the double layer moves the make by -1 pC
+    clean = model.phase1_figures(phase1_wave(), c_src=0.3e-12, c_ea=1e-12, source_conductance=0.0)
+    wave = phase1_wave()
+    spike = (wave["time"] > 4.1e-6) & (wave["time"] < 4.1e-6 + 2.5e-9)
+    wave["i_el"] = np.where(spike, wave["i_el"] + 1e-12 / 2e-9, wave["i_el"])
+    spiked = model.phase1_figures(wave, c_src=0.3e-12, c_ea=1e-12, source_conductance=0.0)
+    assert spiked["make"] == pytest.approx(clean["make"], abs=1e-16)
+    wave = phase1_wave()
+    wave["v_dl"] = np.where(wave["time"] > 4.5e-6, wave["v_dl"] - 1e-12 / C_DL, wave["v_dl"])
+    lost = model.phase1_figures(wave, c_src=0.3e-12, c_ea=1e-12, source_conductance=0.0)
+    assert lost["make"] - clean["make"] == pytest.approx(-1e-12, rel=1e-3)
+
+
+def pulse_wave(series_error=0.0):
+    """One pulse of +2 nC and -2 nC less 1 pC inside controls that switch at 4, 40 and 76 us; series_error is a
+    charge that the series current shows in phase 1 and the double layer does not."""
+    time = np.linspace(0.0, 78e-6, 7801)
+    current = np.where((time > 4.1e-6) & (time < 36.1e-6), I_FULL, 0.0) - np.where((time > 40.1e-6) & (time < 72.1e-6), I_FULL - 1e-12 / 32e-6, 0.0)
+    wave = {"time": time, "i_el": current, "v_dl": double_layer(time, current), "m_p1": pulse(time, 4e-6, 36e-6),
+            "m_p2": pulse(time, 40e-6, 72e-6), "m_short": pulse(time, 2e-6, 76e-6)}
+    wave["i_el"] = np.where((time > 10e-6) & (time < 20e-6), current + series_error / 10e-6, current)
+    return wave
+
+
+def test_transistor_pulse_from_the_double_layer():
+    net, check = model.pulse_figures(pulse_wave())
+    assert net == pytest.approx(1e-12, rel=1e-3)
+    assert check == pytest.approx(0.0, abs=1e-16)
+    net, check = model.pulse_figures(pulse_wave(series_error=0.1e-12))
+    assert net == pytest.approx(1e-12, rel=1e-3)
+    assert check == pytest.approx(0.1e-12, rel=1e-3)
+    net, check = model.pulse_figures(pulse_wave(series_error=-0.1e-12))
+    assert check == pytest.approx(-0.1e-12, rel=1e-3)
+    wave = pulse_wave()
+    del wave["v_dl"]
+    with pytest.raises(model.WaveformError):
+        model.pulse_figures(wave)
+    wave = pulse_wave()
+    wave["m_p2"] = np.zeros_like(wave["time"])
+    with pytest.raises(model.WaveformError):
+        model.pulse_figures(wave)
 
 
 def test_ramp_is_read_clear_of_the_make():
@@ -235,6 +309,10 @@ def test_phase1_needs_its_edges():
         model.phase1_figures(wave, 0.3e-12, 1e-12, 0.0)
     wave = phase1_wave()
     del wave["v_hold"]
+    with pytest.raises(model.WaveformError):
+        model.phase1_figures(wave, 0.3e-12, 1e-12, 0.0)
+    wave = phase1_wave()
+    del wave["v_dl"]
     with pytest.raises(model.WaveformError):
         model.phase1_figures(wave, 0.3e-12, 1e-12, 0.0)
 

@@ -43,7 +43,7 @@ vadd add_drive 0 0
 .control
 set num_threads=1
 save i(vsense) v(ea) v(src) v(snk) v(hold) v(source_to_a_h) v(sample_h) v(supply_to_b_h) v(a_to_sink_hb) v(source_to_a_drive)
-save v(phase2_drive)
+save v(phase2_drive) v(dl) v(eb)
 tran 20n $&t_stop 0 0.2u
 let i_el = i(vsense)
 let v_ea = v(ea)
@@ -56,9 +56,10 @@ let m_p2 = v(supply_to_b_h)
 let g_a_to_sink_b = v(a_to_sink_hb)
 let d_p1 = v(source_to_a_drive)
 let d_p2 = v(phase2_drive)
+let v_dl = v(dl) - v(eb)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata phase1.txt i_el v_ea v_src v_snk v_hold m_p1 m_sample m_p2 g_a_to_sink_b d_p1 d_p2
+wrdata phase1.txt i_el v_dl v_ea v_src v_snk v_hold m_p1 m_sample m_p2 g_a_to_sink_b d_p1 d_p2
 .endc
 .end
