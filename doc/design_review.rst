@@ -67,7 +67,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - serious
      - The model carries these terms, each with its parameter from a block run.
      - model_agreement row; pad-capacitance doubling target (`make pad_doubling`)
-     - Fixed. The model carries the pedestal, droop, finite gain, phase-2 path, make loss, SRC node, source drift, EA pad, stack drain and edge skew, with the comparator offset and trim quantisation in its calibration, each from a block run of the same corner. It differs from a transistor pulse at trim -3 by -0.064 pC at tt (model, config). With 2 pF pads the transistors move by +0.21 pC and the model by +0.07 pC, so the error grows to -0.20 pC (`make pad_doubling`, commit 3c5cac9).
+     - Fixed. The model carries the pedestal, droop, finite gain, phase-2 path, make loss, SRC node, source drift, EA pad, stack drain and edge skew, with the comparator offset and trim quantisation in its calibration, each from a block run of the same corner. It differs from a transistor pulse at trim -3 by MODEL_ERR pC at tt (model, config). With 2 pF pads the transistors move by +0.165 pC and the model by +0.164 pC (`make pad_doubling`, commit 2b28849).
    * - R8
      - The charge budget was summed low and left out comparator offset and SRC and SNK node charge.
      - minor
@@ -419,8 +419,10 @@ ae75743, the calibration copy on that of fc09f27 and the stack copies on that of
        with the double layer, which the sink does not sample; the pad's charging at the phase edges nets
        to zero because EA starts and ends the pulse at VREF.
      - make pad_doubling
-     - Fixed. With 2 pF pads the model moved by +0.205 pC and the transistors by +0.222 pC (make
-       pad_doubling, commit 6f12f50).
+     - Fixed. With 2 pF pads the model moves by +0.164 pC and the transistors by +0.165 pC, both taken
+       from the double layer (make pad_doubling, commit 2b28849). Taken from the series current summed over
+       the time points the transistors moved by +0.276 pC, an error of the summation at the phase edges
+       (design failures, pad doubling read from the series current).
    * - G10
      - A scratch deck was committed, a 20 fF estimated load sat on the extracted HOLD in four decks, and
        the planted-fault patches lay outside tests/cases/.

@@ -364,3 +364,12 @@ Maximum from a crossing
    bench read 0.147 and 0.154 of VDDA at ss and ff on a clean run and failed its row (configuration run
    of commit f5cb1ed). The figure now takes the largest of the points strictly after the fall (0.016 and
    0.009 at ss and ff, forced).
+
+Pad doubling read from the series current
+   At the default time step the pads charge through the 20 kohm series resistor within a few time points
+   at each phase edge, so the current summed over those points moved the model bench's transistor pulse
+   by +0.276 pC with 2 pF pads against +0.165 pC on the double layer, and the model's make loss, summed
+   the same way from the phase-1 block run, carried part of that error. The make loss and the transistor
+   pulse take the electrode's charge from the double layer (15 nF times its change plus the Faradaic
+   charge). A transistor pulse with a 2 ns step limit and 0.02 ns steps over the sample edge moved by
+   +0.160 pC on the double layer and +0.154 pC on the series current.

@@ -379,13 +379,17 @@ The model's terms, in pC per full-scale pulse at trim 0 (model bench, configurat
 
 The pedestal is smaller than on the 5 pF core (-0.391 pC at tt) because the same injected charge lands
 on 7.6 pF. The bench then runs one full-scale pulse on transistors with the trim register at -3, from
-the block fixture's acquire state, and prints the model less the transistors: +0.113 pC at typical
-(3.598 pC against 3.485 pC), against the specification's 2 pC. The skew and stack-drain terms read 0.10
-and 0.08 pC above what `make terms` measured on a pulse of an earlier design, and are the first suspects
-for that offset. With each pad at 2 pF (`make pad_doubling` on the tree of commit 63054d5) the transistors
-move by +0.276 pC to 3.761 pC and the model by +0.205 pC to 3.803 pC, 0.071 pC apart. On the 5 pF core the
-two moves were +0.222 and +0.205 pC, 0.017 pC apart (commit 6f12f50); what the 7.6 pF core adds to the
-transistors' move is not yet in the model (signoff/pending, pad_doubling_model).
+the block fixture's acquire state, and prints the model less the transistors: MODEL_ERR pC at typical
+(MODEL_Q pC against TRANS_Q pC), against the specification's 2 pC. The transistors' charge is the double
+layer's (15 nF times its change, plus the Faradaic charge). At the default time step the pads charge
+through the series resistor within a few time points at each phase edge, and the current summed over
+those points reads SERIES_Q pC; the model's make loss takes the electrode's charge over the make's first
+microsecond from the double layer for the same reason. With each contact's pad doubled to 2 pF (`make
+pad_doubling`, commit 2b28849) the transistors move by +0.165 pC to 3.690 pC and the model by +0.164 pC
+to 3.749 pC. Most of the move is the ramp term (+0.137 pC), and the make loss falls by 0.032 pC. A
+transistor pulse with a 2 ns step limit and 0.02 ns steps over the sample edge gives 3.591 and 3.751 pC
+from the double layer, a move of +0.160 pC. The skew and stack-drain terms read 0.10 and 0.08 pC above
+what `make terms` measured on a pulse of an earlier design.
 
 The planted fault `tests/cases/faults/break_delay_capacitor.patch` draws the source-to-sink switch's break-delay
 capacitor 70 by 70 um instead of 7 by 7 um. The switch then stays closed for about 1 us after the
@@ -490,7 +494,7 @@ figures come from `make flow` on commit a8bf3e2 (3.5 CPU-minutes on one thread).
 | `make terms` | studies/bucbal_terms.toml | the charge terms above | the table above |
 | `make mismatch` | studies/bucbal_mismatch.toml | the calibrated channel in five mismatch samples at ff | every channel row met; see below |
 | `make montecarlo` | studies/bucbal_montecarlo.toml | 1,000 model samples at 4.5 V from 20 transistor copies, and their histogram | yield 100 %, untrimmed sigma 0.027 pC against 0.029 pC on transistors (commit 63054d5); see Model Monte Carlo |
-| `make pad_doubling` | studies/bucbal_pad.toml | the model and a transistor pulse with 2 pF pads | model +0.205 pC, transistors +0.276 pC (commit 63054d5); see Charge model |
+| `make pad_doubling` | studies/bucbal_pad.toml | the model and a transistor pulse with 2 pF pads | model +0.164 pC, transistors +0.165 pC (commit 2b28849); see Charge model |
 
 The mismatch study (`make mismatch` on commit f1ae018, six channel runs) ran the whole
 channel bench in five mismatch samples at ff. Every sample calibrated to trim 0, before and after the sag,
