@@ -8,7 +8,7 @@ with its gate held on a 7.6 pF MIM capacitor. A start-up calibration measures wh
 droop still leave and trims it with a small sink-phase DAC. After calibration a full-scale pulse leaves
 under 1 pC on the electrode at every corner.
 
-All figures in this sheet come from the configuration run of commit 5fd1a02 (`bash .ci/run` on a clean
+All figures in this sheet come from the configuration run of commit 2b66cec (`bash .ci/run` on a clean
 clone) unless a row says otherwise. The source column tells whether a figure comes from the extracted layout of the core (hold OTA, sample switch, hold capacitor
 and sink, with the other blocks as schematics), from the schematic alone, or from the charge model.
 
@@ -256,15 +256,15 @@ Electrical characteristics
      - pC rms
      - model (model)
    * - Unbalanced charge after calibration, model
-     - -0.673
-     - -0.648
-     - -0.573
+     - -0.692
+     - -0.661
+     - -0.584
      - pC
      - model (model)
    * - Model less transistors, full-scale pulse at trim -3
-     - 0.113
-     - 0.113
-     - 0.113
+     - 0.0598
+     - 0.0598
+     - 0.0598
      - pC
      - model and extracted core (model)
    * - Model Monte Carlo yield, 1,000 samples at 4.5 V
@@ -380,17 +380,17 @@ Curves
 .. figure:: channel_typical.png
 
    The start-up calibration and the first full-scale pulse at typical, drawn from the channel bench's
-   waveforms of the configuration run of commit 5fd1a02 (`make channel` redraws it).
+   waveforms of the configuration run of commit 2b66cec (`make channel` redraws it).
 
 .. figure:: charge_vs_code.png
 
    Net charge of a pulse against its code at the three corners, from the codes and channel benches of
-   the configuration run of commit 5fd1a02 (`make datasheet_plots`).
+   the configuration run of commit 2b66cec (`make datasheet_plots`).
 
 .. figure:: model_montecarlo.png
 
    Untrimmed and calibrated charge of 1,000 model samples at 4.5 V, drawn from 20 transistor copies of the
-   phase-1 block run (`make montecarlo`, tree of commit 63054d5).
+   phase-1 block run (`make montecarlo`, tree of commit 2b66cec).
 
 .. figure:: core_layout.png
 

@@ -67,7 +67,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - serious
      - The model carries these terms, each with its parameter from a block run.
      - model_agreement row; pad-capacitance doubling target (`make pad_doubling`)
-     - Fixed. The model carries the pedestal, droop, finite gain, phase-2 path, make loss, SRC node, source drift, EA pad, stack drain and edge skew, with the comparator offset and trim quantisation in its calibration, each from a block run of the same corner. It differs from a transistor pulse at trim -3 by MODEL_ERR pC at tt (model, config). With 2 pF pads the transistors move by +0.165 pC and the model by +0.164 pC (`make pad_doubling`, commit 2b28849).
+     - Fixed. The model carries the pedestal, droop, finite gain, phase-2 path, make loss, SRC node, source drift, EA pad, stack drain and edge skew, with the comparator offset and trim quantisation in its calibration, each from a block run of the same corner. It differs from a transistor pulse at trim -3 by +0.060 pC at tt (model, config). With 2 pF pads the transistors move by +0.165 pC and the model by +0.164 pC (`make pad_doubling`, commit 2b28849).
    * - R8
      - The charge budget was summed low and left out comparator offset and SRC and SNK node charge.
      - minor
@@ -467,7 +467,7 @@ by hand. The findings and what became of each:
      - The capacitor now returns to VDDA, so the force is up as VDDA rises and only a monitor that sees
        no fault, with idle requests, clears it.
      - supply cases 1 and 16 (VDDA rising with VDDL, and VREF, at 0)
-     - Fixed. 0.128 and 0.018 nA at tt (supply); the rows run at every corner in the configuration run.
+     - Fixed. 0.128 and 0.018 nA at tt, and at most 1.53 and 0.024 nA at the three corners (supply, config).
    * - H3
      - The default force lets go at a VREF of 1.15 to 1.3 V, where the VDDL threshold, which follows
        VREF, may lie below the shifters' lowest working VDDL (1.14 V at ss and 5.5 V), and where the sink

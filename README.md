@@ -28,7 +28,7 @@ phase. A VDDL monitor and a phase time-out force a safe state that the logic als
 
 ## Results
 
-These figures come from the configuration run of commit 5fd1a02, `bash .ci/run` on a clean clone with an
+These figures come from the configuration run of commit 2b66cec, `bash .ci/run` on a clean clone with an
 empty HOME and a copy of shared/ beside it. tt is tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c.
 The core (hold OTA, sample switch, hold capacitor, sink) is simulated from its extracted layout in every
 bench that holds it; the other blocks are schematics with estimated wire loads, which signoff prints as
@@ -108,9 +108,9 @@ are the project's own, from the design reviews.
 | electrode current once drained, VDDL held low or clock stopped (supply) | within 10 nA | -3.81 to 1.51 nA | -4.75 to 2.26 nA | -3.15 to 0.895 nA |
 | monitor falling threshold less the shifter's lowest VDDL, 4.5 and 5.5 V (monitor) | at least 0.03 V | 0.422 to 0.426 V | 0.337 to 0.342 V | 0.531 to 0.539 V |
 | monitor rising threshold, 4.5 and 5.5 V (monitor) | at most 1.6 V | 1.52 to 1.54 V | 1.53 to 1.55 V | 1.51 to 1.53 V |
-| model less transistors, full-scale pulse at trim -3 (model) | within 2 pC at tt | 0.113 pC | - | - |
-| the model's unbalanced charge after its calibration (model) | within 10 pC | -0.648 pC | -0.573 pC | -0.673 pC |
-| the model's untrimmed charge in the trim range (model) | at most 80 % at tt | 2.99 % | - | - |
+| model less transistors, full-scale pulse at trim -3 (model) | within 2 pC at tt | 0.0598 pC | - | - |
+| the model's unbalanced charge after its calibration (model) | within 10 pC | -0.661 pC | -0.584 pC | -0.692 pC |
+| the model's untrimmed charge in the trim range (model) | at most 80 % at tt | 3.05 % | - | - |
 | charge noise per pulse, estimate from .noise (model) | at most 1 pC rms, stretch | 0.285 pC | 0.267 pC | 0.307 pC |
 | model Monte Carlo yield, 1,000 samples at 4.5 V (model) | at least 99 %, stretch | 100.0 % | - | - |
 | logic bench failures (logic) | 0 | 0 | - | - |
@@ -361,7 +361,7 @@ the trim DAC's own current at that code, which gives the quantisation. kT/C on t
 printed beside them.
 
 The model's terms, in pC per full-scale pulse at trim 0 (model bench, configuration run of commit
-5fd1a02):
+2b66cec):
 
 | term | tt | ss | ff |
 |---|---|---|---|
@@ -369,21 +369,21 @@ The model's terms, in pC per full-scale pulse at trim 0 (model bench, configurat
 | droop from leakage | 0.000 | 0.000 | 0.001 |
 | sink at its sampling level against VREF | -0.010 | -0.010 | -0.003 |
 | phase-2 path against the sink at VREF | -0.018 | -0.019 | -0.025 |
-| make loss | -0.346 | -0.351 | -0.307 |
+| make loss | -0.359 | -0.362 | -0.326 |
 | SRC node over phase 1 | -0.506 | -0.544 | -0.501 |
 | source drift in phase 1 | +0.042 | +0.063 | +0.031 |
 | SRC and EA pad charging under the ramp | +0.194 | +0.197 | +0.195 |
 | stack drain onto EA | +0.120 | +0.146 | +0.127 |
 | edge skew | +0.100 | +0.123 | +0.090 |
-| untrimmed, sum of the terms | -0.648 | -0.573 | -0.673 |
+| untrimmed, sum of the terms | -0.661 | -0.584 | -0.692 |
 
 The pedestal is smaller than on the 5 pF core (-0.391 pC at tt) because the same injected charge lands
 on 7.6 pF. The bench then runs one full-scale pulse on transistors with the trim register at -3, from
-the block fixture's acquire state, and prints the model less the transistors: MODEL_ERR pC at typical
-(MODEL_Q pC against TRANS_Q pC), against the specification's 2 pC. The transistors' charge is the double
+the block fixture's acquire state, and prints the model less the transistors: +0.060 pC at typical
+(3.585 pC against 3.525 pC), against the specification's 2 pC. The transistors' charge is the double
 layer's (15 nF times its change, plus the Faradaic charge). At the default time step the pads charge
 through the series resistor within a few time points at each phase edge, and the current summed over
-those points reads SERIES_Q pC; the model's make loss takes the electrode's charge over the make's first
+those points reads 3.485 pC; the model's make loss takes the electrode's charge over the make's first
 microsecond from the double layer for the same reason. With each contact's pad doubled to 2 pF (`make
 pad_doubling`, commit 2b28849) the transistors move by +0.165 pC to 3.690 pC and the model by +0.164 pC
 to 3.749 pC. Most of the move is the ramp term (+0.137 pC), and the make loss falls by 0.032 pC. A
@@ -418,7 +418,7 @@ also checks that every res_high_po contributes noise.
 | ss | 0.264 | 0.039 | 0.267 | 68.2 |
 | ff | 0.303 | 0.050 | 0.307 | 80.5 |
 
-The figures come from the model bench of the configuration run of commit 5fd1a02. The source DAC's
+The figures come from the model bench of the configuration run of commit 2b66cec. The source DAC's
 reference device gives most of the variance and the res_high_po resistors 4 to 6 %. Three sigma is 0.80
 to 0.92 pC.
 
@@ -436,18 +436,19 @@ the samples whose calibrated charge is within 10 pC and whose untrimmed charge l
 trim range. With the planted break-delay fault the same run gives 0 % and fails model_yield (model, tt
 and 4.5 V, on a copy with the patch, commit 6f12f50).
 
-The model's untrimmed spread against the residual bench's 20 transistor samples at the same point, both
-on the tree of commit 63054d5 (`make montecarlo`, and `signoff sim signoff/bucbal.toml residual --corner
-tt_5v00_27c --at vdd=4.5 --samples 20`), in pC:
+The model's untrimmed spread against the residual bench's 20 transistor samples at the same point, in pC.
+The model's figures come from `make montecarlo` on the tree of commit 2b66cec, and the transistors' from
+`signoff sim signoff/bucbal.toml residual --corner tt_5v00_27c --at vdd=4.5 --samples 20` on the tree of
+commit 63054d5, whose circuits the residual bench holds are the same:
 
 | untrimmed charge at tt, 4.5 V | without mismatch | least | largest | sigma |
 |---|---|---|---|---|
 | residual bench, 20 transistor samples | -0.794 | -0.824 | -0.708 | 0.029 |
-| model, its 20 phase-1 copies | -0.551 | -0.587 | -0.489 | 0.028 |
-| model, 1,000 draws | -0.551 | -0.638 | -0.460 | 0.027 |
+| model, its 20 phase-1 copies | -0.567 | -0.601 | -0.508 | 0.027 |
+| model, 1,000 draws | -0.567 | -0.652 | -0.480 | 0.027 |
 
 The model now spreads as the transistors do, where the pedestal copies alone gave a sigma of 0.009 pC,
-and its yield is 100 % with trim 0 in every sample. Its centre lies 0.24 pC above the transistors', an
+and its yield is 100 % with trim 0 in every sample. Its centre lies 0.23 pC above the transistors', an
 error of the model itself rather than of mismatch, and its phase-2 terms stay nominal (both in
 signoff/pending). The 20 copies take about 10 CPU-seconds each.
 
@@ -493,7 +494,7 @@ figures come from `make flow` on commit a8bf3e2 (3.5 CPU-minutes on one thread).
 | `make corners` | studies/bucbal_crossings.toml | each block's shortest bench at the crossings of the ranges | doc/corners.rst |
 | `make terms` | studies/bucbal_terms.toml | the charge terms above | the table above |
 | `make mismatch` | studies/bucbal_mismatch.toml | the calibrated channel in five mismatch samples at ff | every channel row met; see below |
-| `make montecarlo` | studies/bucbal_montecarlo.toml | 1,000 model samples at 4.5 V from 20 transistor copies, and their histogram | yield 100 %, untrimmed sigma 0.027 pC against 0.029 pC on transistors (commit 63054d5); see Model Monte Carlo |
+| `make montecarlo` | studies/bucbal_montecarlo.toml | 1,000 model samples at 4.5 V from 20 transistor copies, and their histogram | yield 100 %, untrimmed sigma 0.027 pC against 0.029 pC on transistors (commit 2b66cec); see Model Monte Carlo |
 | `make pad_doubling` | studies/bucbal_pad.toml | the model and a transistor pulse with 2 pF pads | model +0.164 pC, transistors +0.165 pC (commit 2b28849); see Charge model |
 
 The mismatch study (`make mismatch` on commit f1ae018, six channel runs) ran the whole
@@ -537,18 +538,18 @@ ngspice (`make tables`) at the three corners; the reason for each size is writte
 
 ## Run times
 
-The configuration run of commit 5fd1a02 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
-HOME empty and a copy of shared/ beside it) took 17.8 minutes and 107.1 CPU-minutes (6324 s user and
-100 s system), within the 30 minutes aimed at and the 150 CPU-minutes allowed. A run of the commit before
-it (f5cb1ed), which differed only in how the held-force figure picks its points, took 20.6 minutes and
-124.9 CPU-minutes with other simulations on the machine, so the machine's speed still varies by about a
-sixth between runs. At 150 CPU-minutes a 2-core machine would need about 75 of CI's 120 minutes; the
-longest single run, a channel run of 15 CPU-minutes, sets a floor well under that.
+The configuration run of commit 2b66cec (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
+HOME empty and a copy of shared/ beside it) took 17.3 minutes and 110.0 CPU-minutes (6497 s user and
+103 s system), within the 30 minutes aimed at and the 150 CPU-minutes allowed. Two runs of earlier commits
+of the same work took 17.8 minutes and 107.1 CPU-minutes (5fd1a02) and 20.6 minutes and 124.9 CPU-minutes
+(f5cb1ed, with other simulations on the machine), so the machine's speed varies by about a sixth between
+runs. At 150 CPU-minutes a 2-core machine would need about 75 of CI's 120 minutes; the longest single run,
+a channel run of about 15 CPU-minutes, is well under that.
 
 The CPU time of each bench below was read from /proc for every simulator process every 3 s during the run
-of commit 5fd1a02, by a sampling loop outside the project. A run shorter than 3 s is missed, so the short
-benches read low; the Python parts of the model and the posts, the logic build and pytest make up the
-rest.
+of commit 5fd1a02, by a sampling loop outside the project; the run of 2b66cec differs from it only in the
+model's Python. A run shorter than 3 s is missed, so the short benches read low; the Python parts of the
+model and the posts, the logic build and pytest make up the rest.
 
 | bench | runs seen | CPU-minutes | longest run, minutes |
 |---|---|---|---|
