@@ -309,3 +309,38 @@ scale keeps at least 57.9 degrees. The trim DAC, the monitor and the time-out do
 and their figures match the second run. The phase2 bench's operating point at one crossing still
 converges only through ngspice's transient fallback, and its figures are within their rows.
 
+
+A fourth run (``make corners`` on the tree of commit 3aa8636, 10 CPU-minutes) took the crossings again
+after the VDDL monitor gained its held and default forces and the time-out its larger units and 1.5 pF.
+All 20 rows are met, and only the monitor and time-out figures moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - where
+   * - monitor_margin
+     - at least 0.03 V
+     - 0.337 V
+     - ss_4v50_0c_rc_low
+   * - monitor_rise
+     - at most 1.6 V
+     - 1.551 V
+     - ss_5v50_0c
+   * - clock_stop_short
+     - at most 150 us
+     - 110.2 us
+     - ss_5v50_0c, clock stopped in phase 1
+   * - timeout_expiry
+     - 80 to 150 us
+     - 102.1 to 128.2 us
+     - ff_4v50_70c to ss_5v50_0c
+   * - supply_case_current
+     - within 10 nA
+     - -3.91 nA
+     - ff_4v50_70c, clock stopped in phase 1
+
+The supply bench's sag, VREF-absent and IBIAS-absent cases were not run at the crossings; the study
+holds only the rows listed above.
