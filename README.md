@@ -542,8 +542,9 @@ The configuration run of commit 2b66cec (`/usr/bin/time -v bash .ci/run` on a cl
 HOME empty and a copy of shared/ beside it) took 17.3 minutes and 110.0 CPU-minutes (6497 s user and
 103 s system), within the 30 minutes aimed at and the 150 CPU-minutes allowed. Two runs of earlier commits
 of the same work took 17.8 minutes and 107.1 CPU-minutes (5fd1a02) and 20.6 minutes and 124.9 CPU-minutes
-(f5cb1ed, with other simulations on the machine), so the machine's speed varies by about a sixth between
-runs. At 150 CPU-minutes a 2-core machine would need about 75 of CI's 120 minutes; the longest single run,
+(f5cb1ed, with other simulations on the machine), and a run of the documents that followed (3aa8636)
+took 21.3 minutes and 130.0 CPU-minutes with `make corners` running beside it, so the CPU time of the
+same work varies by about a fifth with the machine's load. At 150 CPU-minutes a 2-core machine would need about 75 of CI's 120 minutes; the longest single run,
 a channel run of about 15 CPU-minutes, is well under that.
 
 The CPU time of each bench below was read from /proc for every simulator process every 3 s during the run
