@@ -324,11 +324,11 @@ Safety
 
 The channel has two analog forces that open the bridge, close the short and turn the source and OTA off.
 
-* The VDDL monitor forces while VDDL is below 1.43 to 1.49 V and releases above 1.51 to 1.56 V (monitor
+* The VDDL monitor forces while VDDL is below 1.43 to 1.48 V and releases above 1.51 to 1.55 V (monitor
   bench), so a VDDL that is lost or sags never leaves the bridge latched. It also forces while VREF is
   absent or below about 1.15 to 1.3 V, and while IBIAS is absent.
 * The phase time-out forces once the short has been requested open for about 97 us at ff and 135 us at
-  ss, and for at least 92 us in 20 mismatch samples at ff (a normal pulse keeps the short open for
+  ss, and for at least 91.7 us in 20 mismatch samples at ff (a normal pulse keeps the short open for
   74 us), so a clock that stops in any state of a pulse leaves the electrode shorted.
 
 Once raised, the force is held until the logic's requests are idle (the short request and SINK_ON both

@@ -60,7 +60,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - serious
      - A VDDL monitor on VDDA forces the bridge open, the short closed and the source, OTA and sample off.
      - supply bench: power-up with VDDL at 0, VDDL lost, held at 1.0 V or 1.1 V, or sagging to 1.3 V in phase 1; monitor bench: thresholds against the lowest VDDL of a shifter
-     - Fixed. The monitor forces below 1.43 to 1.49 V of VDDL, 0.337 V or more above the lowest VDDL at which a shifter switches (monitor, config, every corner at 4.5 and 5.5 V). With VDDL lost in phase 1 the short closes 0.28 to 0.36 us after the fall starts, and 2.8 to 3 ms later the electrode carries -0.55 to -0.58 nA; with VDDA rising and VDDL at 0 it carries 0.13, 0.06 and 1.53 nA at tt, ss and ff (supply, config).
+     - Fixed. The monitor forces below 1.43 to 1.48 V of VDDL, 0.337 V or more above the lowest VDDL at which a shifter switches (monitor, config, every corner at 4.5 and 5.5 V). With VDDL lost in phase 1 the short closes 0.28 to 0.36 us after the fall starts, and 2.8 to 3 ms later the electrode carries -0.55 to -0.58 nA; with VDDA rising and VDDL at 0 it carries 0.13, 0.06 and 1.53 nA at tt, ss and ff (supply, config).
    * - R7
      - The model left out pad charge, node charge, the sink's output conductance, edge skew and comparator
        offset, so it missed the transistors by 2.3 to 2.8 pC.
@@ -161,8 +161,8 @@ before it was built (E1 and E2). Figures name their run; ``config`` is the confi
      - The monitor let go at 0.93 V of VDDL while the shifters could not switch below 1.2 V, so a sag to
        1.0 V left the bridge latched.
      - serious
-     - The monitor compares VDDL with a level derived from VREF (falling threshold 1.43 to 1.49 V, rising
-       1.51 to 1.56 V, monitor, config).
+     - The monitor compares VDDL with a level derived from VREF (falling threshold 1.43 to 1.48 V, rising
+       1.51 to 1.55 V, monitor, config).
      - supply bench cases 3 and 4; monitor bench
      - Fixed. See the README (supply and monitor rows).
    * - F4
@@ -520,7 +520,7 @@ by hand. The findings and what became of each:
      - The sag is fixed at 1.3 V and 1 us, so a threshold near 1.3 V or a slow monitor would pass unseen,
        and a sag just above the threshold, which the logic must ride through, is not run.
      - minor
-     - None in CI. The falling threshold is 1.43 to 1.49 V (monitor), 130 mV or more above the sag, and the
+     - None in CI. The falling threshold is 1.43 to 1.48 V (monitor), 130 mV or more above the sag, and the
        force comes 0.15 to 0.21 us after the sag starts (supply, sag_opened).
      - monitor rows; sag_opened
      - A sag just above the threshold was not run.

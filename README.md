@@ -268,13 +268,13 @@ The VDDL monitor forces the channel while VDDL is too low for the shifters. A sm
 with a level made from VREF: the current that a stack of 26 long NMOS units carries with VREF on its gates
 is passed through a diode-connected stack of 15 such units. Since both stacks are alike, the level moves
 little with process and temperature, and a quarter more current while forced gives the hysteresis. The
-monitor forces below 1.43 to 1.49 V and releases above 1.51 to 1.56 V, while a shifter still switches down
-to 0.90 V at ff and 1.14 V at ss and 5.5 V (monitor bench).
+monitor forces below 1.43 to 1.48 V and releases above 1.51 to 1.55 V, while a shifter still switches down
+to 0.90 V at ff and 1.14 V at ss and 5.5 V (monitor bench, config).
 
 Every current of that comparator comes from VREF, so without VREF it would float. About 5 nA from the
 timer's bias (IBIAS) pull the comparator's output up, and the monitor forces until VREF's current beats
 them, which it does once VREF passes 1.14 to 1.28 V (monitor alone, VREF ramped over 1 ms at tt, ss and
-ff). Without IBIAS the time-out below has no current and would never fire, so a node that about 5 nA from
+ff, a run outside CI on the tree of commit 08acdf1). Without IBIAS the time-out below has no current and would never fire, so a node that about 5 nA from
 VREF's current pull up and about 40 nA from the timer's bias pull down forces the channel when IBIAS is
 missing. With both missing nothing in the monitor carries current, and neither do the source, sink and
 OTA biases.
@@ -292,8 +292,8 @@ the logic's short request through its own unforced shifter, because forcing clos
 clear the time-out at once. While the short is requested open, about 20 nA mirrored from the bias block's
 ITIMER output, through PMOS units of w = 2 um and l = 16 um for matching, charges 1.5 pF, and once that
 passes VREF the time-out forces the channel through the monitor. A normal pulse keeps the short open for
-74 us, and the time-out fires 97 to 135 us after the short opens (supply bench, ff and ss) and 92 to
-107 us in 20 mismatch samples at ff (timer bench).
+74 us, and the time-out fires 97 to 135 us after the short opens (supply bench, ff and ss, config) and 91.7 to
+105.8 us in 20 mismatch samples at ff (timer bench, config).
 
 The combined force is shifted down to VDDL as FORCED_L for the logic.
 
