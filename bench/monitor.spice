@@ -1,30 +1,44 @@
-Bucbal VDDL monitor thresholds against the lowest VDDL that the level shifter works at
-* The monitor sees VDDL ramp up and back down at 2 mV/us. The shifter has a supply of its own that
-* falls at 1 mV/us while its input toggles every 2 us, so each 4 us cycle tests both edges.
+Bucbal VDDL monitor thresholds against the lowest VDDL that a level shifter works at
+* The monitor, time-out, bias block and force level-down are wired as in the channel, with the
+* logic's requests low. The monitor's VDDL ramps up and back down at 2 mV/us. A shifter on a supply
+* of its own falls at 2.5 mV/us while its input toggles every 2 us, so each 4 us cycle tests both edges.
 
-.param sweep_low=0.8 sweep_high=1.8 ramp=500u settle=20u
-.param shifter_high=1.6 shifter_low=0.8 shifter_ramp=800u period=4u edge=2n
+.param sweep_low=1.2 sweep_high=1.8 ramp=300u settle=10u
+.param shifter_high=1.35 shifter_low=0.75 shifter_ramp=240u period=4u edge=2n
+.param vddl_bottom=1.62
 
 .include circuit/bucbal_supply_monitor.spice
+.include circuit/bucbal_timeout.spice
 .include circuit/bucbal_level_up.spice
+.include circuit/bucbal_level_down.spice
 .include circuit/bucbal_bias.spice
 
-* supplies and reference
+* supplies and bench bias
 vvdda vdda 0 {vdd}
 vvref vref_source 0 1.6
 rvref vref_source vref 10k
-
-* monitor under a slow VDDL ramp
-vvddl vddl 0 pwl(0 {sweep_low} {settle} {sweep_low} {settle+ramp} {sweep_high} {settle+ramp+settle} {sweep_high}
-+ {settle+2*ramp+settle} {sweep_low})
-xmonitor vdda 0 vddl vref itimer vdda 0 0 force bucbal_supply_monitor
-
-* timer bias for the default force
 iibias vdda ibias 1u
 ribias vdda ibias 1g
+
+* monitor under a VDDL ramp
+vvddl vddl 0 pwl(0 {sweep_low} {settle} {sweep_low} {settle+ramp} {sweep_high} {2*settle+ramp} {sweep_high}
++ {2*settle+2*ramp} {sweep_low})
 xbias vdda 0 ibias iota isink isource itrim icomp istack itimer bucbal_bias
-xtimer_load itimer itimer vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-cforce force 0 0.5p
+xmonitor vdda 0 vddl vref itimer expired_b 0 0 force bucbal_supply_monitor
+xtimeout vdda 0 vref itimer 0 expired_b bucbal_timeout
+xdown vddl 0 force forced_l bucbal_level_down
+cforced forced_l 0 5f
+
+* force inputs of the seventeen safety shifters, about 10 fF each
+cforce force 0 0.17p
+
+* other bias outputs loaded by their PMOS diodes
+xota_load iota iota vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsink_load isink isink vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsource_load isource isource vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xtrim_load itrim itrim vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcomp_load icomp icomp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xstack_load istack istack vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * shifter, force input low
 vvddl_shifter vddl_shifter 0 pwl(0 {shifter_high} {settle} {shifter_high} {settle+shifter_ramp} {shifter_low})
@@ -35,8 +49,8 @@ xshifter vddl_shifter vdda 0 in 0 out out_b bucbal_level_up
 cout out 0 50f
 cout_b out_b 0 50f
 
-.csparam t_end={settle+2*ramp+settle} settle={settle} period={period} cycles={floor(shifter_ramp/period)}
-.csparam shifter_high={shifter_high} shifter_low={shifter_low} vdd={vdd}
+.csparam t_end={2*settle+2*ramp} settle={settle} period={period} cycles={floor(shifter_ramp/period)}
+.csparam shifter_high={shifter_high} shifter_low={shifter_low} vdd={vdd} vddl_bottom={vddl_bottom}
 
 .control
 set num_threads=1
@@ -47,6 +61,7 @@ tran 10n $&t_end 0 1u
 let half = vdd/2
 meas tran monitor_rise_v find v(vddl) when v(force)=$&half fall=1
 meas tran monitor_fall_v find v(vddl) when v(force)=$&half rise=1
+let monitor_headroom_v = vddl_bottom - monitor_rise_v
 
 * shifter, from high VDDL down to the first cycle that misses an edge
 let good = shifter_high
@@ -73,6 +88,6 @@ if failed = 0
 end
 let shifter_min_vddl_v = good
 let monitor_margin_v = monitor_fall_v - shifter_min_vddl_v
-print monitor_rise_v monitor_fall_v shifter_min_vddl_v monitor_margin_v
+print monitor_rise_v monitor_fall_v monitor_headroom_v shifter_min_vddl_v monitor_margin_v
 .endc
 .end
