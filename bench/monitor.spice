@@ -1,10 +1,13 @@
 Bucbal VDDL monitor thresholds against the lowest VDDL that a level shifter works at
 * The monitor, time-out, bias block and force level-down are wired as in the channel, with the
-* logic's requests low. The monitor's VDDL ramps up and back down at 2 mV/us. A shifter on a supply
-* of its own falls at 2.5 mV/us while its input toggles every 2 us, so each 4 us cycle tests both edges.
+* logic's requests low. The monitor's VDDL ramps from 1.2 V up to 1.8 V and down to 0.9 V at 2 mV/us.
+* A shifter on a supply of its own falls at 4 mV/us while its input toggles every 2 us, so each 4 us
+* cycle tests both edges.
 
-.param sweep_low=1.2 sweep_high=1.8 ramp=300u settle=10u
-.param shifter_high=1.35 shifter_low=0.75 shifter_ramp=240u period=4u edge=2n
+.param sweep_start=1.2 sweep_high=1.8 sweep_end=0.9 rate=2k settle=10u
+.param rise_end={settle+(sweep_high-sweep_start)/rate} fall_start={rise_end+settle}
+.param fall_end={fall_start+(sweep_high-sweep_end)/rate}
+.param shifter_high=1.3 shifter_low=0.8 shifter_ramp=125u period=4u edge=2n
 .param vddl_bottom=1.62
 
 .include circuit/bucbal_supply_monitor.spice
@@ -21,8 +24,8 @@ iibias vdda ibias 1u
 ribias vdda ibias 1g
 
 * monitor under a VDDL ramp
-vvddl vddl 0 pwl(0 {sweep_low} {settle} {sweep_low} {settle+ramp} {sweep_high} {2*settle+ramp} {sweep_high}
-+ {2*settle+2*ramp} {sweep_low})
+vvddl vddl 0 pwl(0 {sweep_start} {settle} {sweep_start} {rise_end} {sweep_high} {fall_start} {sweep_high}
++ {fall_end} {sweep_end})
 xbias vdda 0 ibias iota isink isource itrim icomp istack itimer bucbal_bias
 xmonitor vdda 0 vddl vref itimer expired_b 0 0 force bucbal_supply_monitor
 xtimeout vdda 0 vref itimer 0 expired_b bucbal_timeout
@@ -42,14 +45,15 @@ xstack_load istack istack vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58
 
 * shifter, force input low
 vvddl_shifter vddl_shifter 0 pwl(0 {shifter_high} {settle} {shifter_high} {settle+shifter_ramp} {shifter_low})
-vtoggle toggle 0 pulse(0 1 {settle} {edge} {edge} {period/2-edge} {period})
+* the toggling stops with the ramp, because a shifter below its floor is slow to simulate
+vtoggle toggle 0 pulse(0 1 {settle} {edge} {edge} {period/2-edge} {period} {floor(shifter_ramp/period)})
 bin in_drive 0 v=v(toggle)*v(vddl_shifter)
 rin in_drive in 50
 xshifter vddl_shifter vdda 0 in 0 out out_b bucbal_level_up
 cout out 0 50f
 cout_b out_b 0 50f
 
-.csparam t_end={2*settle+2*ramp} settle={settle} period={period} cycles={floor(shifter_ramp/period)}
+.csparam t_end={fall_end} settle={settle} period={period} cycles={floor(shifter_ramp/period)}
 .csparam shifter_high={shifter_high} shifter_low={shifter_low} vdd={vdd} vddl_bottom={vddl_bottom}
 
 .control

@@ -28,12 +28,16 @@ XMR23 R22 VREF R23 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1
 XMR24 R23 VREF R24 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
 XMR25 R24 VREF R25 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
 XMR26 R25 VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
-XMPR REF REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror unit
+XMPR1 MPR1 REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror diode, four units in series: gm/ID about 6 at 20 nA and 80 um2, for 1.2 % sigma against XMPL
+XMPR2 MPR2 REF MPR1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPR3 MPR3 REF MPR2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPR4 REF REF MPR3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
 
 * threshold, the same current into a shorter stack
 * The stack carries the reference current at a gate voltage that moves with VREF and little with
-* process, because both stacks are alike. A quarter more current while forced gives the hysteresis.
-XMD1 LEVEL LEVEL D1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ fifteen units, so LEVEL sits about 0.17 V under VREF
+* process, because both stacks are alike. While forced, four more units in the stack raise LEVEL
+* for the hysteresis.
+XMD1 LEVEL LEVEL D1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ fifteen units, so LEVEL sits about 0.2 V under VREF
 XMD2 D1 LEVEL D2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
 XMD3 D2 LEVEL D3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
 XMD4 D3 LEVEL D4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
@@ -47,45 +51,50 @@ XMD11 D10 LEVEL D11 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.
 XMD12 D11 LEVEL D12 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
 XMD13 D12 LEVEL D13 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
 XMD14 D13 LEVEL D14 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
-XMD15 D14 LEVEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
-XMPL LEVEL REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror unit
-XMPH1 H1 REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ four units in series, a quarter of the current
-XMPH2 H2 REF H1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPH3 H3 REF H2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPH4 H4 REF H3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPHS LEVEL GOOD H4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ hysteresis switch, on while forced
+XMD15 D14 LEVEL D15 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+XMD16 D15 LEVEL D16 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+XMD17 D16 LEVEL D17 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+XMD18 D17 LEVEL D18 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+XMD19 D18 LEVEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+XMNHS D15 GOOD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ shorts the last four units while released
+XMPL1 MPL1 REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as XMPR; LEVEL moves about 0.3 V per unit of current ratio, so this pair must match
+XMPL2 MPL2 REF MPL1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPL3 MPL3 REF MPL2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPL4 LEVEL REF MPL3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
 
 * comparator, VDDL against LEVEL
-XMPT TAIL REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror unit
-XMPA LOW VDDL TAIL VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pair, small so that LOW moves within a few hundred ns
-XMPB MIRROR LEVEL TAIL VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pair
-XMNM MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ mirror load
-XMNL LOW MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ mirror load
-XMPG GOOD REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror unit, second-stage load
+XMPT1 MPT1 REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ tail, as XMPR but five times as wide, about 65 nA so that LOW moves within a few hundred ns
+XMPT2 MPT2 REF MPT1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ unit
+XMPT3 MPT3 REF MPT2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ unit
+XMPT4 TAIL REF MPT3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ unit
+XMPA LOW VDDL TAIL VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pair, gm/ID about 19 at 30 nA; 16 um2 for 3 mV sigma
+XMPB MIRROR LEVEL TAIL VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pair
+XMNM MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror load, gm/ID about 17 at 30 nA; 3 mV sigma, and short enough that MIRROR follows the pair
+XMNL LOW MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror load
+XMPG1 MPG1 REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ second-stage load, as XMPR
+XMPG2 MPG2 REF MPG1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPG3 MPG3 REF MPG2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPG4 GOOD REF MPG3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
 XMNG GOOD LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ second stage, pulls GOOD down hard once LOW passes its threshold
 
 * default force
 * Every current above comes from VREF, so without it GOOD would float. A few nA from the timer bias
 * pull LOW up, so the monitor forces until the reference current beats them.
-XMPK1 K1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ eight timer units in series, about 5 nA
+XMPK1 K1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four timer units in series, about 10 nA
 XMPK2 K2 ITIMER K1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
 XMPK3 K3 ITIMER K2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
-XMPK4 K4 ITIMER K3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
-XMPK5 K5 ITIMER K4 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
-XMPK6 K6 ITIMER K5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
-XMPK7 K7 ITIMER K6 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
-XMPK8 LOW ITIMER K7 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
+XMPK4 LOW ITIMER K3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
 
 * missing bias
 * Without IBIAS the time-out has no current and never fires, so a clock stopped in a pulse would
 * leave the bridge closed. A few nA from REF pull NOBIAS up unless the timer bias pulls it down.
-XMPN1 BN1 REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ four REF units in series, about 5 nA
-XMPN2 BN2 REF BN1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPN3 BN3 REF BN2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPN4 NOBIAS REF BN3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPN1 MPN1 REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow units, about 10 nA
+XMPN2 MPN2 REF MPN1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+XMPN3 MPN3 REF MPN2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
+XMPN4 NOBIAS REF MPN3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ unit
 XMPW BD ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ timer unit, about 40 nA
 XMNW BD BD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ diode
-XMNV NOBIAS BD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 40 nA against 5 nA, so NOBIAS sits low with IBIAS
+XMNV NOBIAS BD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 40 nA against 10 nA, so NOBIAS sits low with IBIAS
 XMNZ GOOD NOBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ beats the 20 nA pull-up of GOOD
 
 * fault
