@@ -63,27 +63,19 @@ XMPL3 MPL3 REF MPL2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 p
 XMPL4 LEVEL REF MPL3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
 
 * comparator, VDDL against LEVEL
-XMPT1 MPT1 REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ tail, as XMPR but five times as wide, about 65 nA so that LOW moves within a few hundred ns
-XMPT2 MPT2 REF MPT1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ unit
-XMPT3 MPT3 REF MPT2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ unit
-XMPT4 TAIL REF MPT3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ unit
-XMPA LOW VDDL TAIL VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pair, gm/ID about 19 at 30 nA; 16 um2 for 3 mV sigma
+XMPT TAIL REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ tail, one unit for four times XMPR's current (about 85 nA); few units keep REF quick at power-up
+XMPA LOW VDDL TAIL VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pair, gm/ID about 19 at 40 nA; 16 um2 for 3 mV sigma
 XMPB MIRROR LEVEL TAIL VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pair
-XMNM MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror load, gm/ID about 17 at 30 nA; 3 mV sigma, and short enough that MIRROR follows the pair
+XMNM MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror load, gm/ID about 16 at 40 nA; 3 mV sigma, and short enough that MIRROR follows the pair
 XMNL LOW MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror load
-XMPG1 MPG1 REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ second-stage load, as XMPR
-XMPG2 MPG2 REF MPG1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPG3 MPG3 REF MPG2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
-XMPG4 GOOD REF MPG3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit
+XMPG GOOD REF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ second-stage load, one unit
 XMNG GOOD LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ second stage, pulls GOOD down hard once LOW passes its threshold
 
 * default force
-* Every current above comes from VREF, so without it GOOD would float. A few nA from the timer bias
-* pull LOW up, so the monitor forces until the reference current beats them.
-XMPK1 K1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four timer units in series, about 10 nA
-XMPK2 K2 ITIMER K1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
-XMPK3 K3 ITIMER K2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
-XMPK4 LOW ITIMER K3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
+* Every current above comes from VREF, so without it GOOD would float. About 20 nA from the timer
+* bias pull LOW up, so the monitor forces until the reference current beats them.
+XMPK1 K1 ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two timer units in series, about 20 nA
+XMPK2 LOW ITIMER K1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit
 
 * missing bias
 * Without IBIAS the time-out has no current and never fires, so a clock stopped in a pulse would
@@ -95,7 +87,7 @@ XMPN4 NOBIAS REF MPN3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad
 XMPW BD ITIMER VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ timer unit, about 40 nA
 XMNW BD BD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ diode
 XMNV NOBIAS BD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 40 nA against 10 nA, so NOBIAS sits low with IBIAS
-XMNZ GOOD NOBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ beats the 20 nA pull-up of GOOD
+XMNZ GOOD NOBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ beats the 85 nA pull-up of GOOD
 
 * fault
 XMPF1 FAULT GOOD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ NAND of GOOD and EXPIRED_B
