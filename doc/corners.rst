@@ -344,3 +344,38 @@ All 20 rows are met, and only the monitor and time-out figures moved:
 
 The supply bench's sag, VREF-absent and IBIAS-absent cases were not run at the crossings; the study
 holds only the rows listed above.
+
+A fifth run (``signoff sim studies/bucbal_crossings.toml monitor supply`` on the tree of commit 97b00d5,
+2.6 CPU-minutes) took the monitor and the stopped-clock case again after the VDDL monitor's mirrors,
+comparator and hysteresis were resized for mismatch. The other blocks did not change and were not run
+again. All five rows are met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - where
+   * - monitor_margin
+     - at least 0.03 V
+     - 0.313 V
+     - ss_5v50_0c
+   * - monitor_rise
+     - at most 1.6 V
+     - 1.532 V
+     - ss_5v50_0c
+   * - clock_stop_short
+     - at most 150 us
+     - 110.2 us
+     - ss_5v50_0c, clock stopped in phase 1
+   * - timeout_expiry
+     - 80 to 150 us
+     - 102.0 to 128.2 us
+     - ff_4v50_70c to ss_5v50_0c
+   * - supply_case_current
+     - within 10 nA
+     - -3.95 nA
+     - ff_4v50_70c, clock stopped in phase 1
+
+The monitor's mismatch rows were not run at the crossings.

@@ -8,7 +8,7 @@ with its gate held on a 7.6 pF MIM capacitor. A start-up calibration measures wh
 droop still leave and trims it with a small sink-phase DAC. After calibration a full-scale pulse leaves
 under 1 pC on the electrode at every corner.
 
-All figures in this sheet come from the configuration run of commit 2b66cec (`bash .ci/run` on a clean
+All figures in this sheet come from the configuration run of commit 97b00d5 (`bash .ci/run` on a clean
 clone) unless a row says otherwise. The source column tells whether a figure comes from the extracted layout of the core (hold OTA, sample switch, hold capacitor
 and sink, with the other blocks as schematics), from the schematic alone, or from the charge model.
 
@@ -226,27 +226,45 @@ Electrical characteristics
      - mV
      - schematic (comparator)
    * - Power less stimulation current over a period from the acquire, 5 V
-     - 36.3
-     - 36.3
-     - 36.3
+     - 36.7
+     - 36.7
+     - 36.7
      - uW
      - extracted core (channel)
    * - Phase time-out with the clock stopped in phase 1
      - 97.0
      - 115.8
-     - 134.5
+     - 134.6
      - us
      - schematic (supply)
    * - Phase time-out, 20 mismatch samples at ff
-     - 91.7
+     - 90.9
      - 
-     - 105.8
+     - 106.2
      - us
      - schematic (timer)
    * - VDDL monitor, rising threshold at 4.5 and 5.5 V
-     - 1.51
-     - 1.52 to 1.54
-     - 1.55
+     - 1.503
+     - 1.516 to 1.520
+     - 1.532
+     - V
+     - schematic (monitor)
+   * - VDDL monitor, rising threshold, 40 mismatch samples at each corner
+     - 1.497
+     - 1.507 to 1.543
+     - 1.554
+     - V
+     - schematic (monitor)
+   * - VDDL monitor, falling threshold at 4.5 and 5.5 V
+     - 1.411
+     - 1.431 to 1.435
+     - 1.453
+     - V
+     - schematic (monitor)
+   * - VDDL monitor, falling threshold less the same sample's shifter floor, 40 mismatch samples at each corner
+     - 0.300
+     - 0.368 to 0.428
+     - 0.537
      - V
      - schematic (monitor)
    * - Charge noise per pulse, estimate from .noise
@@ -324,11 +342,13 @@ Safety
 
 The channel has two analog forces that open the bridge, close the short and turn the source and OTA off.
 
-* The VDDL monitor forces while VDDL is below 1.43 to 1.48 V and releases above 1.51 to 1.55 V (monitor
-  bench), so a VDDL that is lost or sags never leaves the bridge latched. It also forces while VREF is
-  absent or below about 1.15 to 1.3 V, and while IBIAS is absent.
+* The VDDL monitor forces while VDDL is below 1.41 to 1.45 V and releases above 1.50 to 1.53 V (monitor
+  bench), so a VDDL that is lost or sags never leaves the bridge latched. In 40 mismatch samples at each
+  corner it releases at 1.554 V at most, with 7.7 to 8.0 mV of sigma, and forces at least 0.300 V above
+  the lowest VDDL at which the same sample's shifter switches. It also forces while VREF is absent or
+  below about 1.16 to 1.28 V, and while IBIAS is absent.
 * The phase time-out forces once the short has been requested open for about 97 us at ff and 135 us at
-  ss, and for at least 91.7 us in 20 mismatch samples at ff (a normal pulse keeps the short open for
+  ss, and for at least 90.9 us in 20 mismatch samples at ff (a normal pulse keeps the short open for
   74 us), so a clock that stops in any state of a pulse leaves the electrode shorted.
 
 Once raised, the force is held until the logic's requests are idle (the short request and SINK_ON both
@@ -348,7 +368,7 @@ Power
 -----
 
 Averaged over a 1 ms period that holds one whole full-scale pulse from the start of its acquire, at
-typical and 5 V, the channel draws 36.3 uW from its supplies, less the stimulation current (channel
+typical and 5 V, the channel draws 36.7 uW from its supplies, less the stimulation current (channel
 bench), against 80 uW allowed. The logic's own power over the same period is estimated by the flow at
 1.34 uW: the routed netlist runs the start-up calibration and full-scale pulses 1 ms apart in Icarus,
 and OpenROAD reads the switching back at tt_025C_1v80 (flow). The trim DAC's bias draws about 0.8 uA
@@ -371,7 +391,7 @@ must provide sixteen copies of each.
   between SNK and VREF, which calls for a low-impedance buffer with local decoupling rather than the
   bench's 10 kohm source.
 * Each channel forces itself when VREF or IBIAS is lost, but its default force lets go once VREF passes
-  about 1.15 to 1.3 V, where its VDDL threshold, which follows VREF, is still low. A shared network should
+  about 1.16 to 1.28 V, where its VDDL threshold, which follows VREF, is still low. A shared network should
   hold every channel forced until its VREF has settled.
 
 Curves
@@ -380,12 +400,12 @@ Curves
 .. figure:: channel_typical.png
 
    The start-up calibration and the first full-scale pulse at typical, drawn from the channel bench's
-   waveforms of the configuration run of commit 2b66cec (`make channel` redraws it).
+   waveforms of the configuration run of commit 97b00d5 (`make channel` redraws it).
 
 .. figure:: charge_vs_code.png
 
    Net charge of a pulse against its code at the three corners, from the codes and channel benches of
-   the configuration run of commit 2b66cec (`make datasheet_plots`).
+   the configuration run of commit 97b00d5 (`make datasheet_plots`).
 
 .. figure:: model_montecarlo.png
 

@@ -60,7 +60,7 @@ bench or run that covers it, and where it stands now. Figures in the status colu
      - serious
      - A VDDL monitor on VDDA forces the bridge open, the short closed and the source, OTA and sample off.
      - supply bench: power-up with VDDL at 0, VDDL lost, held at 1.0 V or 1.1 V, or sagging to 1.3 V in phase 1; monitor bench: thresholds against the lowest VDDL of a shifter
-     - Fixed. The monitor forces below 1.43 to 1.48 V of VDDL, 0.337 V or more above the lowest VDDL at which a shifter switches (monitor, config, every corner at 4.5 and 5.5 V). With VDDL lost in phase 1 the short closes 0.28 to 0.36 us after the fall starts, and 2.8 to 3 ms later the electrode carries -0.55 to -0.58 nA; with VDDA rising and VDDL at 0 it carries 0.13, 0.06 and 1.53 nA at tt, ss and ff (supply, config).
+     - Fixed. The monitor forces below 1.41 to 1.45 V of VDDL, 0.313 V or more above the lowest VDDL at which a shifter switches (monitor, config, every corner at 4.5 and 5.5 V), and 0.300 V or more in 40 mismatch samples at each corner. With VDDL lost in phase 1 the short closes 0.26 to 0.40 us after the fall starts, and 2.8 to 3 ms later the electrode carries -0.55 to -0.58 nA; with VDDA rising and VDDL at 0 it carries 0.13, 0.06 and 1.53 nA at tt, ss and ff (supply, config).
    * - R7
      - The model left out pad charge, node charge, the sink's output conductance, edge skew and comparator
        offset, so it missed the transistors by 2.3 to 2.8 pC.
@@ -161,8 +161,8 @@ before it was built (E1 and E2). Figures name their run; ``config`` is the confi
      - The monitor let go at 0.93 V of VDDL while the shifters could not switch below 1.2 V, so a sag to
        1.0 V left the bridge latched.
      - serious
-     - The monitor compares VDDL with a level derived from VREF (falling threshold 1.43 to 1.48 V, rising
-       1.51 to 1.55 V, monitor, config).
+     - The monitor compares VDDL with a level derived from VREF (falling threshold 1.41 to 1.45 V, rising
+       1.50 to 1.53 V, monitor, config).
      - supply bench cases 3 and 4; monitor bench
      - Fixed. See the README (supply and monitor rows).
    * - F4
@@ -320,15 +320,15 @@ ae75743, the calibration copy on that of fc09f27 and the stack copies on that of
      - With VREF absent or still rising the monitor's currents are missing and GOOD floats, so nothing
        forces.
      - serious
-     - About 5 nA from the timer's bias pull the monitor's comparator output up, so the monitor forces
-       until VREF's current beats them (at 1.14 to 1.28 V of VREF). The same bench also found that with
+     - About 20 nA from the timer's bias pull the monitor's comparator output up, so the monitor forces
+       until VREF's current beats them (at 1.16 to 1.28 V of VREF, tree of commit 97b00d5). The same bench also found that with
        IBIAS missing and the clock stopped in phase 1 the electrode carried 364 nA at tt and 4.9 uA at ff,
        since the time-out had no current: a node pulled up from VREF's current and down by the timer's
        bias now forces when IBIAS is missing.
      - supply case 16 (VDDA rising with VREF and VDDL at 0), case 17 (a pulse asked for before VREF
        rises, then the next pulse), case 18 (IBIAS absent, clock stopped); rows vref_absent_safe_state,
        vref_absent_force, vref_absent_current, ibias_absent_current
-     - Fixed. See the README (supply rows, config). Without the 5 nA pull-up vref_absent_current read
+     - Fixed. See the README (supply rows, config). Without the pull-up, then 5 nA, vref_absent_current read
        -15.4 nA (case 16, tt); the force and safe-state rows held on that copy because the time-out's
        comparator, with both inputs at 0 V, reads expired. On a copy whose FORCE never rises
        vref_absent_force read 0, vref_absent_current -4119 nA and vref_absent_safe_state 1.004 (cases 16
@@ -520,7 +520,29 @@ by hand. The findings and what became of each:
      - The sag is fixed at 1.3 V and 1 us, so a threshold near 1.3 V or a slow monitor would pass unseen,
        and a sag just above the threshold, which the logic must ride through, is not run.
      - minor
-     - None in CI. The falling threshold is 1.43 to 1.48 V (monitor), 130 mV or more above the sag, and the
-       force comes 0.15 to 0.21 us after the sag starts (supply, sag_opened).
+     - None in CI. The falling threshold is 1.41 to 1.45 V (monitor), 110 mV or more above the sag, and the
+       force comes at most 0.18 us after the sag starts (supply, sag_opened, config).
      - monitor rows; sag_opened
      - A sag just above the threshold was not run.
+
+Later findings
+--------------
+
+A fault was shown on the built channel after that reading, with its failing case and runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - J1
+     - Rising-threshold sigma 39 mV; 2 of 40 samples above 1.6 V at each corner (monitor, 56343ba).
+     - serious
+     - Long matched mirror stacks, larger comparator, stack hysteresis.
+     - four monitor mismatch rows
+     - Fixed (config); margin rows failed with the switch at D4 (dd35e2a).

@@ -28,7 +28,7 @@ phase. A VDDL monitor and a phase time-out force a safe state that the logic als
 
 ## Results
 
-These figures come from the configuration run of commit 2b66cec, `bash .ci/run` on a clean clone with an
+These figures come from the configuration run of commit 97b00d5, `bash .ci/run` on a clean clone with an
 empty HOME and a copy of shared/ beside it. tt is tt_5v00_27c, ss is ss_4v50_0c and ff is ff_5v50_70c.
 The core (hold OTA, sample switch, hold capacitor, sink) is simulated from its extracted layout in every
 bench that holds it; the other blocks are schematics with estimated wire loads, which signoff prints as
@@ -42,7 +42,7 @@ are the project's own, from the design reviews.
 | untrimmed charge, trim 0 (residual) | reported | -0.749 pC | -0.807 pC | -0.807 pC |
 | mean electrode current, second period (channel) | within 5 nA | 0.475 nA | 0.479 nA | 0.469 nA |
 | first-phase charge, full scale (channel) | 2.032 nC within 2 % (tt), 5 % | 2.05 nC | 2.04 nC | 2.05 nC |
-| power less stimulation current over a 1 ms period from the acquire (channel) | at most 80 uW at tt | 36.3 uW | - | - |
+| power less stimulation current over a 1 ms period from the acquire (channel) | at most 80 uW at tt | 36.7 uW | - | - |
 | untrimmed residual in the trim range, 20 samples at ss (residual) | at most 80 % | - | 2.5 to 5.66 % | - |
 | largest trim step, 20 mismatch samples (trim) | at most 2 pC | 1.43 to 1.7 pC | - | - |
 | sink at HOLD's 16 us value with SNK at VREF, less the source at the code driving a phase 1 into VREF, codes 1 and 127 (settling) | within 64 nA | -5.77 to -0.117 nA | -5.97 to -0.12 nA | -5.61 to -0.116 nA |
@@ -55,7 +55,7 @@ are the project's own, from the design reviews.
 | stack bias 200 us after 1 us and 1 ms VDDA ramps, HOLD at 0 V and full scale: FOLLOW less VREF (stack_startup) | within 20 mV | 2.24 to 3.88 mV | 0.627 to 2.06 mV | 4.51 to 6.51 mV |
 | the same: LOWER less its working level (stack_startup) | within 20 mV | -0.016 to -0.0042 mV | -0.0157 to -0.00613 mV | -0.0319 to -0.0105 mV |
 | series-resistor charge against the double layer (channel) | within 0.1 pC | -0.017 to -0.0165 pC | -0.0122 to -0.0114 pC | -0.0198 to -0.0185 pC |
-| C_int step at the calibration window edges (channel) | within 10 mV | 4.8 mV | 5.13 mV | 5.63 mV |
+| C_int step at the calibration window edges (channel) | within 10 mV | 5.7 mV | 4.21 mV | 5.63 mV |
 | C_int change over an integrate step with source, sink and trim off (window) | within 35 mV | 1.99 mV | 2.12 mV | 2.32 mV |
 | CAL_DONE once the start-up calibration is over (channel) | 1 | 1 | 1 | 1 |
 | calibration step whose integrate window holds the sag (channel) | 1 to 4 | 1 | 1 | 1 |
@@ -67,9 +67,9 @@ are the project's own, from the design reviews.
 | pulses from a trigger at AMP 0 and one at code 1 (forced) | 1 | 1 | 1 | 1 |
 | code 1 with a stored -15, capped at -6, less its nominal share (forced) | within 10 pC | 0.105 pC | 0.0307 pC | 0.255 pC |
 | FAULT before the phase-1 sag (forced) | 0 | 0 | 0 | 0 |
-| short closed after a 1 us sag to 1.3 V in phase 1 (forced) | at most 5 us | 0.218 us | 0.239 us | 0.207 us |
+| short closed after a 1 us sag to 1.3 V in phase 1 (forced) | at most 5 us | 0.211 us | 0.211 us | 0.215 us |
 | phase 2 after that sag (forced) | 0 | 0 | 0 | 0 |
-| bridge switches and short after that sag, largest as a share of VDDA, to the end of the run (forced) | at most 0.1 | 0.00841 | 0.016 | 0.00883 |
+| bridge switches and short after that sag, largest as a share of VDDA, to the end of the run (forced) | at most 0.1 | 0.00582 | 0.0082 | 0.00875 |
 | FAULT after that sag (forced) | 1 | 1 | 1 | 1 |
 | code 1 after full scale (codes) | within 10 pC | 0.167 pC | 0.107 pC | 0.0811 pC |
 | full scale right after code 1 (codes) | within 10 pC | -0.711 pC | -0.763 pC | -0.77 pC |
@@ -87,27 +87,31 @@ are the project's own, from the design reviews.
 | trim full-scale add current after 1 us and 1 ms VDDA ramps (startup) | 600 to 900 nA | 662.8 nA | 655.4 nA | 680.1 nA |
 | trim full-scale remove current after those ramps (startup) | 600 to 900 nA | 663.7 nA | 656.1 nA | 676.9 nA |
 | VDDA rising with VDDL at 0: electrode current (supply) | within 10 nA | 0.128 nA | 0.0556 nA | 1.53 nA |
-| VDDL lost in phase 1: short closed after (supply) | at most 5 us | 0.353 us | 0.278 us | 0.36 us |
-| VDDL lost: electrode current once drained (supply) | within 10 nA | -0.547 nA | -0.584 nA | -0.546 nA |
-| VDDL held at 1.0 or 1.1 V: short closed after (supply) | at most 5 us | 0.616 to 0.682 us | 0.464 to 0.541 us | 0.705 to 0.774 us |
-| 1 us sag to 1.3 V in phase 1: short closed after (supply) | at most 5 us | 0.184 us | 0.202 us | 0.164 us |
+| VDDL lost in phase 1: short closed after (supply) | at most 5 us | 0.341 us | 0.261 us | 0.404 us |
+| VDDL lost: electrode current once drained (supply) | within 10 nA | -0.546 nA | -0.584 nA | -0.548 nA |
+| VDDL held at 1.0 or 1.1 V: short closed after (supply) | at most 5 us | 0.626 to 0.708 us | 0.485 to 0.555 us | 0.733 to 0.803 us |
+| 1 us sag to 1.3 V in phase 1: short closed after (supply) | at most 5 us | 0.17 us | 0.179 us | 0.168 us |
 | that sag: FORCED_L peak (supply) | at least 1.0 V | 1.3 V | 1.3 V | 1.3 V |
 | normal pulse: FORCED_L peak (supply) | within 0.1 V | 7e-05 V | 6e-05 V | 6e-05 V |
-| 1 us sag to 1.3 V in acquire, phase 1, at the sample edge, in the gap, in phase 2: bridge switches and short, largest as a share of VDDA, to the next pulse (supply) | at most 0.1 | 0.0003 to 0.0144 | 0.00032 to 0.0033 | 0.00029 to 0.00721 |
-| those sags: all four controls open after (supply) | at most 5 us | 0 to 0.185 us | 0 to 0.207 us | 0 to 0.168 us |
-| the full-scale pulse after each sag, and after VREF has risen (supply) | within 10 pC | -0.695 to -0.536 pC | -0.704 to -0.443 pC | -1.05 to -0.765 pC |
+| 1 us sag to 1.3 V in acquire, phase 1, at the sample edge, in the gap, in phase 2: bridge switches and short, largest as a share of VDDA, to the next pulse (supply) | at most 0.1 | 0.0003 to 0.0031 | 0.00024 to 0.0157 | 0.00029 to 0.011 |
+| those sags: all four controls open after (supply) | at most 5 us | 0 to 0.173 us | 0 to 0.179 us | 0 to 0.172 us |
+| the full-scale pulse after each sag, and after VREF has risen (supply) | within 10 pC | -0.694 to -0.534 pC | -0.704 to -0.43 pC | -1.03 to -0.767 pC |
 | its first-phase charge (supply) | 1.930 to 2.134 nC | 2.05 nC | 2.04 nC | 2.05 nC |
-| VREF absent, VDDA rising or a pulse asked for: bridge switches and short, largest as a share of VDDA (supply) | at most 0.1 | 1.7e-09 to 9.3e-07 | 1.2e-09 to 1.9e-06 | 9.8e-09 to 1.6e-06 |
+| VREF absent, VDDA rising or a pulse asked for: bridge switches and short, largest as a share of VDDA (supply) | at most 0.1 | 1.7e-09 to 9.3e-07 | 1.3e-09 to 6.3e-07 | 9.9e-09 to 1.6e-06 |
 | VREF and VDDL absent, VDDA up: least FORCE as a share of VDDA (supply) | at least 0.9 | 1 | 1 | 1 |
 | VREF and VDDL absent, VDDA rising: electrode current (supply) | within 10 nA | 0.0184 nA | 0.0209 nA | 0.0237 nA |
 | IBIAS absent, clock stopped in phase 1: electrode current (supply) | within 10 nA | -0.00014 nA | -0.00012 nA | 0.00049 nA |
 | clock stopped in acquire, phase 1, gap, phase 2: short closed after (supply) | at most 150 us | 0 to 97.8 us | 0 to 116.5 us | 0 to 79.0 us |
-| time-out after the short opens, clock stopped in phase 1 (supply) | 80 to 150 us | 115.8 us | 134.5 us | 97.0 us |
-| the same, 20 mismatch samples at ff (timer) | 84 to 150 us | - | - | 91.7 to 105.8 us |
-| normal pulse: FORCED_L peak, 20 mismatch samples at ff (timer) | within 0.1 V | - | - | 5.7e-08 to 8.4e-08 V |
-| electrode current once drained, VDDL held low or clock stopped (supply) | within 10 nA | -3.81 to 1.51 nA | -4.75 to 2.26 nA | -3.15 to 0.895 nA |
-| monitor falling threshold less the shifter's lowest VDDL, 4.5 and 5.5 V (monitor) | at least 0.03 V | 0.422 to 0.426 V | 0.337 to 0.342 V | 0.531 to 0.539 V |
-| monitor rising threshold, 4.5 and 5.5 V (monitor) | at most 1.6 V | 1.52 to 1.54 V | 1.53 to 1.55 V | 1.51 to 1.53 V |
+| time-out after the short opens, clock stopped in phase 1 (supply) | 80 to 150 us | 115.8 us | 134.6 us | 97.0 us |
+| the same, 20 mismatch samples at ff (timer) | 84 to 150 us | - | - | 90.9 to 106.2 us |
+| normal pulse: FORCED_L peak, 20 mismatch samples at ff (timer) | within 0.1 V | - | - | 5.9e-08 to 8.5e-08 V |
+| electrode current once drained, VDDL held low or clock stopped (supply) | within 10 nA | -3.68 to 1.48 nA | -4.65 to 2.38 nA | -3.12 to 0.883 nA |
+| monitor falling threshold less the shifter's lowest VDDL, 4.5 and 5.5 V (monitor) | at least 0.03 V | 0.390 to 0.402 V | 0.313 to 0.324 V | 0.510 to 0.514 V |
+| monitor rising threshold, 4.5 and 5.5 V (monitor) | at most 1.6 V | 1.516 to 1.520 V | 1.528 to 1.532 V | 1.503 to 1.507 V |
+| monitor rising threshold, 40 mismatch samples (monitor) | at most 1.6 V | 1.507 to 1.543 V | 1.517 to 1.554 V | 1.497 to 1.532 V |
+| monitor falling threshold less the same sample's shifter floor, 40 mismatch samples (monitor) | at least 0.03 V | 0.368 to 0.428 V | 0.300 to 0.349 V | 0.476 to 0.537 V |
+| 1.62 V less the rising threshold, sigma over mean of the 40 samples (monitor) | at most 0.25 | 0.077 | 0.087 | 0.068 |
+| that margin over the shifter floor, sigma over mean of the 40 samples (monitor) | at most 0.25 | 0.030 | 0.037 | 0.024 |
 | model less transistors, full-scale pulse at trim -3 (model) | within 2 pC at tt | 0.0598 pC | - | - |
 | the model's unbalanced charge after its calibration (model) | within 10 pC | -0.661 pC | -0.584 pC | -0.692 pC |
 | the model's untrimmed charge in the trim range (model) | at most 80 % at tt | 3.05 % | - | - |
@@ -122,7 +126,7 @@ are the project's own, from the design reviews.
 The start-up calibration ends at trim 0 (remove sign) at every corner, since what it sees of the residual
 is under one step, and the calibrated charge is the untrimmed one, about -0.5 to -0.7 pC. A second
 calibration, called by CAL after the first pulse, meets a 1 us sag of VDDL to 1.3 V that ends 1.4 us before
-the integrate switch of its first magnitude step opens, where C_int has been drained to about 0.5 V, so a
+the integrate switch of its first magnitude step opens, where C_int has been drained to about 0 V, so a
 calibration that went on would keep the trial of 8. It is dropped, runs again and ends at the same trim
 with FAULT set, and the second period runs on that trim. Power is averaged over one 1 ms period that opens
 with the second pulse's acquire (BUSY's rise). The logic's own power over the same period is estimated by
@@ -264,19 +268,27 @@ Every logic output reaches VDDA through a cross-coupled level shifter, and the s
 enables, OTA, sample, the bridge switches, the short, dump and replica) have a force input that opens the
 bridge, closes the short and turns the source, OTA and sample off. Two circuits on VDDA drive that force.
 
-The VDDL monitor forces the channel while VDDL is too low for the shifters. A small PMOS pair compares VDDL
-with a level made from VREF: the current that a stack of 26 long NMOS units carries with VREF on its gates
-is passed through a diode-connected stack of 15 such units. Since both stacks are alike, the level moves
-little with process and temperature, and a quarter more current while forced gives the hysteresis. The
-monitor forces below 1.43 to 1.48 V and releases above 1.51 to 1.55 V, while a shifter still switches down
-to 0.90 V at ff and 1.14 V at ss and 5.5 V (monitor bench, config).
+The VDDL monitor forces the channel while VDDL is too low for the shifters. A PMOS pair compares VDDL with
+a level made from VREF: the current that a stack of 26 long NMOS units carries with VREF on its gates is
+mirrored into a diode-connected stack of 15 such units. Since both stacks are alike, the level moves little
+with process and temperature. It does move by about 0.3 V for each unit of ratio between the two mirror
+currents, so REF's diode and LEVEL's mirror are stacks of four long PMOS units (80 um2 each, matched to
+about 1.2 %), and the pair and its loads are 4 by 4 and 1 by 8 um. While forced, four more units at the
+foot of the level stack raise the level for the hysteresis. The monitor forces below 1.41 to 1.45 V and
+releases above 1.50 to 1.53 V at 4.5 and 5.5 V, while a shifter still switches down to 0.90 V at ff and
+1.14 V at ss and 5.5 V (monitor bench, config). In 40 mismatch samples at each corner the rising threshold
+spreads by 7.7 to 8.0 mV sigma and reaches at most 1.554 V, so its mean stands at least 11 sigma under
+1.62 V, and the falling threshold stays 0.300 V or more above the same sample's shifter floor, at least
+27 sigma (monitor, config).
 
-Every current of that comparator comes from VREF, so without VREF it would float. About 5 nA from the
+Every current of that comparator comes from VREF, so without VREF it would float. About 20 nA from the
 timer's bias (IBIAS) pull the comparator's output up, and the monitor forces until VREF's current beats
-them, which it does once VREF passes 1.14 to 1.28 V (monitor alone, VREF ramped over 1 ms at tt, ss and
-ff, a run outside CI on the tree of commit 08acdf1). Without IBIAS the time-out below has no current and would never fire, so a node that about 5 nA from
-VREF's current pull up and about 40 nA from the timer's bias pull down forces the channel when IBIAS is
-missing. With both missing nothing in the monitor carries current, and neither do the source, sink and
+them, which it does once VREF passes 1.16 to 1.28 V (monitor with the bias and time-out, VREF ramped over 1
+ms with VDDL at the corner's value, tt, ss and ff, a run outside CI on the tree of commit 97b00d5). After
+power-up it lets go 9.0 to 12.1 us into a run whose VDDA ramps up from 1 us to 11 us (same blocks and
+corners). Without IBIAS the time-out below has no current and would never fire, so a node that about 10 nA
+from VREF's current pull up and about 40 nA from the timer's bias pull down forces the channel when IBIAS
+is missing. With both missing nothing in the monitor carries current, and neither do the source, sink and
 OTA biases.
 
 The force is held once raised. The logic sees a force two or three cycles late and would close the bridge
@@ -292,8 +304,8 @@ the logic's short request through its own unforced shifter, because forcing clos
 clear the time-out at once. While the short is requested open, about 20 nA mirrored from the bias block's
 ITIMER output, through PMOS units of w = 2 um and l = 16 um for matching, charges 1.5 pF, and once that
 passes VREF the time-out forces the channel through the monitor. A normal pulse keeps the short open for
-74 us, and the time-out fires 97 to 135 us after the short opens (supply bench, ff and ss, config) and 91.7 to
-105.8 us in 20 mismatch samples at ff (timer bench, config).
+74 us, and the time-out fires 97 to 135 us after the short opens (supply bench, ff and ss, config) and 90.9 to
+106.2 us in 20 mismatch samples at ff (timer bench, config).
 
 The combined force is shifted down to VDDL as FORCED_L for the logic.
 
@@ -361,7 +373,7 @@ the trim DAC's own current at that code, which gives the quantisation. kT/C on t
 printed beside them.
 
 The model's terms, in pC per full-scale pulse at trim 0 (model bench, configuration run of commit
-2b66cec):
+97b00d5):
 
 | term | tt | ss | ff |
 |---|---|---|---|
@@ -418,7 +430,7 @@ also checks that every res_high_po contributes noise.
 | ss | 0.264 | 0.039 | 0.267 | 68.2 |
 | ff | 0.303 | 0.050 | 0.307 | 80.5 |
 
-The figures come from the model bench of the configuration run of commit 2b66cec. The source DAC's
+The figures come from the model bench of the configuration run of commit 97b00d5. The source DAC's
 reference device gives most of the variance and the res_high_po resistors 4 to 6 %. Three sigma is 0.80
 to 0.92 pC.
 
@@ -538,19 +550,21 @@ ngspice (`make tables`) at the three corners; the reason for each size is writte
 
 ## Run times
 
-The configuration run of commit 2b66cec (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
-HOME empty and a copy of shared/ beside it) took 17.3 minutes and 110.0 CPU-minutes (6497 s user and
-103 s system), within the 30 minutes aimed at and the 150 CPU-minutes allowed. Two runs of earlier commits
-of the same work took 17.8 minutes and 107.1 CPU-minutes (5fd1a02) and 20.6 minutes and 124.9 CPU-minutes
-(f5cb1ed, with other simulations on the machine), and a run of the documents that followed (3aa8636)
-took 21.3 minutes and 130.0 CPU-minutes with `make corners` running beside it, so the CPU time of the
-same work varies by about a fifth with the machine's load. At 150 CPU-minutes a 2-core machine would need about 75 of CI's 120 minutes; the longest single run,
-a channel run of about 15 CPU-minutes, is well under that.
+The configuration run of commit 97b00d5 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
+HOME empty and a copy of shared/ beside it) took 15.0 minutes and 109.0 CPU-minutes (6467 s user and
+70 s system), within the 30 minutes aimed at and the 150 CPU-minutes allowed. Earlier runs of the same
+work took 17.3 minutes and 110.0 CPU-minutes (2b66cec), 17.8 minutes and 107.1 CPU-minutes (5fd1a02),
+20.6 minutes and 124.9 CPU-minutes (f5cb1ed, with other simulations on the machine) and 21.3 minutes and
+130.0 CPU-minutes (3aa8636, with `make corners` running beside it), so the CPU time of the same work
+varies by about a fifth with the machine's load. At 150 CPU-minutes a 2-core machine would need about 75
+of CI's 120 minutes; the longest single run, a channel run of about 15 CPU-minutes, is well under that.
 
 The CPU time of each bench below was read from /proc for every simulator process every 3 s during the run
-of commit 5fd1a02, by a sampling loop outside the project; the run of 2b66cec differs from it only in the
-model's Python. A run shorter than 3 s is missed, so the short benches read low; the Python parts of the
-model and the posts, the logic build and pytest make up the rest.
+of commit 5fd1a02, by a sampling loop outside the project. A run shorter than 3 s is missed, so the short
+benches read low; the Python parts of the model and the posts, the logic build and pytest make up the
+rest. The monitor's row is newer: its 6 nominal runs and 120 mismatch samples took 7.7 and 11.9
+CPU-minutes in two runs of `signoff sim signoff/bucbal.toml monitor --samples 40` alone (trees of commits
+dd35e2a and 97b00d5, 7 at a time on 8 cores).
 
 | bench | runs seen | CPU-minutes | longest run, minutes |
 |---|---|---|---|
@@ -558,10 +572,10 @@ model and the posts, the logic build and pytest make up the rest.
 | supply (18 cases at each corner) | 54 | 15.5 | 0.6 |
 | residual (20 samples at ss and three corners) | 23 | 14.7 | 0.9 |
 | planted-fault reruns and other simulator runs | 31 | 12.1 | 3.7 |
+| monitor (6 nominal runs, 40 samples at each corner) | 126 | 7.7 to 11.9 | 0.1 |
 | model: block runs, the 20 phase-1 copies, transistor pulse, noise | 78 | 7.5 | 0.3 |
 | forced (0.3 ms with the logic) | 3 | 6.3 | 2.4 |
 | codes | 3 | 3.7 | 1.3 |
-| monitor | 6 | 2.7 | 0.5 |
 | phase2 at 5.5 V | 18 | 2.6 | 0.2 |
 | flow (OpenROAD) | 13 | 1.5 | 0.6 |
 | droop, window, stack_startup, settling, stack_loop, timer and the rest | 60 | 2.4 | 0.2 |
