@@ -67,7 +67,7 @@ Pins
      - 250 kHz clock
    * - RST_N
      - logic in
-     - asynchronous reset, active low
+     - asynchronous reset, active low; release it once VDDA is within its range
    * - TRIG
      - logic in
      - pulse request, asynchronous; ignored with AMP at 0
@@ -356,6 +356,10 @@ low), because the logic sees a force two or three cycles late. A 1 us sag of VDD
 phase 1, at the sample edge, in the gap or in phase 2 leaves every bridge switch and the short in the
 safe state to the end of that pulse, and the next pulse is balanced (supply bench). The channel powers
 up forced.
+
+The force does not cover the whole of a slow VDDA ramp, so RST_N must be released, and CAL issued, only
+once VDDA is within 4.5 to 5.5 V. A start-up calibration that runs on a rising VDDA fails: it finds a
+wrong trim, and the pulses after it stay unbalanced until the next CAL.
 
 Both forces reach the logic as FORCED. A forced pulse ends at once in the short state, a forced
 calibration starts again once the force has gone, and FAULT is set until the next CAL or reset. A 1 us

@@ -528,7 +528,7 @@ by hand. The findings and what became of each:
 Later findings
 --------------
 
-A fault was shown on the built channel after that reading, with its failing case and runs.
+Two faults were shown on the built channel after that reading, each with its failing case and runs.
 
 .. list-table::
    :header-rows: 1
@@ -546,3 +546,9 @@ A fault was shown on the built channel after that reading, with its failing case
      - Long matched mirror stacks, larger comparator, stack hysteresis.
      - four monitor mismatch rows
      - Fixed (config); margin rows failed with the switch at D4 (dd35e2a).
+   * - J2
+     - RST_N released on a slowly rising VDDA: the start-up calibration finds a wrong trim.
+     - serious
+     - Datasheet and README: release RST_N, or issue CAL, once VDDA is in range.
+     - documents only
+     - Stated; the circuit still fails this case.

@@ -405,3 +405,11 @@ Monitor bench cost and reach
    (1.3 V to 0.8 V), so a sample takes about 3.7 CPU-seconds through signoff against 9.6 before.
    A copy with the hysteresis switch moved down the level stack released below the sweep's 1.2 V bottom,
    so its run gave no falling threshold; the monitor's VDDL now falls to 0.9 V.
+
+Reset released on a slow VDDA ramp
+   The documents said that a calibration runs after reset and that the channel powers up forced, but not
+   when RST_N may be released. A power-on reset usually releases on the logic supply while VDDA can still
+   be rising, and the force does not cover the whole of a slow VDDA ramp, so the start-up calibration then
+   runs on a rising VDDA: it finds a wrong trim, and the pulses after it stay unbalanced until the next
+   CAL. The circuit is unchanged. The datasheet (Pins, Safety) and the README (Operation) state that RST_N
+   is released, and CAL issued, only once VDDA is within 4.5 to 5.5 V.

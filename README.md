@@ -245,17 +245,18 @@ Middlebrook's double injection. The loop keeps 88 to 90 degrees at 138 to 162 kH
 corner, idle and conducting, and settles within 7 mV of VREF 200 us after VDDA ramps up in 1 us or 1 ms
 from a hold at 0 V or at full scale (stack_loop and stack_startup, config).
 
-Calibration runs after reset and on a CAL pulse, always at code 127. The electrode stays shorted and
-disconnected. Each of five steps samples the source into the sink for 8 cycles, holds, runs source and held
-sink together with the trial trim for 8 cycles while the integrator's reset switch holds SNK and C_int at
-VREF, then opens the reset switch and integrates the net current on 20 pF for 8 cycles. The comparator then
-reads whether C_int rose above VREF. The first step decides the sign with the trim off and four steps find
-the magnitude. For a positive sign a trial is kept when C_int still rose; for a negative sign it is kept
-when C_int still fell. The trim is applied unscaled at every code, except that at code 1 a remove
-magnitude above 6 is applied as 6, so that the stack still carries at least 0.2 uA. TRIM_LOAD writes the
-trim register directly and TRIM_OUT reads it back (TRIM_OUT[3:0] shows the capped magnitude while such a
-code-1 pulse runs). A TRIM_LOAD held through the release of reset loads a stored code in place of the
-start-up calibration, and CAL_DONE then stays low until a calibration has run.
+Calibration runs after reset and on a CAL pulse, always at code 127. Release RST_N, or issue CAL, only once
+VDDA is within 4.5 to 5.5 V, because a calibration on a rising VDDA finds a wrong trim. The electrode stays
+shorted and disconnected. Each of five steps samples the source into the sink for 8 cycles, holds, runs
+source and held sink together with the trial trim for 8 cycles while the integrator's reset switch holds
+SNK and C_int at VREF, then opens the reset switch and integrates the net current on 20 pF for 8 cycles.
+The comparator then reads whether C_int rose above VREF. The first step decides the sign with the trim off
+and four steps find the magnitude. For a positive sign a trial is kept when C_int still rose; for a
+negative sign it is kept when C_int still fell. The trim is applied unscaled at every code, except that at
+code 1 a remove magnitude above 6 is applied as 6, so that the stack still carries at least 0.2 uA.
+TRIM_LOAD writes the trim register directly and TRIM_OUT reads it back (TRIM_OUT[3:0] shows the capped
+magnitude while such a code-1 pulse runs). A TRIM_LOAD held through the release of reset loads a stored
+code in place of the start-up calibration, and CAL_DONE then stays low until a calibration has run.
 
 When the analog side forces its safe state, the force reaches the logic as FORCED. It is caught
 asynchronously, so a force shorter than a clock period is seen, and synchronised. A pulse then ends at
