@@ -552,13 +552,15 @@ ngspice (`make tables`) at the three corners; the reason for each size is writte
 ## Run times
 
 The configuration run of commit 97b00d5 (`/usr/bin/time -v bash .ci/run` on a clean clone, 8 cores, with
-HOME empty and a copy of shared/ beside it) took 15.0 minutes and 109.0 CPU-minutes (6467 s user and
-70 s system), within the 30 minutes aimed at and the 150 CPU-minutes allowed. Earlier runs of the same
-work took 17.3 minutes and 110.0 CPU-minutes (2b66cec), 17.8 minutes and 107.1 CPU-minutes (5fd1a02),
-20.6 minutes and 124.9 CPU-minutes (f5cb1ed, with other simulations on the machine) and 21.3 minutes and
-130.0 CPU-minutes (3aa8636, with `make corners` running beside it), so the CPU time of the same work
-varies by about a fifth with the machine's load. At 150 CPU-minutes a 2-core machine would need about 75
-of CI's 120 minutes; the longest single run, a channel run of about 15 CPU-minutes, is well under that.
+HOME empty and a copy of shared/ beside it) took 15.0 minutes and 109.0 CPU-minutes (6467 s user and 70 s
+system), within the 30 minutes aimed at and the 150 CPU-minutes allowed. The run of commit d3e908b, which
+adds documents and prints the pending list, gave the same figures in 13.2 minutes and 98.5 CPU-minutes
+(5849 s user and 63 s system). Earlier runs of the same work took 17.3 minutes and 110.0 CPU-minutes
+(2b66cec), 17.8 minutes and 107.1 CPU-minutes (5fd1a02), 20.6 minutes and 124.9 CPU-minutes (f5cb1ed, with
+other simulations on the machine) and 21.3 minutes and 130.0 CPU-minutes (3aa8636, with `make corners`
+running beside it), so the CPU time of the same work varies by about a fifth with the machine's load. At
+150 CPU-minutes a 2-core machine would need about 75 of CI's 120 minutes; the longest single run, a
+channel run of about 15 CPU-minutes, is well under that.
 
 The CPU time of each bench below was read from /proc for every simulator process every 3 s during the run
 of commit 5fd1a02, by a sampling loop outside the project. A run shorter than 3 s is missed, so the short
