@@ -385,24 +385,25 @@ VDDL monitor spread in mismatch
    the hysteresis is four more units in the level stack, and the pair and loads are 4 by 4 and 1 by 8 um.
 
 Slow monitor after the first resizing
-   With 1 by 16 um loads and a tail of REF's 20 nA the spread was 6 mV, but the force came 0.84 us after a
-   1 us sag to 1.3 V began (supply, ss), because MIRROR held about 130 fF and XMNL went on sinking after
+   A first variant, never committed, with 1 by 16 um loads and a tail of REF's 20 nA spread by 6 mV, but
+   the force came 0.84 us after a 1 us sag to 1.3 V began (supply, ss, run outside CI), because MIRROR held about 130 fF and XMNL went on sinking after
    the pair had switched. Shorter loads and a tail stack five times as wide (about 65 nA) gave 0.21 to
-   0.25 us (supply, ss and ff), but the configuration run of commit dd35e2a then failed startup_calibrated
+   0.25 us (supply, ss and ff, commit dd35e2a, outside CI), but the configuration run of commit dd35e2a then failed startup_calibrated
    at ff and fault_clear_before_sag and integrate_sag_fault_clear at ss. The wide stack and a four-unit
    second-stage load put about 670 um2 of gate on REF, so after power-up the monitor let go 35 to 53 us
    into a run whose VDDA ramps from 1 to 11 us, against 13 to 16 us before (monitor, bias and time-out,
    tt, ss and ff), and the start-up calibration met the force and set FAULT. The tail and the second-stage
    load are now one w = 1, l = 20 unit each (about 85 nA for the tail), which lets go at 9.0 to 12.1 us,
-   and the channel bench meets every row at ss and ff (commit 97b00d5). With that tail a default pull-up
-   of 10 nA let the force go at a VREF of 1.07 to 1.21 V, below the earlier monitor's 1.15 to 1.29 V, so
+   and the channel bench meets every row at ss and ff (commit 97b00d5). With that tail an uncommitted
+   default pull-up of 10 nA let the force go at a VREF of 1.07 to 1.21 V, below the earlier monitor's 1.15 to 1.29 V, so
    it is two timer units (about 20 nA), for 1.16 to 1.28 V (VREF ramped over 1 ms, VDDL at the corner's
    value, 4.5 and 5.5 V, tt, ss and ff, runs outside CI).
 
 Monitor bench cost and reach
    The shifter's input went on toggling after its supply had fallen below its floor, and those cycles took
-   about 3 of the 8 CPU-seconds of a sample. The toggling now stops with the ramp, and the ramp is shorter
-   (1.3 V to 0.8 V), so a sample takes about 3.7 CPU-seconds through signoff against 9.6 before.
+   about 3 of the 8 CPU-seconds of a sample (ngspice alone, one ss sample, outside CI). The toggling now
+   stops with the ramp, and the ramp is shorter (1.3 V to 0.8 V), so a run takes 3.7 to 5.7 CPU-seconds
+   through signoff (monitor bench, 126 runs, commits dd35e2a and 97b00d5) against 9.6 (commit 56343ba).
    A copy with the hysteresis switch moved down the level stack released below the sweep's 1.2 V bottom,
    so its run gave no falling threshold; the monitor's VDDL now falls to 0.9 V.
 

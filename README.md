@@ -273,8 +273,9 @@ The VDDL monitor forces the channel while VDDL is too low for the shifters. A PM
 a level made from VREF: the current that a stack of 26 long NMOS units carries with VREF on its gates is
 mirrored into a diode-connected stack of 15 such units. Since both stacks are alike, the level moves little
 with process and temperature. It does move by about 0.3 V for each unit of ratio between the two mirror
-currents, so REF's diode and LEVEL's mirror are stacks of four long PMOS units (80 um2 each, matched to
-about 1.2 %), and the pair and its loads are 4 by 4 and 1 by 8 um. While forced, four more units at the
+currents (1 % more current into LEVEL moved it 3.1 mV, an operating point at tt outside CI), so REF's
+diode and LEVEL's mirror are stacks of four long PMOS units (80 um2 each, estimated from the kit's
+mismatch and the gm/ID tables to match to about 1.2 %), and the pair and its loads are 4 by 4 and 1 by 8 um. While forced, four more units at the
 foot of the level stack raise the level for the hysteresis. The monitor forces below 1.41 to 1.45 V and
 releases above 1.50 to 1.53 V at 4.5 and 5.5 V, while a shifter still switches down to 0.90 V at ff and
 1.14 V at ss and 5.5 V (monitor bench, config). In 40 mismatch samples at each corner the rising threshold
